@@ -1,0 +1,32 @@
+"""Reset settling and overshoot from full scale"""
+
+import os
+
+import tacmeas
+
+TOLERANCE_V = 1e-3
+BASELINE_AT = 1995e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    data = tacmeas.read_wrdata(os.path.join(folder, "reset.dat"), ["outp", "outn", "clr", "ovr", "vdda"])
+    time = data["time"]
+    out = data["outp"] - data["outn"]
+    vddd = float(max(data["clr"]))
+    baseline = tacmeas.sample(time, out, BASELINE_AT)
+    clear = tacmeas.crossings(time, data["clr"], 0.5 * vddd)
+    if len(clear) != 1:
+        raise tacmeas.MeasurementError(f"{len(clear)} clr edges, expected one")
+    held = tacmeas.sample(time, out, clear[0])
+    settle, overshoot = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
+
+    # a full-scale conversion must never reach the over-range threshold
+    vdd = float(data["vdda"][-1])
+    trips = [t for t in tacmeas.crossings(time, data["ovr"], 0.5 * vdd) if t < clear[0]]
+    tacmeas.print_figures({"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3,
+                           "held_v": held, "baseline_v": baseline, "fullscale_trips": len(trips)})
+
+
+if __name__ == "__main__":
+    tacmeas.run(main)

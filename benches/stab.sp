@@ -1,0 +1,81 @@
+ginger-ramp loop stability at the IDLE operating point
+.include cells/tac_top.sp
+
+* supplies, reference and ADC load
+vvdda vdda 0 {vdd}
+vrefsup refsup 0 {vdd}
+iiref refsup iref 20u
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
+coutp outp 0 2p
+coutn outn 0 2p
+
+* IDLE: powered, reset switches closed, currents into the integrator
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vboost boost 0 0
+vboostb boostb 0 {vdd}
+vst st 0 0
+vstb stb 0 {vdd}
+vsp sp 0 0
+vspb spb 0 {vdd}
+
+* blocks wired as in tac_top, each loop opened at its break
+xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
++ tac_mirror
+xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn net_intp amp_intp net_intn amp_intn
++ tac_integrator
+xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
+xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn net_bufp amp_bufp net_bufn amp_bufn net_cmfb amp_cmfb
++ tac_buffer
+xrxa vdda 0 rxin rxin ib_rxa pd pdb rxa tac_rx
+xrxb vdda 0 rxin rxin ib_rxb pd pdb rxb tac_rx
+vrxin rxin 0 1.2
+
+* Tian probes, each idle until its run
+vprobe_intp amp_intp net_intp dc 0 ac 0
+iprobe_intp 0 amp_intp dc 0 ac 0
+vprobe_intn amp_intn net_intn dc 0 ac 0
+iprobe_intn 0 amp_intn dc 0 ac 0
+vprobe_bufp amp_bufp net_bufp dc 0 ac 0
+iprobe_bufp 0 amp_bufp dc 0 ac 0
+vprobe_bufn amp_bufn net_bufn dc 0 ac 0
+iprobe_bufn 0 amp_bufn dc 0 ac 0
+vprobe_cmfb amp_cmfb net_cmfb dc 0 ac 0
+iprobe_cmfb 0 amp_cmfb dc 0 ac 0
+
+.control
+* open each loop in two runs, voltage then current injection
+foreach loop intp intn bufp bufn cmfb
+  alter vprobe_$loop acmag=1
+  ac dec 40 10k 10g
+  let v1 = v(amp_$loop)
+  let i1 = i(vprobe_$loop)
+  set first = $curplot
+  alter vprobe_$loop acmag=0
+  alter iprobe_$loop acmag=1
+  ac dec 40 10k 10g
+  alter iprobe_$loop acmag=0
+  let v2 = v(amp_$loop)
+  let i2 = i(vprobe_$loop)
+  let loopgain = -1/(1-1/(2*({$first}.i1*v2-{$first}.v1*i2)+{$first}.v1+i2))
+  let magnitude = abs(loopgain)
+  let phase = 180/pi*cph(loopgain)
+  meas ac ugf when magnitude=1 fall=1
+  meas ac crossing find phase at=ugf
+  let pm = 180 + crossing
+  let ugf_mhz = ugf/1e6
+  echo "pm_$loop = $&pm"
+  echo "ugf_mhz_$loop = $&ugf_mhz"
+  set pm_$loop = $&pm
+end
+
+* report the worse of each pair
+let pm_integrator_deg = min($pm_intp, $pm_intn)
+let pm_buffer_deg = min($pm_bufp, $pm_bufn)
+let pm_cmfb_deg = $pm_cmfb
+echo "pm_integrator_deg = $&pm_integrator_deg"
+echo "pm_buffer_deg = $&pm_buffer_deg"
+echo "pm_cmfb_deg = $&pm_cmfb_deg"
+.endc
+.end

@@ -1,0 +1,201 @@
+"""ginger-ramp bench measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# over-range window of the plan, with the threshold at vref + 0.25 vdda
+TRIP_MIN_NS = 20.0
+TRIP_MAX_NS = 40.0
+PEAK_MAX_FRACTION = 0.3
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, each written as a (scale, value) pair."""
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable ({error})") from error
+    if table.shape[0] < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    if table.shape[1] != 2 * len(names):
+        raise MeasurementError(
+            f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    if np.any(np.diff(data["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return data
+
+
+def crossings(time, value, level, direction="rise"):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(direction)
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return list(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def sample(time, value, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasurementError(f"sample at {at:g} s lies outside the run")
+    return float(np.interp(at, time, value))
+
+
+def fit_line(x, y):
+    """Least-squares line: slope, intercept and the residuals."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size:
+        raise MeasurementError("a line needs at least two points of equal count")
+    if np.ptp(x) == 0:
+        raise MeasurementError("a line needs distinct abscissae")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept), y - (slope * x + intercept)
+
+
+def inl_percent(intervals_ns, volts, full_scale_v):
+    """Best-fit gain in mV/ns and the worst deviation from the line as % of full scale."""
+    slope, _, residual = fit_line(intervals_ns, volts)
+    return slope * 1e3, float(np.max(np.abs(residual))) / full_scale_v * 100.0
+
+
+def last_before(times, at):
+    earlier = [t for t in times if t < at]
+    if not earlier:
+        raise MeasurementError(f"no edge before {at:g} s")
+    return earlier[-1]
+
+
+def tb_figures(data, vdd, vddd):
+    """Figures of the whole-circuit sequence."""
+    time = data["time"]
+    start = crossings(time, data["start_p"] - data["start_n"], 0.0)
+    stop = crossings(time, data["stop_p"] - data["stop_n"], 0.0)
+    strobes = crossings(time, data["strobe"], 0.5 * vddd)
+    flags = crossings(time, data["overrange"], 0.5 * vddd)
+    trips = crossings(time, data["ovr"], 0.5 * vdd)
+    out = data["outp"] - data["outn"]
+
+    figures = {"strobes": len(strobes)}
+
+    # sample the held result at each strobe
+    intervals, held = [], []
+    for edge in strobes:
+        began = last_before(start, edge)
+        ended = last_before(stop, edge)
+        if ended < began:
+            raise MeasurementError(f"strobe at {edge:g} s has no stop after its start")
+        intervals.append((ended - began) * 1e9)
+        held.append(sample(time, out, edge))
+    for number, (interval, value) in enumerate(zip(intervals, held), 1):
+        figures[f"held{number}_ns"] = interval
+        figures[f"held{number}_v"] = value
+    if len(strobes) >= 2:
+        figures["gain_mv_ns"] = fit_line(intervals, held)[0] * 1e3
+
+    # count only aborts that the comparator caused, inside the planned window
+    counted = 0
+    for flag in flags:
+        began = last_before(start, flag)
+        tripped = [t for t in trips if began < t < flag]
+        if not tripped:
+            continue
+        trip_ns = (tripped[0] - began) * 1e9
+        window = (time >= began) & (time <= flag)
+        peak_v = float(np.max(data["intp"][window] - data["vref"][window]))
+        figures["trip_ns"] = trip_ns
+        figures["peak_v"] = peak_v
+        if TRIP_MIN_NS <= trip_ns <= TRIP_MAX_NS and peak_v <= PEAK_MAX_FRACTION * vdd:
+            counted += 1
+    figures["overrange_flags"] = counted
+    return figures
+
+
+def average_power_mw(data, begin, end):
+    """Mean power drawn from vdda and vddd between two times, in mW."""
+    time = data["time"]
+    window = (time >= begin) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("power window holds fewer than two points")
+    power = -(data["vdda"] * data["i_vdda"] + data["vddd"] * data["i_vddd"])
+    return float(np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])) * 1e3
+
+
+def gated_integrator_variance(frequency, density, gate):
+    """Charge variance from a one-sided current noise density (A^2/Hz) seen through a gate of gate seconds.
+
+    The gate's transfer is |H(f)| = |sin(pi f T) / (pi f)|, so the variance is the integral of S(f) |H(f)|^2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size:
+        raise MeasurementError("noise spectrum needs at least two points of equal count")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("noise frequencies must rise from above zero")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasurementError("noise density must be finite and not negative")
+    weight = (np.sin(math.pi * frequency * gate) / (math.pi * frequency)) ** 2
+    return float(np.trapezoid(density * weight, frequency))
+
+
+def band_variance(frequency, density):
+    """Integral of a one-sided density over the listed band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size:
+        raise MeasurementError("noise spectrum needs at least two points of equal count")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise frequencies must rise")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasurementError("noise density must be finite and not negative")
+    return float(np.trapezoid(density, frequency))
+
+
+def settle_time(time, value, baseline, begin, tolerance):
+    """Time after begin from which value stays within tolerance of baseline, and the overshoot past it."""
+    window = time >= begin
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("settling window holds fewer than two points")
+    t = time[window]
+    error = value[window] - baseline
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size and outside[-1] == t.size - 1:
+        raise MeasurementError("value has not settled by the end of the run")
+    settled_at = t[outside[-1] + 1] if outside.size else t[0]
+    # the step comes from above, so overshoot is the excursion below baseline
+    direction = np.sign(value[window][0] - baseline) or 1.0
+    overshoot = max(0.0, float(np.max(-direction * error)))
+    return float(settled_at - begin), overshoot
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Run a post script, so that any failure to measure ends it non-zero."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+ginger-ramp whole-circuit transient with the state machine in d_cosim
+.include cells/tac_top.sp
+.option method=gear reltol=1e-4
+
+.include benches/harness.inc
+
+* a stray stop in IDLE, conversions of 5 and 15 ns, an unstopped start, then 10 ns
+xstart1 startp0 startn0 startp1 startn1 bench_edge at=1000n
+xstart2 startp1 startn1 startp2 startn2 bench_edge at=1150n
+xstart3 startp2 startn2 startp3 startn3 bench_edge at=1300n
+xstart4 startp3 startn3 startp startn bench_edge at=1450n
+xstop0 stopp0 stopn0 stopp1 stopn1 bench_edge at=950n
+xstop1 stopp1 stopn1 stopp2 stopn2 bench_edge at=1005n
+xstop2 stopp2 stopn2 stopp3 stopn3 bench_edge at=1165n
+xstop4 stopp3 stopn3 stopp stopn bench_edge at=1460n
+
+* logic inputs at 1.2 V
+vclk clk 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
+vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
+ven en 0 pwl(0 0 50n 0 50.1n {vddd})
+vrtac reset_tac 0 pwl(0 0 1060n 0 1060.1n {vddd} 1070n {vddd} 1070.1n 0
++ 1220n 0 1220.1n {vddd} 1230n {vddd} 1230.1n 0
++ 1510n 0 1510.1n {vddd} 1520n {vddd} 1520.1n 0)
+
+* state machine in d_cosim
+.model fsm d_cosim simulation="$ROOT/build/cosim/tac_fsm_cosim.so" delay=100p
+.model tolog adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=20p fall_delay=20p)
+.model toana dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p t_fall=100p
++ input_load=1f)
+abin [clk rst_n en reset_tac started stopped ovr_lv] [dclk drstn den drtac dstarted dstopped dovr] tolog
+afsm [dclk drstn den drtac dstarted dstopped dovr] [darm dclr dpd dboost dstrobe dready dover] fsm
+* clr and pd leave d_cosim inverted, so that the operating point sees them asserted
+.model toana_inverted dac_bridge(out_low={vddd} out_high=0 out_undef={0.5*vddd} t_rise=100p t_fall=100p
++ input_load=1f)
+about [darm dboost dstrobe dready dover] [arm boost_lv strobe ready overrange] toana
+aboutb [dclr dpd] [clr pd_lv] toana_inverted
+
+* both capture latches start set
+.ic v(xtac.xctrl.qstart)={vdd} v(xtac.xctrl.xfstart.sa)=0 v(xtac.xctrl.qstop)={vdd}
++ v(xtac.xctrl.xfstop.sa)=0
+
+.control
+save time v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn) v(strobe) v(overrange)
++ v(ovr_lv) v(xtac.ovr) v(xtac.intp) v(xtac.intn) v(xtac.vref) v(vdda) v(vddd) i(vvdda) i(vvddd)
+tran 0.5n 1560n uic
+wrdata tb.dat v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn) v(strobe) v(overrange)
++ v(ovr_lv) v(xtac.ovr) v(xtac.intp) v(xtac.vref) v(vdda) v(vddd) i(vvdda) i(vvddd)
+.endc
+.end

@@ -1,0 +1,188 @@
+"""Tests of the bench measurements"""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import tacmeas  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_wrdata(path, time, columns):
+    table = []
+    for column in columns:
+        table += [time, column]
+    np.savetxt(path, np.column_stack(table))
+
+
+class Crossings(unittest.TestCase):
+    def test_rise_and_fall_of_a_ramp(self):
+        time = np.linspace(0, 4, 401)
+        value = np.where(time < 2, time, 4 - time)
+        self.assertAlmostEqual(tacmeas.crossings(time, value, 1.0, "rise")[0], 1.0, places=9)
+        self.assertAlmostEqual(tacmeas.crossings(time, value, 1.0, "fall")[0], 3.0, places=9)
+
+    def test_no_crossing_is_empty(self):
+        time = np.linspace(0, 1, 11)
+        self.assertEqual(tacmeas.crossings(time, time, 5.0), [])
+
+
+class Line(unittest.TestCase):
+    def test_slope_and_sign(self):
+        slope, intercept, residual = tacmeas.fit_line([1, 2, 3], [-0.06, -0.12, -0.18])
+        self.assertAlmostEqual(slope, -0.06)
+        self.assertAlmostEqual(intercept, 0.0)
+        self.assertLess(np.max(np.abs(residual)), 1e-12)
+
+    def test_inl_of_a_bowed_line(self):
+        intervals = np.arange(1, 20, 2)
+        volts = 0.06 * intervals + 1e-3 * ((intervals - 10) / 9) ** 2
+        gain, inl = tacmeas.inl_percent(intervals, volts, 1.2)
+        self.assertAlmostEqual(gain, 60.0, delta=0.05)
+        # a parabola of 1 mV peak leaves about half of it from the best line
+        self.assertGreater(inl, 0.02)
+        self.assertLess(inl, 0.06)
+
+    def test_inl_picks_the_worst_point_in_either_order(self):
+        intervals = np.arange(1, 20, 2, dtype=float)
+        volts = 0.06 * intervals
+        bumped = volts.copy()
+        bumped[2] += 1.2e-3
+        forward = tacmeas.inl_percent(intervals, bumped, 1.2)[1]
+        backward = tacmeas.inl_percent(intervals[::-1], bumped[::-1], 1.2)[1]
+        self.assertAlmostEqual(forward, backward, places=9)
+        # the fit takes up 1/n plus the point's leverage of the bump
+        leverage = 0.1 + 25.0 / 330.0
+        self.assertAlmostEqual(forward, 0.1 * (1 - leverage), delta=1e-6)
+
+    def test_one_point_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.fit_line([1.0], [2.0])
+
+    def test_equal_abscissae_fail(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.fit_line([1.0, 1.0], [2.0, 3.0])
+
+
+class Noise(unittest.TestCase):
+    def test_white_noise_through_the_gate(self):
+        # white current noise S integrates to S T / 2 over a gate of T seconds
+        frequency = np.logspace(3, 12, 200001)
+        density = np.full_like(frequency, 1e-24)
+        gate = 19e-9
+        variance = tacmeas.gated_integrator_variance(frequency, density, gate)
+        self.assertAlmostEqual(variance / (1e-24 * gate / 2), 1.0, delta=0.01)
+
+    def test_longer_gate_collects_more(self):
+        frequency = np.logspace(3, 11, 20001)
+        density = np.full_like(frequency, 1e-24)
+        short = tacmeas.gated_integrator_variance(frequency, density, 1e-9)
+        long = tacmeas.gated_integrator_variance(frequency, density, 19e-9)
+        self.assertAlmostEqual(long / short, 19.0, delta=0.5)
+
+    def test_band_variance_of_a_flat_density(self):
+        self.assertAlmostEqual(tacmeas.band_variance([1.0, 11.0], [2.0, 2.0]), 20.0)
+
+    def test_negative_density_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.band_variance([1.0, 2.0], [1.0, -1.0])
+
+    def test_falling_frequency_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.gated_integrator_variance([2.0, 1.0], [1.0, 1.0], 1e-9)
+
+
+class Settling(unittest.TestCase):
+    def test_exponential_settles_at_the_known_time(self):
+        time = np.linspace(0, 100e-9, 100001)
+        value = 0.6 * np.exp(-time / 5e-9)
+        settle, overshoot = tacmeas.settle_time(time, value, 0.0, 0.0, 1e-3)
+        self.assertAlmostEqual(settle, 5e-9 * math.log(600), delta=2e-12)
+        self.assertEqual(overshoot, 0.0)
+
+    def test_undershoot_counts_as_overshoot(self):
+        time = np.linspace(0, 400e-9, 40001)
+        tail = time / 40e-9
+        value = 0.6 * np.exp(-time / 2e-9) - 2e-3 * tail * np.exp(1 - tail)
+        overshoot = tacmeas.settle_time(time, value, 0.0, 0.0, 1e-3)[1]
+        self.assertAlmostEqual(overshoot, 2e-3, delta=1e-6)
+
+    def test_unsettled_run_fails(self):
+        time = np.linspace(0, 1, 11)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.settle_time(time, np.ones(11), 0.0, 0.0, 1e-3)
+
+
+class WholeCircuit(unittest.TestCase):
+    def sequence(self, trip_delay_ns=28.0):
+        """A made-up sequence: strobes after 5, 15 and 10 ns, and one over-range abort."""
+        time = np.arange(0, 800e-9, 0.1e-9)
+
+        def pulse(begin, width=3e-9, high=1.0):
+            return np.where((time >= begin) & (time < begin + width), high, 0.0)
+
+        starts = [100e-9, 250e-9, 400e-9, 600e-9]
+        stops = [105e-9, 265e-9, 610e-9]
+        start = sum(pulse(t) for t in starts)
+        stop = sum(pulse(t) for t in [50e-9] + stops)
+        strobe = sum(pulse(t, 30e-9, 1.2) for t in [140e-9, 300e-9, 650e-9])
+        overrange = pulse(460e-9, 5e-9, 1.2)
+        ovr = pulse(400e-9 + trip_delay_ns * 1e-9, 50e-9, 3.3)
+        out = np.full_like(time, -0.6)
+        for begin, end, value in [(140e-9, 170e-9, -0.3), (300e-9, 330e-9, 0.3), (650e-9, 680e-9, 0.0)]:
+            out[(time >= begin - 20e-9) & (time < end)] = value
+        intp = np.where((time > 400e-9) & (time < 460e-9), 1.65 + 0.9, 1.65)
+        return {
+            "time": time, "start_p": start - 0.5, "start_n": -start + 0.5, "stop_p": stop - 0.5,
+            "stop_n": -stop + 0.5, "outp": out / 2, "outn": -out / 2, "strobe": strobe,
+            "overrange": overrange, "ovr": ovr, "intp": intp, "vref": np.full_like(time, 1.65)}
+
+    def test_known_sequence(self):
+        figures = tacmeas.tb_figures(self.sequence(), 3.3, 1.2)
+        self.assertEqual(figures["strobes"], 3)
+        self.assertEqual(figures["overrange_flags"], 1)
+        self.assertAlmostEqual(figures["gain_mv_ns"], 60.0, delta=0.5)
+        self.assertAlmostEqual(figures["trip_ns"], 28.0, delta=0.2)
+        self.assertAlmostEqual(figures["peak_v"], 0.9, places=6)
+
+    def test_abort_without_the_comparator_is_not_counted(self):
+        data = self.sequence()
+        data["ovr"] = np.zeros_like(data["time"])
+        self.assertEqual(tacmeas.tb_figures(data, 3.3, 1.2)["overrange_flags"], 0)
+
+    def test_late_trip_is_not_counted(self):
+        figures = tacmeas.tb_figures(self.sequence(trip_delay_ns=55.0), 3.3, 1.2)
+        self.assertEqual(figures["overrange_flags"], 0)
+
+
+class Files(unittest.TestCase):
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "x.dat")
+            time = np.linspace(0, 1, 5)
+            write_wrdata(path, time, [time * 2, -time])
+            data = tacmeas.read_wrdata(path, ["a", "b"])
+            self.assertTrue(np.allclose(data["a"], time * 2))
+            self.assertTrue(np.allclose(data["b"], -time))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.read_wrdata("/nonexistent/tb.dat", ["a"])
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.read_wrdata(os.path.join(CASES, "garbled.dat"), ["a", "b"])
+
+    def test_wrong_column_count_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.read_wrdata(os.path.join(CASES, "three_columns.dat"), ["a", "b"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,91 @@
+# ginger-ramp
+
+ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for an automotive LiDAR receiver. A start edge and a stop edge become a differential voltage of 60 mV/ns, 1.2 V at the 20 ns full scale, which an external 10-bit ADC samples. It follows the SiGe BiCMOS TAC of Acconcia et al., "A 1.9 ps-rms Precision Time-to-Amplitude Converter With 782 fs LSB and 0.79%-rms DNL" (IEEE Transactions on Instrumentation and Measurement, 2023, Section III): two conversion currents from one reference integrate on two cap_cmim capacitors, each around its own single-ended folded-cascode OTA, so that no common-mode loop has to recover when the charged capacitors are shorted at reset. The analog circuit runs on 3.3 V sg13_hv MOS and npn13G2, and a SystemVerilog state machine at 1.2 V sequences it. The macro is duty-cycled between laser frames, so it wakes from power-down to a valid conversion within 1 us.
+
+```
+ start_p/n --> tac_rx --+                                       +--> tac_orcomp --ovr--+
+                        +--> tac_ctrl --st,sp--> tac_integrator -+ intp, intn           |
+ stop_p/n  --> tac_rx --+      ^  |                 ^   ^        +--> tac_buffer --> outp, outn (ADC)
+                               |  +--ovr (forced stop) <-----------------------------+     ^ vcm
+ iref 20 uA --> tac_mirror --i_p, i_n, replicas, bias, vref, vth --> every block
+ 1.2 V logic: tac_fsm (clk, rst_n, en, reset_tac, strobe, ready, overrange)
+              <--> tac_ctrl level shifters (arm, clr, pd, boost / started, stopped, ovr_lv)
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads), simulated in ngspice 45 by `signoff sim signoff/tac.toml BENCH --corner tt_3v3_27` on 2026-12-20, on the circuits of the commit that carries this table. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows not met are listed in `signoff/pending` with their reasons.
+
+| Row | Bench | Limit | tt_3v3_27 | State |
+|---|---|---|---|---|
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 57.6 mV/ns | met |
+| Valid conversions flagged | tb | 3 | 3 | met |
+| Over-range aborts | tb | 1 | 0 | open |
+| Active power | tb | 26 mW | 17.1 mW | met |
+| Conversion gain | inl | 48 to 72 mV/ns | see `signoff/pending` | |
+| Integral nonlinearity | inl | 0.1% FS | see `signoff/pending` | open |
+| Jitter at 19 ns | noise | 8 ps | 8.83 ps | open |
+| Reset settling | reset | 40 ns | see `signoff/pending` | |
+| Wake-up gain error | wake | 1% | see `signoff/pending` | open |
+| Power-down current (ff_3v6_125) | pd | 5 uA | 0.32 uA | met |
+| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | met |
+| Phase margin, integrator | stab | 60 deg | 71.1 deg | met |
+| Phase margin, buffer | stab | 60 deg | 75.4 deg | met |
+| Phase margin, common-mode loop | stab | 60 deg | 91.7 deg | met |
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vdda, vssa | supply | 3.0 to 3.6 V | Analog supply and ground |
+| vddd, vssd | supply | 1.08 to 1.32 V | Logic supply and ground |
+| start_p, start_n, stop_p, stop_n | input | differential | Edges through 50 ohm, 100 ps 10-90%, common mode 1.2 V, 200 mV on each pin |
+| iref | input | analog | 20 uA sunk by the macro, clamped to vssa in power-down |
+| vcm | input | analog | The ADC's common mode, 0.6 V |
+| outp, outn | output | analog | -0.6 V (0 ns) to +0.6 V (20 ns) differential about vcm |
+| clk, rst_n | input | 1.2 V | 200 MHz clock, asynchronous reset |
+| en | input | 1.2 V | Enable, low is power-down |
+| reset_tac | input | 1.2 V | The ADC has taken the sample |
+| strobe, ready, overrange | output | 1.2 V | Valid result in hold, armed, last conversion aborted |
+
+## Set-up
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. On a fresh machine, install the rest with:
+
+```
+make setup
+```
+
+## Test
+
+The test command runs the unit tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`:
+
+```
+make test
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the test command accepts it. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make setup` | Installs the system and Python packages that the build and benches use |
+| `make cosim` | Builds the state machine into a Verilator library for d_cosim |
+| `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
+| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `pd`, `rx`) at `CORNER` |
+| `make test` | Unit tests and sign-off of every configuration |
+| `make core`, `make extract`, `make model`, `make pnr` | Not built yet; each says so and exits non-zero |
+
+Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (process, vdda, temperature). Slow corners take the slow passives and HBT, fast corners the fast ones.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit file per block, and `tac_top.sp`, which joins them |
+| logic/ | The state machine and its d_cosim wrapper |
+| benches/ | ngspice decks, their shared harness and the measurement scripts |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | Unit tests of the measurements and their input cases |
+| doc/ | Design review, design failures and the datasheet |

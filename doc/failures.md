@@ -1,0 +1,65 @@
+# Design failures
+
+Each entry is a failure met while the first whole circuit was brought up, with its cause and the fix. Open entries say so.
+
+## tac_ctrl
+
+**The switch drivers inverted st and sp.** The driver had three inverters on the st side, so st rose when the latch cleared. The driver now has two inverters on the true side and a transmission gate with one inverter on the complement side.
+
+**Start and stop paths differed by 100 ps.** qstart also loads the stop flip-flop and the over-range gate, while qstop loaded nothing. A dummy transmission gate and NAND input now load qstop the same way, which leaves 50 ps of constant offset.
+
+## tac_rx
+
+**The CML-to-CMOS stage never switched.** Its nMOS pair took the collector levels near vdda, so its tail sat at 2.2 V and the output could not fall below the inverter threshold. The collector currents are now folded by pMOS diodes into a push-pull output, which swings rail to rail.
+
+**The off-side collector floated above vdda.** With no current, the pMOS diode load was left to leakage and charge coupling. A 10 uA bleed on each collector keeps both sides biased.
+
+**Delay is 0.6 to 0.75 ns, not the planned 400 ps.** Start and stop receivers are identical, so the delay is an offset. Still open.
+
+## tac_orcomp
+
+**No hysteresis with cross-coupled loads smaller than the diodes.** Positive feedback only sets hysteresis when the cross-coupled pair is wider than the diode loads. The pair is now 1.2 times the diode (13 mV of hysteresis).
+
+**The forced stop came 2.9 ns after the threshold crossing.** A 40 uA tail with large load devices was slow on a 30 mV/ns ramp. A 60 uA tail with smaller loads brings it to 2.4 ns within the 0.7 mW budget.
+
+## tac_mirror
+
+**A wide single-finger MOS lost current.** A 120 um device gave 10% less than 12 times the 10 um unit. Scaled devices now use the unit finger width with ng fingers.
+
+**Wake-up stalled at the typical corner.** The 12 pF filter, reached through its resistor, drew most of the reference current, and the boost chain ran through slow 20 uA lines. The filter resistors now open during boost, the boost diodes are fed directly, and a gated start-up injector charges the iref pin.
+
+**Turning off the boost feeder kicked the reference by 300 mV.** The feeder is now switched at its gates, and the filter reconnects about 50 ns after boost falls.
+
+**The pMOS boost at ten times the reference could not settle in 400 ns.** The pMOS gate line swings 1.57 V from the rail with low gm. It now boosts at twenty times.
+
+**Wake-up at the slow corners is 0.6 to 1.9% off at 800 ns.** Series stacks leave cascodes in triode at vdda 3.0 V. Still open.
+
+## tac_integrator
+
+**Pedestal over 60 mV at ss_3v0_125.** The CMOS reset switch was 133 ohm there, and its pMOS added capacitance. An nMOS-only switch of 100 um gives 40 ohm at the typical corner.
+
+**The outputs kicked by 0.25 V at start.** The reset switch's channel charge was dumped when stb fell. Half-size dummy switches driven by st now absorb it.
+
+**Reset undershoot of 12 to 39 mV with ringing.** The tail current exceeded the folding current, so the folding node collapsed with the pair fully steered. The folding sources now carry 260 uA against a 240 uA tail.
+
+**OTA gain is 64 to 68 dB, not 70 dB.** At vdda 3.0 V the folding sources and the mirror sit near 0.35 V. Held-value linearity stays far inside the row. Still open.
+
+**A stop kicks intp by 0.1 V for about 1 ns.** Main and replica currents are steered at slightly different moments. Still open.
+
+## tac_buffer
+
+**The outputs latched at vdda at the first operating point.** The folded cascode's inputs were swapped, which gave positive feedback. They are now the right way round.
+
+**Plain Miller compensation gave 50 degrees.** The output nMOS gate behind the floating class-AB pair adds a pole. Cascode compensation with a series resistor now gives 75 to 78 degrees.
+
+**C_F across R_F left a slow tail after reset.** The parasitic capacitance at the inverting node forms a step response of 1 + (Cp/C_F)exp(-t/(R_F C_F)). A matching R_F and C_F network ahead of each non-inverting input, with a dummy for Cp, cancels it (61 ns and 11.8 mV without it, 33 ns and 3.7 mV with it).
+
+**Hold noise is 477 uV, about three times its budget.** The noise peaks near 300 MHz, above the loop bandwidth, at the compensation and class-AB nodes. Still open.
+
+**The common mode needs 1.4 us to settle after enable.** A 10 uA error amplifier slews 6 pF, the cascode bias lines are weak, and the compensation zero misses the R_F C_F pole. Still open.
+
+## Whole circuit and benches
+
+**The whole-circuit operating point failed with the state machine in d_cosim.** d_cosim outputs read zero at the DC point, so the macro was solved powered up and not cleared, where the operating point does not converge. The cosimulation wrapper now sends pd and clr inverted and the deck inverts them back, so the DC point sees them asserted, as after rst_n.
+
+**Bench control loops lost their variable names.** ngspice reads `$name.c` as one variable. The receiver bench names each vector explicitly.
