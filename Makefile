@@ -5,7 +5,7 @@ CONFIG := signoff/tac.toml
 COSIM := build/cosim/tac_fsm_cosim.so
 PYTHON ?= python3
 
-.PHONY: all setup cosim tb inl reset stab wake noise pd rx test signoff core extract model pnr clean
+.PHONY: all setup cosim tb inl reset stab wake noise pd rx test signoff plots core extract model pnr clean
 
 all: cosim
 
@@ -36,6 +36,10 @@ test: $(COSIM)
 
 signoff: $(COSIM)
 	bash scripts/signoff_all.sh
+
+# datasheet plots from the typical-corner runs of tb, inl and reset
+plots:
+	$(PYTHON) scripts/plots.py
 
 core extract model pnr:
 	@echo "make $@: not built yet; it stands in signoff/pending"

@@ -10,7 +10,7 @@ xp0 stopp0 stopn0 stopp stopn bench_edge at=2020n
 
 .control
 save time v(outp) v(outn) v(clr) v(xtac.ovr) v(vdda)
-tran 0.2n 2460n uic
+tran 0.2n 2620n uic
 wrdata reset.dat v(outp) v(outn) v(clr) v(xtac.ovr) v(vdda)
 .endc
 .end

@@ -15,9 +15,9 @@ def main():
     out = data["outp"] - data["outn"]
     vddd = float(max(data["clr"]))
     baseline = tacmeas.sample(time, out, BASELINE_AT)
-    clear = tacmeas.crossings(time, data["clr"], 0.5 * vddd)
+    clear = [t for t in tacmeas.crossings(time, data["clr"], 0.5 * vddd) if t > BASELINE_AT]
     if len(clear) != 1:
-        raise tacmeas.MeasurementError(f"{len(clear)} clr edges, expected one")
+        raise tacmeas.MeasurementError(f"{len(clear)} clr edges after the baseline, expected one")
     held = tacmeas.sample(time, out, clear[0])
     settle, overshoot = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
 

@@ -1,0 +1,101 @@
+"""Datasheet plots from the typical-corner bench runs
+
+Run `make plots` after `make tb inl reset`. It reads the runs under build/signoff and writes doc/plots/*.png.
+"""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import tacmeas  # noqa: E402
+import tb_post  # noqa: E402
+
+CORNER = "tt_3v3_27"
+OUT = os.path.join("doc", "plots")
+
+
+def run_folder(bench):
+    return os.path.join("build", "signoff", f"tac.sim.{bench}", "spec", bench, CORNER)
+
+
+def save(figure, name):
+    path = os.path.join(OUT, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"plots: wrote {path}")
+
+
+def whole_circuit():
+    data = tacmeas.read_wrdata(os.path.join(run_folder("tb"), "tb.dat"), tb_post.NAMES)
+    time = data["time"] * 1e9
+    window = time > 900
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True)
+    top.plot(time[window], (data["outp"] - data["outn"])[window], label="outp - outn")
+    top.plot(time[window], (data["intp"] - data["vref"])[window], label="intp - vref")
+    top.set_ylabel("V")
+    top.legend(loc="upper left", fontsize=8)
+    bottom.plot(time[window], data["strobe"][window], label="strobe")
+    bottom.plot(time[window], data["overrange"][window] + 1.4, label="overrange (offset 1.4 V)")
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(loc="upper left", fontsize=8)
+    top.set_title("Whole circuit, tb at tt_3v3_27: 5, 15 ns, over-range, 10 ns")
+    save(figure, "tb_tt.png")
+
+
+def linearity():
+    names = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"]
+    data = tacmeas.read_wrdata(os.path.join(run_folder("inl"), "inl.dat"), names)
+    time = data["time"]
+    start = tacmeas.crossings(time, data["start_p"] - data["start_n"], 0.0)
+    stop = tacmeas.crossings(time, data["stop_p"] - data["stop_n"], 0.0)
+    out = data["outp"] - data["outn"]
+    intervals = (np.array(stop) - np.array(start)) * 1e9
+    held = np.array([tacmeas.sample(time, out, edge + 30e-9) for edge in stop])
+    _, _, residual = tacmeas.fit_line(intervals, held)
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(intervals, residual / 1.2 * 100, "o-")
+    axis.axhline(0.1, color="grey", linestyle="--")
+    axis.axhline(-0.1, color="grey", linestyle="--")
+    axis.set_xlabel("interval (ns)")
+    axis.set_ylabel("deviation from best line (% FS)")
+    axis.set_title("Linearity, inl at tt_3v3_27")
+    save(figure, "inl_tt.png")
+
+
+def reset():
+    data = tacmeas.read_wrdata(os.path.join(run_folder("reset"), "reset.dat"),
+                               ["outp", "outn", "clr", "ovr", "vdda"])
+    time = data["time"]
+    out = data["outp"] - data["outn"]
+    baseline = tacmeas.sample(time, out, 1995e-9)
+    clear = [t for t in tacmeas.crossings(time, data["clr"], 0.5 * max(data["clr"])) if t > 1995e-9][0]
+    window = time > clear - 5e-9
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot((time[window] - clear) * 1e9, (out[window] - baseline) * 1e3)
+    axis.axhline(1, color="grey", linestyle="--")
+    axis.axhline(-1, color="grey", linestyle="--")
+    axis.axvline(40, color="grey", linestyle=":")
+    axis.set_ylim(-20, 20)
+    axis.set_xlabel("time after clr (ns)")
+    axis.set_ylabel("outp - outn from baseline (mV)")
+    axis.set_title("Reset from full scale, reset at tt_3v3_27")
+    save(figure, "reset_tt.png")
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    whole_circuit()
+    linearity()
+    reset()
+
+
+if __name__ == "__main__":
+    tacmeas.run(main)
