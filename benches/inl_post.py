@@ -15,10 +15,7 @@ def main():
     data = tacmeas.read_wrdata(os.path.join(folder, "inl.dat"),
                                ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"])
     time = data["time"]
-    start = tacmeas.crossings(time, data["start_p"] - data["start_n"], 0.0)
-    stop = tacmeas.crossings(time, data["stop_p"] - data["stop_n"], 0.0)
-    if len(start) != 10 or len(stop) != 10:
-        raise tacmeas.MeasurementError(f"{len(start)} starts and {len(stop)} stops, expected 10 each")
+    start, stop = tacmeas.edges(data, 10)
 
     # sample the held result where the strobe would fall
     out = data["outp"] - data["outn"]

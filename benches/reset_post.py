@@ -19,13 +19,14 @@ def main():
     if len(clear) != 1:
         raise tacmeas.MeasurementError(f"{len(clear)} clr edges after the baseline, expected one")
     held = tacmeas.sample(time, out, clear[0])
-    settle, overshoot = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
+    settle, overshoot, settled = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
 
     # a full-scale conversion must never reach the over-range threshold
     vdd = float(data["vdda"][-1])
     trips = [t for t in tacmeas.crossings(time, data["ovr"], 0.5 * vdd) if t < clear[0]]
     tacmeas.print_figures({"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3,
-                           "held_v": held, "baseline_v": baseline, "fullscale_trips": len(trips)})
+                           "settled": int(settled), "held_v": held, "baseline_v": baseline,
+                           "fullscale_trips": len(trips)})
 
 
 if __name__ == "__main__":

@@ -78,6 +78,16 @@ def inl_percent(intervals_ns, volts, full_scale_v):
     return slope * 1e3, float(np.max(np.abs(residual))) / full_scale_v * 100.0
 
 
+def edges(data, expected):
+    """Start and stop edge times at the input pins, each list of the expected length."""
+    time = data["time"]
+    start = crossings(time, data["start_p"] - data["start_n"], 0.0)
+    stop = crossings(time, data["stop_p"] - data["stop_n"], 0.0)
+    if len(start) != expected or len(stop) != expected:
+        raise MeasurementError(f"{len(start)} starts and {len(stop)} stops, expected {expected} each")
+    return start, stop
+
+
 def last_before(times, at):
     earlier = [t for t in times if t < at]
     if not earlier:
@@ -171,20 +181,23 @@ def band_variance(frequency, density):
 
 
 def settle_time(time, value, baseline, begin, tolerance):
-    """Time after begin from which value stays within tolerance of baseline, and the overshoot past it."""
+    """Time after begin from which value stays within tolerance of baseline, the overshoot past it, and
+    whether it settled within the run. A run that never settles reports the whole window as its time."""
     window = time >= begin
     if np.count_nonzero(window) < 2:
         raise MeasurementError("settling window holds fewer than two points")
     t = time[window]
     error = value[window] - baseline
     outside = np.nonzero(np.abs(error) > tolerance)[0]
-    if outside.size and outside[-1] == t.size - 1:
-        raise MeasurementError("value has not settled by the end of the run")
-    settled_at = t[outside[-1] + 1] if outside.size else t[0]
+    settled = not (outside.size and outside[-1] == t.size - 1)
+    if not settled:
+        settled_at = t[-1]
+    else:
+        settled_at = t[outside[-1] + 1] if outside.size else t[0]
     # the step comes from above, so overshoot is the excursion below baseline
     direction = np.sign(value[window][0] - baseline) or 1.0
     overshoot = max(0.0, float(np.max(-direction * error)))
-    return float(settled_at - begin), overshoot
+    return float(settled_at - begin), overshoot, settled
 
 
 def print_figures(figures):

@@ -13,10 +13,7 @@ def main():
     data = tacmeas.read_wrdata(os.path.join(folder, "wake.dat"),
                                ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"])
     time = data["time"]
-    start = tacmeas.crossings(time, data["start_p"] - data["start_n"], 0.0)
-    stop = tacmeas.crossings(time, data["stop_p"] - data["stop_n"], 0.0)
-    if len(start) != 2 or len(stop) != 2:
-        raise tacmeas.MeasurementError(f"{len(start)} starts and {len(stop)} stops, expected two each")
+    start, stop = tacmeas.edges(data, 2)
 
     # compare the step of each conversion, per ns of its own interval
     out = data["outp"] - data["outn"]

@@ -3,7 +3,7 @@
 .subckt tac_buffer_rise vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg abp abn pd pdb
 * input network, a copy of the feedback network
 xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
-xcin in inp cap_cmim w=89.5u l=89.5u
+xcin in inp cap_cmim w=126.6u l=126.6u
 xdmf inp vdda vdda vdda sg13_hv_pmos w=120u l=0.5u ad=34.8p as=34.8p pd=240.58u ps=240.58u  ; off copy of the I_f cascode drain
 xdmc inp vdda vdda vdda sg13_hv_pmos w=195.5u l=0.5u ad=56.695p as=56.695p pd=391.58u ps=391.58u  ; off copy of the I_c cascode drain
 
@@ -13,28 +13,28 @@ xm1 f1 fb_amp tail vssa sg13_hv_nmos w=40u l=0.5u ad=11.6p as=11.6p pd=80.58u ps
 xm2 f2 inp tail vssa sg13_hv_nmos w=40u l=0.5u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 
 * folding sources and cascodes
-xm3 f1 bp vdda vdda sg13_hv_pmos w=130u l=1u ad=37.7p as=37.7p pd=260.58u ps=260.58u  ; 130 uA, 50 uA pair plus 80 uA branch
-xm4 f2 bp vdda vdda sg13_hv_pmos w=130u l=1u ad=37.7p as=37.7p pd=260.58u ps=260.58u
+xm3 f1 bp vdda vdda sg13_hv_pmos w=65u l=2u ad=18.85p as=18.85p pd=130.58u ps=130.58u  ; 130 uA, 50 uA pair plus 80 uA branch, 4x the ib density for low gm
+xm4 f2 bp vdda vdda sg13_hv_pmos w=65u l=2u ad=18.85p as=18.85p pd=130.58u ps=130.58u
 xm5 x bpc f1 vdda sg13_hv_pmos w=40u l=0.5u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 xm6 gp bpc f2 vdda sg13_hv_pmos w=40u l=0.5u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 
 * wide-swing cascode mirror
 xm7 x bnc y1 vssa sg13_hv_nmos w=16u l=0.5u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xm8 gn bnc y2 vssa sg13_hv_nmos w=16u l=0.5u ad=4.64p as=4.64p pd=32.58u ps=32.58u
-xm9 y1 x vssa vssa sg13_hv_nmos w=32u l=1u ad=9.28p as=9.28p pd=64.58u ps=64.58u
-xm10 y2 x vssa vssa sg13_hv_nmos w=32u l=1u ad=9.28p as=9.28p pd=64.58u ps=64.58u
+xm9 y1 x vssa vssa sg13_hv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u  ; a denser mirror overshoots the reset step
+xm10 y2 x vssa vssa sg13_hv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 
 * class-AB control
 xm11 gn abp gp vdda sg13_hv_pmos w=16u l=0.5u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xm12 gp abn gn vssa sg13_hv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * output stage
-xm13 out gp vdda vdda sg13_hv_pmos w=80u l=0.4u ad=23.2p as=23.2p pd=160.58u ps=160.58u  ; 150 uA quiescent
-xm14 out gn vssa vssa sg13_hv_nmos w=270u l=0.45u ad=78.3p as=78.3p pd=540.58u ps=540.58u  ; sinks the shift current, near 0.8 mA
+xm13 out gp vdda vdda sg13_hv_pmos w=240u l=0.4u ad=69.6p as=69.6p pd=480.58u ps=480.58u  ; 450 uA quiescent keeps the output pole clear of the loop, gain margin 10 dB
+xm14 out gn vssa vssa sg13_hv_nmos w=810u l=0.45u ad=234.9p as=234.9p pd=1620.58u ps=1620.58u  ; sinks the shift current, near 1.1 mA
 xcc1 ccp f2 cap_cmim w=22u l=22u
 xcc2 ccn y2 cap_cmim w=22u l=22u
-xrc1 out ccp vssa rppd w=2u l=3u
-xrc2 out ccn vssa rppd w=2u l=3u
+xrc1 out ccp vssa rppd w=2u l=1.5u  ; 200 Ohm, a larger value lowers the gain margin
+xrc2 out ccn vssa rppd w=2u l=1.5u
 
 * class-AB bias stacks
 xm15 sp1 sp1 vdda vdda sg13_hv_pmos w=5.3u l=0.4u ad=1.537p as=1.537p pd=11.18u ps=11.18u  ; 1/15 of the output pMOS
@@ -42,11 +42,11 @@ xm16 abp abp sp1 vdda sg13_hv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.5
 xm17 abp bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xm18 sn1 sn1 vssa vssa sg13_hv_nmos w=3.4u l=0.45u ad=0.986p as=0.986p pd=7.38u ps=7.38u  ; 1/80 of the output nMOS
 xm19 abn abn sn1 vssa sg13_hv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xm20 abn bp vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xm20 abn bp vdda vdda sg13_hv_pmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * feedback network
 xrf out fb vssa rppd w=2u l=16.3u  ; 2.15 kOhm
-xcf out fb cap_cmim w=89.5u l=89.5u  ; 12 pF, shift noise corner near 6 MHz
+xcf out fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
 
 * shift current sources
 xm21 sf bf vdda vdda sg13_hv_pmos w=240u l=1u ad=69.6p as=69.6p pd=480.58u ps=480.58u  ; 240 uA fixed part, 24x the 10 uA diode
@@ -72,7 +72,7 @@ cw_gn gn 0 10f
 .subckt tac_buffer_fall vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg abp abn pd pdb
 * input network, a copy of the feedback network
 xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
-xcin in inp cap_cmim w=89.5u l=89.5u
+xcin in inp cap_cmim w=126.6u l=126.6u
 xdmc inp vdda vdda vdda sg13_hv_pmos w=172.5u l=0.5u ad=50.025p as=50.025p pd=345.58u ps=345.58u  ; off copy of the I_c cascode drain
 
 * input pair and tail
@@ -81,40 +81,40 @@ xm1 f1 fb_amp tail vdda sg13_hv_pmos w=80u l=0.4u ad=23.2p as=23.2p pd=160.58u p
 xm2 f2 inp tail vdda sg13_hv_pmos w=80u l=0.4u ad=23.2p as=23.2p pd=160.58u ps=160.58u
 
 * folding sinks and cascodes
-xm3 f1 bn vssa vssa sg13_hv_nmos w=52u l=1u ad=15.08p as=15.08p pd=104.58u ps=104.58u  ; 130 uA, 50 uA pair plus 80 uA branch
-xm4 f2 bn vssa vssa sg13_hv_nmos w=52u l=1u ad=15.08p as=15.08p pd=104.58u ps=104.58u
+xm3 f1 bn vssa vssa sg13_hv_nmos w=26u l=2u ad=7.54p as=7.54p pd=52.58u ps=52.58u  ; 130 uA, 50 uA pair plus 80 uA branch, 4x the bn density for low gm
+xm4 f2 bn vssa vssa sg13_hv_nmos w=26u l=2u ad=7.54p as=7.54p pd=52.58u ps=52.58u
 xm5 x bnc f1 vssa sg13_hv_nmos w=16u l=0.5u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xm6 gn bnc f2 vssa sg13_hv_nmos w=16u l=0.5u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 
 * wide-swing cascode mirror
 xm7 x bpc y1 vdda sg13_hv_pmos w=40u l=0.5u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 xm8 gp bpc y2 vdda sg13_hv_pmos w=40u l=0.5u ad=11.6p as=11.6p pd=80.58u ps=80.58u
-xm9 y1 x vdda vdda sg13_hv_pmos w=80u l=1u ad=23.2p as=23.2p pd=160.58u ps=160.58u
-xm10 y2 x vdda vdda sg13_hv_pmos w=80u l=1u ad=23.2p as=23.2p pd=160.58u ps=160.58u
+xm9 y1 x vdda vdda sg13_hv_pmos w=40u l=1u ad=11.6p as=11.6p pd=80.58u ps=80.58u  ; a denser mirror overshoots the reset step
+xm10 y2 x vdda vdda sg13_hv_pmos w=40u l=1u ad=11.6p as=11.6p pd=80.58u ps=80.58u
 
 * class-AB control
 xm11 gn abp gp vdda sg13_hv_pmos w=16u l=0.5u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xm12 gp abn gn vssa sg13_hv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 
 * output stage
-xm13 out gp vdda vdda sg13_hv_pmos w=80u l=0.4u ad=23.2p as=23.2p pd=160.58u ps=160.58u  ; 150 uA quiescent
-xm14 out gn vssa vssa sg13_hv_nmos w=270u l=0.45u ad=78.3p as=78.3p pd=540.58u ps=540.58u  ; sinks the shift current, near 0.5 mA
+xm13 out gp vdda vdda sg13_hv_pmos w=240u l=0.4u ad=69.6p as=69.6p pd=480.58u ps=480.58u  ; 450 uA quiescent keeps the output pole clear of the loop, gain margin 10 dB
+xm14 out gn vssa vssa sg13_hv_nmos w=810u l=0.45u ad=234.9p as=234.9p pd=1620.58u ps=1620.58u  ; sinks the shift current, near 0.8 mA
 xcc1 ccp y2 cap_cmim w=22u l=22u
 xcc2 ccn f2 cap_cmim w=22u l=22u
-xrc1 out ccp vssa rppd w=2u l=3u
-xrc2 out ccn vssa rppd w=2u l=3u
+xrc1 out ccp vssa rppd w=2u l=1.5u  ; 200 Ohm, a larger value lowers the gain margin
+xrc2 out ccn vssa rppd w=2u l=1.5u
 
 * class-AB bias stacks
 xm15 sp1 sp1 vdda vdda sg13_hv_pmos w=5.3u l=0.4u ad=1.537p as=1.537p pd=11.18u ps=11.18u  ; 1/15 of the output pMOS
 xm16 abp abp sp1 vdda sg13_hv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm17 abp bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm17 abp bn vssa vssa sg13_hv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xm18 sn1 sn1 vssa vssa sg13_hv_nmos w=5.4u l=0.45u ad=1.566p as=1.566p pd=11.38u ps=11.38u  ; 1/50 of the output nMOS
 xm19 abn abn sn1 vssa sg13_hv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xm20 abn bp vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * feedback network
 xrf out fb vssa rppd w=2u l=16.3u  ; 2.15 kOhm
-xcf out fb cap_cmim w=89.5u l=89.5u  ; 12 pF, shift noise corner near 6 MHz
+xcf out fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
 
 * shift current sources
 xm23 sc cmg vdda vdda sg13_hv_pmos w=345u l=1u ad=100.05p as=100.05p pd=690.58u ps=690.58u  ; 15 units of 23 uA
@@ -141,30 +141,47 @@ xb0 ib ib vdda vdda sg13_hv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u 
 xb1 bn ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xb2 bn bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xb3 bnc ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xb4 bnc bnc vssa vssa sg13_hv_nmos w=0.6u l=1u ad=0.174p as=0.174p pd=1.78u ps=1.78u  ; weak diode leaves 0.3 V across the sinks
+xb4 bnc bnc vssa vssa sg13_hv_nmos w=0.6u l=2u ad=0.174p as=0.174p pd=1.78u ps=1.78u  ; weak diode leaves 0.45 V across the sinks
 xb5 bpc bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xb6 bpc bpc vdda vdda sg13_hv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; weak diode leaves 0.3 V across the sources
+xb6 bpc bpc vdda vdda sg13_hv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; weak diode leaves 0.45 V across the sources
+xb7 bpf bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xb8 bpf bpf vdda vdda sg13_hv_pmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u  ; folding source diode, 4x the ib density
+xb9 bnf ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xb10 bnf bnf vssa vssa sg13_hv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; folding sink diode, 4x the bn density
 
 * filtered gate line of the fixed shift current
-xrbf ib bf vssa rppd w=1u l=77u  ; 20 kOhm
-xcbf bf vdda cap_cmim w=51.6u l=51.6u  ; 4 pF, corner near 1.8 MHz
+xrbf ib bf vssa rppd w=1u l=38.5u  ; 10 kOhm
+xcbf bf vdda cap_cmim w=51.6u l=51.6u  ; 4 pF, corner near 4 MHz
+
+* bf filter bypass after wake-up
+* The switch shorts rbf for about 570 ns after pd falls, so cbf charges from the ib diode directly.
+* Charging cbf through rbf would hold ib and every bias line off their values for over a microsecond.
+xd0 pdb dly vssa rppd w=0.5u l=346u  ; 180 kOhm
+xd1 dly vssa cap_cmim w=63.2u l=63.2u  ; 6 pF
+xd2 dlyn dly vdda vdda sg13_hv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; weak inverter limits the crowbar current on the slow edge
+xd3 dlyn dly vssa vssa sg13_hv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xd4 byp pdb vdda vdda sg13_hv_pmos w=1u l=0.4u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xd5 byp dlyn vdda vdda sg13_hv_pmos w=1u l=0.4u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xd6 byp pdb dmid vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xd7 dmid dlyn vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xd8 ib byp bf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * two halves
-xrise vdda vssa intp fbp fbp_amp outp ib bpc bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
-xfall vdda vssa intn fbn fbn_amp outn ib bpc bn bnc bf cmg abpf abnf pd pdb tac_buffer_fall
+xrise vdda vssa intp fbp fbp_amp outp bpf bpc bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
+xfall vdda vssa intn fbn fbn_amp outn ib bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
 
 * common-mode sense
 xrs1 outp cms vssa rppd w=1u l=77u  ; 20 kOhm
 xrs2 outn cms vssa rppd w=1u l=77u
 
 * common-mode error amplifier
-xe0 et ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  ; 10 uA tail puts the loop near 3 MHz
-xe1 ea cms et vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xe2 cmc vcm et vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xe0 et ib vdda vdda sg13_hv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u  ; 20 uA tail slews cz within 150 ns
+xe1 ea cms et vdda sg13_hv_pmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u  ; low gm keeps the loop near 4 MHz
+xe2 cmc vcm et vdda sg13_hv_pmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u
 xe3 ea ea vssa vssa sg13_hv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xe4 cmc ea vssa vssa sg13_hv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xrz cmc cz vssa rppd w=1u l=34u  ; zero on the R_F C_F pole
-xcz cz vssa cap_cmim w=63u l=63u
+xrz cmc cz vssa rppd w=1u l=68u  ; zero on the R_F C_F pole
+xcz cz vssa cap_cmim w=44.6u l=44.6u  ; 3 pF
 
 * shift current control
 xe5 cmg cmc_amp sdeg vssa sg13_hv_nmos w=40u l=1u ad=11.6p as=11.6p pd=80.58u ps=80.58u  ; 50 uA
@@ -179,6 +196,8 @@ xc3 cmg pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xc4 bn pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc5 bnc pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc6 cmc pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xc7 bpf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xc8 bnf pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * estimated wire loads, removed when drawn
 cw_cms cms 0 10f

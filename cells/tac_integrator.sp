@@ -70,22 +70,34 @@ xrpd2 vgp st vgp vssa sg13_hv_nmos w=50u l=0.45u ng=8 ad=7.25p as=9.062p pd=52.3
 xrnd1 intn st intn vssa sg13_hv_nmos w=50u l=0.45u ng=8 ad=7.25p as=9.062p pd=52.32u ps=65.4u
 xrnd2 vgn st vgn vssa sg13_hv_nmos w=50u l=0.45u ng=8 ad=7.25p as=9.062p pd=52.32u ps=65.4u
 
+* dump node buffer
+* In hold the four currents are dumped into one node held at vref, so that every
+* mirror output stays near its reset voltage and its cascode lines are not kicked
+* when the currents return. The buffer only carries the few uA by which the
+* sourced and sunk pairs differ.
+xdt dtail vbn vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u  ; 20 uA copy of the bias unit
+xd1 dmir vref dtail vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xd2 dump dump dtail vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xd3 dmir dmir vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xd4 dump dmir vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
+xdc dump vssa cap_cmim w=25.8u l=25.8u  ; 1 pF takes the switching edges
+
 * steer i_n and i_pr
 * The replica switch's channel charge lands on intp at stop and lifts it by about
 * 0.1 V for 1 ns. It is kept narrow, and a dummy on the opposite phase takes most
 * of the charge back.
 xsn1 vgp spb i_n vssa sg13_hv_nmos w=6u l=0.45u ad=1.74p as=1.74p pd=12.58u ps=12.58u  ; small for low injection, 0.15 V drop
-xsn2 i_n spb vdda vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u  ; holds i_n near vdda in hold
+xsn2 dump sp i_n vssa sg13_hv_nmos w=6u l=0.45u ad=1.74p as=1.74p pd=12.58u ps=12.58u  ; same drop as xsn1
 xsr1 intp sp i_pr vdda sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u  ; 0.1 V drop at 240 uA, the replica's own compliance limits first
 xsr1d intp spb intp vdda sg13_hv_pmos w=3u l=0.4u ad=0.87p as=0.87p pd=6.58u ps=6.58u  ; under a fifth of xsr1, sized on the kick at ff_3v6_125
-xsr2 i_pr sp vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; holds i_pr near vssa in hold
+xsr2 dump spb i_pr vdda sg13_hv_pmos w=16u l=0.4u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u  ; same drop as xsr1
 
 * steer i_p and i_nr
 xsp1 vgn sp i_p vdda sg13_hv_pmos w=15u l=0.4u ng=2 ad=2.175p as=4.35p pd=15.58u ps=31.16u  ; 0.26 V drop, well inside the mirror compliance
-xsp2 i_p sp vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xsp2 dump spb i_p vdda sg13_hv_pmos w=15u l=0.4u ng=2 ad=2.175p as=4.35p pd=15.58u ps=31.16u  ; same drop as xsp1
 xsq1 intn spb i_nr vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=20.58u  ; keeps i_nr 0.55 V above vssa at vref - 0.9 V
 xsq1d intn sp intn vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; dummy for xsq1, sized on the kick at ff_3v6_125
-xsq2 i_nr spb vdda vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xsq2 dump sp i_nr vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=20.58u  ; same drop as xsq1
 
 * estimated wire loads, removed when drawn
 cw_intp intp 0 30f
@@ -99,4 +111,5 @@ cw_i_n i_n 0 10f
 cw_i_p i_p 0 10f
 cw_i_pr i_pr 0 10f
 cw_i_nr i_nr 0 10f
+cw_dump dump 0 30f
 .ends tac_integrator

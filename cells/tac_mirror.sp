@@ -58,14 +58,14 @@ xp_c i_p pcas np_c vdda sg13_hv_pmos w=288u l=1u ng=12 ad=83.52p as=83.52p pd=57
 xnbf_r vdda nbf_s vssa rppd w=2u l=115u b=0
 xnbf nbf_c pgr nbf_s vdda sg13_hv_pmos w=12u l=2u ad=3.48p as=3.48p pd=24.58u ps=24.58u                   ; unit copy of the pMOS diode
 xnbfc ncasb pcas nbf_c vdda sg13_hv_pmos w=24u l=1u ad=6.96p as=6.96p pd=48.58u ps=48.58u
-xnbx ncasb ngb vssa rppd w=1u l=48u b=0                                                                  ; 12.5 kohm, 0.25 V cascode offset
+xnbx ncasb ngb vssa rppd w=1u l=63u b=0                                                                  ; 16.5 kohm, 0.33 V keeps the replica and bias sinks off the triode edge
 xnbc ngb ncasb nb_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 xnb nb_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u                        ; bias unit, 20 uA
 
 * pMOS bias line
 xpbf pbf_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xpbfc pcasb ncasb pbf_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
-xpbx pgb pcasb vssa rppd w=1u l=48u b=0
+xpbx pgb pcasb vssa rppd w=1u l=67u b=0                                                                  ; 17.5 kohm, 0.35 V keeps the pMOS replica off the triode edge
 xpbc pgb pcasb pb_c vdda sg13_hv_pmos w=48u l=1u ad=13.92p as=13.92p pd=96.58u ps=96.58u
 xpb pb_c pgb vdda vdda sg13_hv_pmos w=24u l=1u ad=6.96p as=6.96p pd=48.58u ps=48.58u                      ; bias unit, 20 uA
 

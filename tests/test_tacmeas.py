@@ -102,9 +102,10 @@ class Settling(unittest.TestCase):
     def test_exponential_settles_at_the_known_time(self):
         time = np.linspace(0, 100e-9, 100001)
         value = 0.6 * np.exp(-time / 5e-9)
-        settle, overshoot = tacmeas.settle_time(time, value, 0.0, 0.0, 1e-3)
+        settle, overshoot, settled = tacmeas.settle_time(time, value, 0.0, 0.0, 1e-3)
         self.assertAlmostEqual(settle, 5e-9 * math.log(600), delta=2e-12)
         self.assertEqual(overshoot, 0.0)
+        self.assertTrue(settled)
 
     def test_undershoot_counts_as_overshoot(self):
         time = np.linspace(0, 400e-9, 40001)
@@ -113,10 +114,16 @@ class Settling(unittest.TestCase):
         overshoot = tacmeas.settle_time(time, value, 0.0, 0.0, 1e-3)[1]
         self.assertAlmostEqual(overshoot, 2e-3, delta=1e-6)
 
-    def test_unsettled_run_fails(self):
+    def test_unsettled_run_reports_the_whole_window(self):
+        time = np.linspace(0, 1, 11)
+        settle, _, settled = tacmeas.settle_time(time, np.ones(11), 0.0, 0.2, 1e-3)
+        self.assertAlmostEqual(settle, 0.8)
+        self.assertFalse(settled)
+
+    def test_empty_window_fails(self):
         time = np.linspace(0, 1, 11)
         with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.settle_time(time, np.ones(11), 0.0, 0.0, 1e-3)
+            tacmeas.settle_time(time, np.ones(11), 0.0, 2.0, 1e-3)
 
 
 class WholeCircuit(unittest.TestCase):
@@ -159,6 +166,17 @@ class WholeCircuit(unittest.TestCase):
     def test_late_trip_is_not_counted(self):
         figures = tacmeas.tb_figures(self.sequence(trip_delay_ns=55.0), 3.3, 1.2)
         self.assertEqual(figures["overrange_flags"], 0)
+
+
+class Edges(unittest.TestCase):
+    def test_count_must_match(self):
+        time = np.linspace(0, 10, 1001)
+        pulse = np.where((time > 2) & (time < 3), 1.0, -1.0)
+        data = {"time": time, "start_p": pulse, "start_n": -pulse, "stop_p": pulse, "stop_n": -pulse}
+        start, stop = tacmeas.edges(data, 1)
+        self.assertAlmostEqual(start[0], 2.0, delta=0.01)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.edges(data, 2)
 
 
 class Files(unittest.TestCase):
