@@ -1,5 +1,7 @@
 ginger-ramp loop stability at the IDLE operating point
 .include cells/tac_top.sp
+* a weak shunt on every node lets the operating point converge at ff_3v6_m40
+.option rshunt=1e12
 
 * supplies, reference and ADC load
 vvdda vdda 0 {vdd}

@@ -32,7 +32,11 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The pMOS boost at ten times the reference could not settle in 400 ns.** The pMOS gate line swings 1.57 V from the rail with low gm. It now boosts at twenty times.
 
-**Wake-up at the slow corners is 0.6 to 1.9% off at 800 ns.** Series stacks leave cascodes in triode at vdda 3.0 V. Still open.
+**Wake-up at the slow corners was 0.6 to 1.9% off at 800 ns.** The nMOS boost diode at ten times the reference left its gate line 15 mV low at ss_3v0_125, and the RC that delays the filter's reconnection also delayed its opening. The nMOS boost now runs at twenty times, the filter switch is driven by a NOR of boost and its delayed copy, and the boost feeder's cascode uses the reference's cascode unit. Every corner settles within 0.18% by 800 ns.
+
+**Supply sensitivity of i_p reaches 1000 ppm at ss_3v0_125.** The drain of the pMOS feeder cascode follows vdda and is in triode at 3.0 V. Every cascode fix tried slowed the wake-up at ss_3v0_125, so none was kept. Still open as a diagnostic, with no row on it.
+
+**Replicas lost 20% of their current after reset.** In hold the replicas were dumped to a rail, so their outputs stepped by 1.5 V at reset and kicked the shared cascode gate lines, and the replica devices sat 16 to 60 mV from triode. The replica cascode offsets are now larger (0.33 and 0.35 V), and the integrator keeps every output near its working voltage in hold (below).
 
 ## tac_integrator
 
@@ -44,7 +48,11 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **OTA gain is 64 to 68 dB, not 70 dB.** At vdda 3.0 V the folding sources and the mirror sit near 0.35 V. Held-value linearity stays far inside the row. Still open.
 
-**A stop kicks intp by 0.1 V for about 1 ns.** Main and replica currents are steered at slightly different moments. Still open.
+**A stop kicked intp by 0.1 V for about 1 ns.** The 40 um pMOS replica switch dumped its channel charge onto intp when sp rose. A 16 um switch with a 3 um pMOS dummy on intp and a 1.5 um nMOS dummy on intn bring the worst excursion to 19 mV.
+
+**Reset undershoot of 7.6 to 16.6 mV at the fast corners.** With a 240 uA tail and 260 uA folding sources, one cascode branch fell to 20 uA during the reset slew. The tail is now 180 uA.
+
+**intp - intn was 77 mV low 20 ns after reset, and settled only after 200 ns.** The stopped currents went to the rails, so the mirror's outputs swung by up to 1.5 V in hold and their cascode lines recovered slowly at reset. In hold all four currents now flow into one dump node held at vref by a small follower, through switches that copy the integrating ones, so every mirror output stays within 25 mV of its working voltage. The error 30 ns after reset is under 0.4 mV at every corner.
 
 ## tac_buffer
 
@@ -54,9 +62,11 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **C_F across R_F left a slow tail after reset.** The parasitic capacitance at the inverting node forms a step response of 1 + (Cp/C_F)exp(-t/(R_F C_F)). A matching R_F and C_F network ahead of each non-inverting input, with a dummy for Cp, cancels it (61 ns and 11.8 mV without it, 33 ns and 3.7 mV with it).
 
-**Hold noise is 477 uV, about three times its budget.** The noise peaks near 300 MHz, above the loop bandwidth, at the compensation and class-AB nodes. Still open.
+**Hold noise was 477 uV, about three times its budget.** A complex pole pair near 300 MHz left a 5.6 dB gain margin behind a 78 degree phase margin, and the noise peaked there. The output stage is now three times wider, the compensation resistor is 200 ohm, C_F is 24 pF and the folding sources and mirrors run denser. The buffer alone gives 284 uV at the typical corner, 306 uV at ss_3v0_125.
 
-**The common mode needs 1.4 us to settle after enable.** A 10 uA error amplifier slews 6 pF, the cascode bias lines are weak, and the compensation zero misses the R_F C_F pole. Still open.
+**The common mode needed 1.4 us to settle after enable.** The bias filter on the fixed shift current charged through its resistor with a 110 ns time constant and held every bias line, a 10 uA error amplifier slewed 6 pF, and the compensation zero missed the R_F C_F pole. A switch now shorts the filter resistor for about 570 ns after pd falls, and the error amplifier has a 20 uA tail and 3 pF. The buffer wakes in 840 ns at the typical corner. At the ss corners the mirror's bias current still drifts, and the buffer needs 1.1 to 2.7 us there. Still open.
+
+**Reset overshoot of 4.2 mV at ff_3v6_125 in the buffer alone.** Still open.
 
 ## Whole circuit and benches
 
