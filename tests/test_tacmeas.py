@@ -194,10 +194,12 @@ class Files(unittest.TestCase):
             tacmeas.read_wrdata("/nonexistent/tb.dat", ["a"])
 
     def test_garbled_file_fails(self):
+        self.assertTrue(os.path.exists(os.path.join(CASES, "garbled.dat")))
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.read_wrdata(os.path.join(CASES, "garbled.dat"), ["a", "b"])
 
     def test_wrong_column_count_fails(self):
+        self.assertTrue(os.path.exists(os.path.join(CASES, "three_columns.dat")))
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.read_wrdata(os.path.join(CASES, "three_columns.dat"), ["a", "b"])
 
