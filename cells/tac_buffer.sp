@@ -1,11 +1,11 @@
 * tac_buffer output buffer
 
-.subckt tac_buffer_rise vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg abp abn pd pdb
+.subckt tac_buffer_rise vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg cmf abp abn pd pdb
 * input network, a copy of the feedback network
 xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
 xcin in inp cap_cmim w=126.6u l=126.6u
-xdmf inp vdda vdda vdda sg13_hv_pmos w=120u l=0.5u ad=34.8p as=34.8p pd=240.58u ps=240.58u  ; off copy of the I_f cascode drain
-xdmc inp vdda vdda vdda sg13_hv_pmos w=195.5u l=0.5u ad=56.695p as=56.695p pd=391.58u ps=391.58u  ; off copy of the I_c cascode drain
+xdmf inp vdda vdda vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; off copy of the I_f cascode drain
+xdmc inp vdda vdda vdda sg13_hv_pmos w=109.25u l=0.5u ad=31.6825p as=31.6825p pd=219.08u ps=219.08u  ; off copy of the I_c cascode drains
 
 * input pair and tail
 xm0 tail bn vssa vssa sg13_hv_nmos w=40u l=1u ad=11.6p as=11.6p pd=80.58u ps=80.58u  ; 10x the 10 uA diode
@@ -50,9 +50,11 @@ xcf out fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
 
 * shift current sources
 xm21 sf bf vdda vdda sg13_hv_pmos w=240u l=1u ad=69.6p as=69.6p pd=480.58u ps=480.58u  ; 240 uA fixed part, 24x the 10 uA diode
-xm22 fb bpc sf vdda sg13_hv_pmos w=120u l=0.5u ad=34.8p as=34.8p pd=240.58u ps=240.58u
-xm23 sc cmg vdda vdda sg13_hv_pmos w=391u l=1u ad=113.39p as=113.39p pd=782.58u ps=782.58u  ; 17 units of 23 uA against 15 on the falling side
-xm24 fb bpc sc vdda sg13_hv_pmos w=195.5u l=0.5u ad=56.695p as=56.695p pd=391.58u ps=391.58u
+xm22 fb bpc sf vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; 4 uA/um, a narrow cascode keeps the fb capacitance low
+xm23 sc cmg vdda vdda sg13_hv_pmos w=345u l=1u ad=100.05p as=100.05p pd=690.58u ps=690.58u  ; 15 units of 23 uA as on the falling side, so cmg moves only the common mode
+xm24 fb bpc sc vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u
+xm30 st cmf vdda vdda sg13_hv_pmos w=46u l=1u ad=13.34p as=13.34p pd=92.58u ps=92.58u  ; 2 units on the filtered cmg line
+xm31 fb bpc st vdda sg13_hv_pmos w=23u l=0.5u ad=6.67p as=6.67p pd=46.58u ps=46.58u
 
 * power-down clamps
 xm25 gp pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -69,14 +71,14 @@ cw_gp gp 0 10f
 cw_gn gn 0 10f
 .ends tac_buffer_rise
 
-.subckt tac_buffer_fall vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg abp abn pd pdb
+.subckt tac_buffer_fall vdda vssa in fb fb_amp out bp bt bpc bn bnc bf cmg abp abn pd pdb
 * input network, a copy of the feedback network
 xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
 xcin in inp cap_cmim w=126.6u l=126.6u
-xdmc inp vdda vdda vdda sg13_hv_pmos w=172.5u l=0.5u ad=50.025p as=50.025p pd=345.58u ps=345.58u  ; off copy of the I_c cascode drain
+xdmc inp vdda vdda vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u  ; off copy of the I_c cascode drain
 
 * input pair and tail
-xm0 tail bp vdda vdda sg13_hv_pmos w=100u l=1u ad=29p as=29p pd=200.58u ps=200.58u  ; 10x the 10 uA source
+xm0 tail bt vdda vdda sg13_hv_pmos w=100u l=1u ad=29p as=29p pd=200.58u ps=200.58u  ; 9x the bpt diode
 xm1 f1 fb_amp tail vdda sg13_hv_pmos w=80u l=0.4u ad=23.2p as=23.2p pd=160.58u ps=160.58u  ; low gm/Id for slew rate
 xm2 f2 inp tail vdda sg13_hv_pmos w=80u l=0.4u ad=23.2p as=23.2p pd=160.58u ps=160.58u
 
@@ -118,7 +120,7 @@ xcf out fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
 
 * shift current sources
 xm23 sc cmg vdda vdda sg13_hv_pmos w=345u l=1u ad=100.05p as=100.05p pd=690.58u ps=690.58u  ; 15 units of 23 uA
-xm24 fb bpc sc vdda sg13_hv_pmos w=172.5u l=0.5u ad=50.025p as=50.025p pd=345.58u ps=345.58u
+xm24 fb bpc sc vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u
 
 * power-down clamps
 xm25 gp pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -148,10 +150,18 @@ xb7 bpf bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xb8 bpf bpf vdda vdda sg13_hv_pmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u  ; folding source diode, 4x the ib density
 xb9 bnf ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xb10 bnf bnf vssa vssa sg13_hv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; folding sink diode, 4x the bn density
+xb11 bpt bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xb12 bpt bpt vdda vdda sg13_hv_pmos w=11.2u l=1u ad=3.248p as=3.248p pd=22.98u ps=22.98u  ; own tail diode keeps the pair's kick off ib and bf, 12% wide trims the tail current
 
 * filtered gate line of the fixed shift current
 xrbf ib bf vssa rppd w=1u l=38.5u  ; 10 kOhm
 xcbf bf vdda cap_cmim w=51.6u l=51.6u  ; 4 pF, corner near 4 MHz
+
+* filtered cmg line of the two extra rising units
+* The extra units set part of the differential shift, so a fast cmg step during a reset would appear between the outputs.
+xrcf cmg cmf vssa rppd w=0.5u l=190u  ; 100 kOhm
+xccf cmf vdda cap_cmim w=9.1u l=9.1u  ; 0.12 pF, 12 ns
+xd9 cmg byp cmf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u  ; shorted with rbf during wake-up
 
 * bf filter bypass after wake-up
 * The switch shorts rbf for about 570 ns after pd falls, so cbf charges from the ib diode directly.
@@ -167,8 +177,8 @@ xd7 dmid dlyn vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=
 xd8 ib byp bf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * two halves
-xrise vdda vssa intp fbp fbp_amp outp bpf bpc bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
-xfall vdda vssa intn fbn fbn_amp outn ib bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
+xrise vdda vssa intp fbp fbp_amp outp bpf bpc bn bnc bf cmg cmf abpr abnr pd pdb tac_buffer_rise
+xfall vdda vssa intn fbn fbn_amp outn ib bpt bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
 
 * common-mode sense
 xrs1 outp cms vssa rppd w=1u l=77u  ; 20 kOhm
@@ -193,11 +203,13 @@ xc0 ib pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58
 xc1 bf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc2 bpc pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc3 cmg pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xc10 cmf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc4 bn pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc5 bnc pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc6 cmc pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc7 bpf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc8 bnf pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xc9 bpt pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * estimated wire loads, removed when drawn
 cw_cms cms 0 10f

@@ -1,6 +1,7 @@
 """Datasheet plots from the typical-corner bench runs
 
-Run `make plots` after `make tb inl reset`. It reads the runs under build/signoff and writes doc/plots/*.png.
+Run `make plots` after `make test`, or after `make tb inl reset`. It reads the runs under build/signoff and
+writes doc/plots/*.png.
 """
 
 import os
@@ -21,6 +22,10 @@ OUT = os.path.join("doc", "plots")
 
 
 def run_folder(bench):
+    """The typical-corner run of a bench, from a whole sign-off run if there is one."""
+    whole = os.path.join("build", "signoff", "tac", "spec", bench, CORNER)
+    if os.path.isdir(whole):
+        return whole
     return os.path.join("build", "signoff", f"tac.sim.{bench}", "spec", bench, CORNER)
 
 

@@ -66,7 +66,9 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The common mode needed 1.4 us to settle after enable.** The bias filter on the fixed shift current charged through its resistor with a 110 ns time constant and held every bias line, a 10 uA error amplifier slewed 6 pF, and the compensation zero missed the R_F C_F pole. A switch now shorts the filter resistor for about 570 ns after pd falls, and the error amplifier has a 20 uA tail and 3 pF. The buffer wakes in 840 ns at the typical corner. At the ss corners the mirror's bias current still drifts, and the buffer needs 1.1 to 2.7 us there. Still open.
 
-**Reset overshoot of 4.2 mV at ff_3v6_125 in the buffer alone.** Still open.
+**A 1 to 1.5 mV tail after reset kept the fast corners out of the 1 mV band for 100 ns.** Three causes added up. The falling half's tail took its gate from ib while its drain swung with intn, which kicked ib and, through the shift-current filter, the fixed shift. The rising half had 17 common-mode units against 15 on the falling half, so part of every common-mode correction appeared between the outputs. The shift cascodes' drain charge returned through R_F C_F. The falling tail now has its own diode, both halves carry 15 units with the 2 extra shift units on a filtered copy of the common-mode line, and the shift cascodes are half as wide. The whole chain settles in 20 to 29 ns.
+
+**Reset overshoot of 2.4 mV at ff_3v6_125.** The falling half runs past its target as it comes out of slewing. More compensation on that half fixes it there but slows the settling at ss_3v0_125 past its band. Still open.
 
 ## Whole circuit and benches
 
