@@ -14,30 +14,30 @@ ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for 
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads), simulated in ngspice 45 by `signoff run signoff/tac.toml` on 2026-12-20 on the circuits of commit ff86c93. The stability rows at ff_3v6_m40 come from `signoff sim signoff/tac.toml stab --corner ff_3v6_m40` on the same circuits, after the stability deck gained a 1 TOhm node shunt that lets its operating point converge there. The worst corner is named for each row. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows not met are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads), simulated in ngspice 45 by `.ci/run` (`signoff run signoff/tac.toml`) in a fresh clone of commit ab49f40 on 2026-12-20. The worst corner is named for each row. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows not met are listed in `signoff/pending` with their reasons.
 
 | Row | Bench | Limit | Typical | Worst (corner) | State |
 |---|---|---|---|---|---|
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.7 mV/ns | 54.1 (ss_3v0_125) to 66.4 (ff_3v6_m40) | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.8 mV/ns | 54.1 (ss_3v0_125) to 66.5 (ff_3v6_m40) | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | met |
 | Active power | tb | 26 mW | 19.0 mW | | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.7 mV/ns | 54.2 (ss_3v0_125) to 66.4 (ff_3v6_m40) | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.6 to 59.9 mV/ns | | met |
-| Integral nonlinearity | inl | 0.1% FS | 0.023% FS | 0.031% FS (ff_3v6_125) | met |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 6.07 ps | 7.25 ps (ss_3v0_125) | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 6.07 ps | | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 22.5 ns | 116 ns (ff_3v6_125) | open |
-| Reset overshoot | reset | 2 mV | 0.01 mV | 3.93 mV (ff_3v6_125) | open |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.8 mV/ns | 54.2 (ss_3v0_125) to 66.4 (ff_3v6_m40) | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.7 to 59.9 mV/ns | | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.025% FS | 0.035% FS (ff_3v6_125) | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 6.11 ps | 7.27 ps (ss_3v0_125) | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 6.11 ps | | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 24.0 ns | 29.0 ns (ss_3v0_125) | met |
+| Reset overshoot | reset | 2 mV | 0 mV | 2.42 mV (ff_3v6_125) | open |
 | Wake-up gain error at 1 us | wake | 1% | 0.019% | 0.23% (ss_3v0_m40) | met |
-| Power-down current on vdda | pd | 5 uA | | 0.42 uA (ff_3v6_125) | met |
+| Power-down current on vdda | pd | 5 uA | | 0.39 uA (ff_3v6_125) | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | met |
-| Phase margin, integrator | stab | 60 deg | 72.3 deg | 71.0 deg (ss_3v0_m40) | met |
-| Phase margin, buffer | stab | 60 deg | 72.5 deg | 66.0 deg (ff_3v6_125) | met |
-| Phase margin, common-mode loop | stab | 60 deg | 68.6 deg | 66.1 deg (ff_3v6_m40) | met |
+| Phase margin, integrator | stab | 60 deg | 71.9 deg | 70.5 deg (ss_3v0_m40) | met |
+| Phase margin, buffer | stab | 60 deg | 72.8 deg | 65.4 deg (ff_3v6_125) | met |
+| Phase margin, common-mode loop | stab | 60 deg | 67.8 deg | 65.8 deg (ff_3v6_m40) | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors | reset | 0 | | 0 at ff_3v6_m40 and ff_3v6_125 | met |
 
-The jitter estimate at the typical corner splits into 5.95 ps from the hold noise (355 uV rms at the output), 1.16 ps from the conversion currents and 0.13 ps from each receiver. The model, logic bench and place-and-route rows are not built yet.
+The jitter estimate at the typical corner splits into 5.99 ps from the hold noise (358 uV rms at the output), 1.16 ps from the conversion currents and 0.22 ps from each receiver. Active power reaches 23.5 mW at ff_3v6_m40, where the limit does not apply. The model, logic bench and place-and-route rows are not built yet.
 
 ## Ports
 

@@ -37,7 +37,7 @@ The reference design integrates on a 5 V process around a 1.9 V bandgap level wi
 
 ## Results
 
-The results at every corner, with the state of each row, are in the README's table and in `signoff/pending`. The plots below were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl and reset.
+The results at every corner, with the state of each row, are in the README's table and in `signoff/pending`. The plots below were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl and reset in the `.ci/run` of commit ab49f40 on 2026-12-20.
 
 ![Whole-circuit sequence](plots/tb_tt.png)
 
