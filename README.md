@@ -39,6 +39,21 @@ Every figure below is from the schematic (transistors with junction areas and es
 
 The jitter estimate at the typical corner splits into 5.99 ps from the hold noise (358 uV rms at the output), 1.16 ps from the conversion currents and 0.22 ps from each receiver. Active power reaches 23.5 mW at ff_3v6_m40, where the limit does not apply. The model, logic bench and place-and-route rows are not built yet.
 
+## Run time
+
+CPU time of one run of each bench at tt_3v3_27, measured with `/usr/bin/time` around `signoff sim signoff/tac.toml BENCH --corner tt_3v3_27` on commit 0abd407 on 2026-12-20, with several benches running at once. A whole `signoff run` runs each bench at the five corners, inl also at four mismatch samples and reset also at 3.0 V on the two fast corners, in about 125 CPU-minutes, which took 20 minutes on 8 cores in `.ci/run`.
+
+| Bench | CPU time for one run |
+|---|---|
+| tb | 5.6 min |
+| inl | 5.1 min (mean of the nominal run and four mismatch samples) |
+| reset | 3.9 min (mean of the run and its 3.0 V variant) |
+| wake | 3.0 min |
+| noise | 1.5 min |
+| stab | 1.4 min |
+| rx | 1.1 min |
+| pd | 0.4 min |
+
 ## Ports
 
 | Port | Direction | Domain | Description |
