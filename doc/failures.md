@@ -75,3 +75,13 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 **The whole-circuit operating point failed with the state machine in d_cosim.** d_cosim outputs read zero at the DC point, so the macro was solved powered up and not cleared, where the operating point does not converge. The cosimulation wrapper now sends pd and clr inverted and the deck inverts them back, so the DC point sees them asserted, as after rst_n.
 
 **Bench control loops lost their variable names.** ngspice reads `$name.c` as one variable. The receiver bench names each vector explicitly.
+
+## Attempts on the open reset overshoot
+
+Each attempt was run on the buffer alone with a full-scale step back to vref after a 300 ns hold, on 2026-12-20. The whole chain gives 2.42 mV at ff_3v6_125 with the committed buffer.
+
+| Attempt | Change | Result at ff_3v6_125 |
+|---|---|---|
+| 1 | Three times wider output stage, denser folding sources and mirrors (the noise fix) | 3.95 mV |
+| 2 | Own diode for the falling tail, trimmed 1.0, 1.12, 1.18 and 1.25 times | 3.10, 2.64, 2.26 and 1.79 mV, with wake-up slowing to 1.4 us at the widest |
+| 3 | Falling-half compensation 1.1 and 1.2 times larger | 1.76 and 0.98 mV, but 0.65 and 1.74 mV left 30 ns after reset at ss_3v0_125 |
