@@ -14,6 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import inl_post  # noqa: E402
+import reset_post  # noqa: E402
 import tacmeas  # noqa: E402
 import tb_post  # noqa: E402
 
@@ -59,14 +61,13 @@ def linearity():
     names = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"]
     data = tacmeas.read_wrdata(os.path.join(run_folder("inl"), "inl.dat"), names)
     time = data["time"]
-    start = tacmeas.crossings(time, data["start_p"] - data["start_n"], 0.0)
-    stop = tacmeas.crossings(time, data["stop_p"] - data["stop_n"], 0.0)
+    start, stop = tacmeas.edges(data, 10)
     out = data["outp"] - data["outn"]
     intervals = (np.array(stop) - np.array(start)) * 1e9
-    held = np.array([tacmeas.sample(time, out, edge + 30e-9) for edge in stop])
+    held = np.array([tacmeas.sample(time, out, edge + inl_post.SAMPLE_AFTER_STOP) for edge in stop])
     _, _, residual = tacmeas.fit_line(intervals, held)
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(intervals, residual / 1.2 * 100, "o-")
+    axis.plot(intervals, residual / inl_post.FULL_SCALE_V * 100, "o-")
     axis.axhline(0.1, color="grey", linestyle="--")
     axis.axhline(-0.1, color="grey", linestyle="--")
     axis.set_xlabel("interval (ns)")
@@ -80,8 +81,9 @@ def reset():
                                ["outp", "outn", "clr", "ovr", "vdda"])
     time = data["time"]
     out = data["outp"] - data["outn"]
-    baseline = tacmeas.sample(time, out, 1995e-9)
-    clear = [t for t in tacmeas.crossings(time, data["clr"], 0.5 * max(data["clr"])) if t > 1995e-9][0]
+    baseline = tacmeas.sample(time, out, reset_post.BASELINE_AT)
+    edges = tacmeas.crossings(time, data["clr"], 0.5 * max(data["clr"]))
+    clear = [t for t in edges if t > reset_post.BASELINE_AT][0]
     window = time > clear - 5e-9
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot((time[window] - clear) * 1e9, (out[window] - baseline) * 1e3)
