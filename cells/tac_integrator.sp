@@ -49,15 +49,20 @@ xmd6 intn pd vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2
 xotap vdda vssa vref vgp_amp intp ib vbpc vbn vbnc tac_integrator_ota
 xotan vdda vssa vref vgn_amp intn ib vbpc vbn vbnc tac_integrator_ota
 
-* conversion capacitors, four units each
-xcp1 intp vgp cap_cmim w=36.5u l=36.5u
-xcp2 intp vgp cap_cmim w=36.5u l=36.5u
-xcp3 intp vgp cap_cmim w=36.5u l=36.5u
-xcp4 intp vgp cap_cmim w=36.5u l=36.5u
-xcn1 intn vgn cap_cmim w=36.5u l=36.5u
-xcn2 intn vgn cap_cmim w=36.5u l=36.5u
-xcn3 intn vgn cap_cmim w=36.5u l=36.5u
-xcn4 intn vgn cap_cmim w=36.5u l=36.5u
+* conversion capacitors, six units a side
+* Magic's cap_cmim generator stops at 30 um, so 29.8 um units: 6 x 1.337 pF = 8.02 pF a side.
+xcp1 intp vgp cap_cmim w=29.8u l=29.8u
+xcp2 intp vgp cap_cmim w=29.8u l=29.8u
+xcp3 intp vgp cap_cmim w=29.8u l=29.8u
+xcp4 intp vgp cap_cmim w=29.8u l=29.8u
+xcp5 intp vgp cap_cmim w=29.8u l=29.8u
+xcp6 intp vgp cap_cmim w=29.8u l=29.8u
+xcn1 intn vgn cap_cmim w=29.8u l=29.8u
+xcn2 intn vgn cap_cmim w=29.8u l=29.8u
+xcn3 intn vgn cap_cmim w=29.8u l=29.8u
+xcn4 intn vgn cap_cmim w=29.8u l=29.8u
+xcn5 intn vgn cap_cmim w=29.8u l=29.8u
+xcn6 intn vgn cap_cmim w=29.8u l=29.8u
 
 * reset switches
 xrp intp stb vgp vssa sg13_hv_nmos w=100u l=0.45u ng=14 ad=14.5p as=16.57p pd=104.1u ps=118.9u  ; 40 ohm, 10 mV drop at 240 uA; a pMOS adds 5x the capacitance per ohm
