@@ -20,11 +20,6 @@ xm8 out vbnc y2 vssa sg13_hv_nmos w=72u l=1.2u ng=10 ad=10.44p as=12.53p pd=74.9
 xm9 y1 x vssa vssa sg13_hv_nmos w=72u l=0.6u ng=10 ad=10.44p as=12.53p pd=74.9u ps=89.88u  ; wide for drain margin, short L keeps the mirror pole high
 xm10 y2 x vssa vssa sg13_hv_nmos w=72u l=0.6u ng=10 ad=10.44p as=12.53p pd=74.9u ps=89.88u
 
-* estimated wire loads, removed when drawn
-cw_f1 f1 0 10f
-cw_f2 f2 0 10f
-cw_x x 0 10f
-cw_out out 0 10f
 .ends tac_integrator_ota
 
 .subckt tac_integrator vdda vssa vref st stb sp spb i_p i_n i_pr i_nr ib pd pdb intp intn vgp vgp_amp vgn vgn_amp
@@ -65,8 +60,8 @@ xcn5 intn vgn cap_cmim w=29.8u l=29.8u
 xcn6 intn vgn cap_cmim w=29.8u l=29.8u
 
 * reset switches
-xrp intp stb vgp vssa sg13_hv_nmos w=100u l=0.45u ng=14 ad=14.5p as=16.57p pd=104.1u ps=118.9u  ; 40 ohm, 10 mV drop at 240 uA; a pMOS adds 5x the capacitance per ohm
-xrn intn stb vgn vssa sg13_hv_nmos w=100u l=0.45u ng=14 ad=14.5p as=16.57p pd=104.1u ps=118.9u
+xrp intp stb vgp vssa sg13_hv_nmos w=99.96u l=0.45u ng=14 ad=14.5p as=16.57p pd=104.1u ps=118.9u  ; 40 ohm, 10 mV drop at 240 uA; a pMOS adds 5x the capacitance per ohm
+xrn intn stb vgn vssa sg13_hv_nmos w=99.96u l=0.45u ng=14 ad=14.5p as=16.57p pd=104.1u ps=118.9u
 
 * half-size dummies
 * They cancel the reset switch charge, which otherwise kicks both OTAs into slewing at start.
@@ -104,17 +99,4 @@ xsq1 intn spb i_nr vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=
 xsq1d intn sp intn vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; dummy for xsq1, sized on the kick at ff_3v6_125
 xsq2 dump sp i_nr vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=20.58u  ; same drop as xsq1
 
-* estimated wire loads, removed when drawn
-cw_intp intp 0 30f
-cw_intn intn 0 30f
-cw_vgp vgp 0 50f
-cw_vgn vgn 0 50f
-cw_vgp_amp vgp_amp 0 5f
-cw_vgn_amp vgn_amp 0 5f
-cw_vref vref 0 20f
-cw_i_n i_n 0 10f
-cw_i_p i_p 0 10f
-cw_i_pr i_pr 0 10f
-cw_i_nr i_nr 0 10f
-cw_dump dump 0 30f
 .ends tac_integrator
