@@ -41,7 +41,27 @@ signoff: $(COSIM)
 plots:
 	$(PYTHON) scripts/plots.py
 
-core extract model pnr:
+# drawn conversion stage, built in a fresh folder because Magic reads stale .mag files
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+core:
+	rm -rf build/core && mkdir -p build/core/work
+	cd build/core/work && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/tac_integrator.tcl > ../magic.log 2>&1 \
+		|| { tail -20 ../magic.log; exit 1; }
+	test -s build/core/work/tac_integrator.gds || { tail -20 build/core/magic.log; echo "make core: no GDS written"; exit 1; }
+	mv build/core/work/tac_integrator.gds build/core/tac_integrator.gds
+	@echo "make core: build/core/tac_integrator.gds"
+
+# extracted netlist of the drawn core
+extract:
+	signoff extract signoff/tac_core.toml tac_integrator
+	@echo "make extract: build/extracted/tac_integrator.spice"
+
+# layout picture for the documentation
+core-plot:
+	klayout -zz -rd gds=build/core/tac_integrator.gds -rd png=doc/plots/tac_integrator_layout.png -r scripts/plot_layout.py
+
+model pnr:
 	@echo "make $@: not built yet; it stands in signoff/pending"
 	@exit 1
 

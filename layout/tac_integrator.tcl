@@ -1,20 +1,14 @@
 # tac_integrator layout
 
-# Every device comes from the kit's generators with its gate contact on top and
-# a guard ring. Source, drain, gate and ring each leave the device as metal2
-# columns, which end on metal3 bars in the channel above or below the row.
-# Vertical metal4 trunks join a net's bars across channels.
-
 load tac_integrator
 snap internal
 
+# The guard ring sits 0.8 um above the gate, not at its minimum, so that the
+# gate's via pad fits under it.
 set guard_space 0.8
 set ring_gap 2.4
-set bar_pitch 1.0
-set devices {}
 set taps {}
 set trunks {}
-set labels {}
 
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -46,6 +40,11 @@ proc stack {x y from to} {
         via $level $x $y $size $metal
     }
 }
+
+# Every device comes from the kit's generators with its gate contact on top and
+# a guard ring. Source, drain, gate and ring each leave the device as metal2
+# columns, which end on metal3 bars in the channel above or below the row.
+# Vertical metal4 trunks join a net's bars across channels.
 
 # record a wire that leaves a device at (x, y) towards a bar of net in direction dir
 proc tap {row net layer x y dir} {

@@ -1,0 +1,41 @@
+"""Integrator reset from full scale, read at the integrator's outputs"""
+
+import os
+
+import tacmeas
+
+TOLERANCE_V = 1e-3
+BEFORE_START_S = 2e-9
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    names = ["intp", "intn", "clr", "start_p", "start_n", "started", "stopped", "ovr_lv"]
+    data = tacmeas.read_wrdata(os.path.join(folder, "core.dat"), names)
+    time = data["time"]
+    out = data["intp"] - data["intn"]
+    vddd = float(max(data["clr"]))
+
+    # the capture latches and the over-range flag must be clear when the start edge comes
+    starts = tacmeas.crossings(time, data["start_p"] - data["start_n"], 0.0)
+    if len(starts) != 1:
+        raise tacmeas.MeasurementError(f"{len(starts)} start edges, expected one")
+    before = starts[0] - BEFORE_START_S
+    for flag in ("started", "stopped", "ovr_lv"):
+        level = tacmeas.sample(time, data[flag], before)
+        if level > 0.5 * vddd:
+            raise tacmeas.MeasurementError(f"{flag} is high ({level:.3g} V) before the start edge")
+
+    # settle from the clr edge back to the baseline held before the start
+    baseline = tacmeas.sample(time, out, before)
+    clear = [t for t in tacmeas.crossings(time, data["clr"], 0.5 * vddd) if t > starts[0]]
+    if len(clear) != 1:
+        raise tacmeas.MeasurementError(f"{len(clear)} clr edges after the start, expected one")
+    held = tacmeas.sample(time, out, clear[0])
+    settle, overshoot, settled = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
+    tacmeas.print_figures({"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3,
+                           "settled": int(settled), "held_v": held, "baseline_v": baseline})
+
+
+if __name__ == "__main__":
+    tacmeas.run(main)
