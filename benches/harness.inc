@@ -1,8 +1,3 @@
-* supplies ramp up in 20 ns, so that runs start from zero without an operating point
-vvdda vdda 0 pwl(0 0 20n {vdd})
-vvddd vddd 0 pwl(0 0 20n {vddd})
-vrefsup refsup 0 pwl(0 0 20n {vdd})
-
 * reference and ADC load
 iiref refsup iref 20u
 vvcm vcmsrc 0 0.6

@@ -1,5 +1,6 @@
 ginger-ramp power-down current
 .include cells/tac_top.sp
+.include benches/ramp.inc
 .include benches/harness.inc
 
 * state machine in OFF

@@ -5,15 +5,16 @@ import os
 import tacmeas
 
 TOLERANCE_V = 1e-3
-BASELINE_AT = 1995e-9
+BASELINE_AT = 15e-9
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = tacmeas.read_wrdata(os.path.join(folder, "reset.dat"), ["outp", "outn", "clr", "ovr", "vdda"])
+    data = tacmeas.read_wrdata(os.path.join(folder, "reset.dat"), ["outp", "outn", "clr", "ovr", "vdda", "started", "stopped", "ovr_lv", "intp", "intn"])
     time = data["time"]
     out = data["outp"] - data["outn"]
     vddd = float(max(data["clr"]))
+    tacmeas.check_idle(data, BASELINE_AT, vddd)
     baseline = tacmeas.sample(time, out, BASELINE_AT)
     clear = [t for t in tacmeas.crossings(time, data["clr"], 0.5 * vddd) if t > BASELINE_AT]
     if len(clear) != 1:

@@ -1,5 +1,6 @@
 ginger-ramp receiver collector-emitter voltages
 .include cells/tac_top.sp
+.include benches/ramp.inc
 .include benches/harness.inc
 
 * power-down until 600 ns, then on with the latches held clear

@@ -88,6 +88,22 @@ def edges(data, expected):
     return start, stop
 
 
+def check_idle(data, before, vddd):
+    """Fail unless started, stopped and ovr_lv all stay low from the start of the run until before.
+
+    A run started from the IDLE operating point can settle with a capture latch set, and its log
+    still reports a converged point.
+    """
+    time = data["time"]
+    window = time < before
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError(f"fewer than two points before {before:g} s")
+    for name in ("started", "stopped", "ovr_lv"):
+        high = data[name][window] > 0.5 * vddd
+        if np.any(high):
+            raise MeasurementError(f"{name} is high at {time[window][high][0]:g} s, before the first edge")
+
+
 def last_before(times, at):
     earlier = [t for t in times if t < at]
     if not earlier:

@@ -2,6 +2,7 @@ ginger-ramp whole-circuit transient with the state machine in d_cosim
 .include cells/tac_top.sp
 .option method=gear reltol=1e-4
 
+.include benches/ramp.inc
 .include benches/harness.inc
 
 * a stray stop in IDLE, conversions of 5 and 15 ns, an unstopped start, then 10 ns

@@ -168,6 +168,32 @@ class WholeCircuit(unittest.TestCase):
         self.assertEqual(figures["overrange_flags"], 0)
 
 
+class Idle(unittest.TestCase):
+    def flags(self, name=None, at=None):
+        time = np.linspace(0, 100e-9, 1001)
+        data = {"time": time}
+        for flag in ("started", "stopped", "ovr_lv"):
+            data[flag] = np.zeros_like(time)
+        if name:
+            data[name][time >= at] = 1.2
+        return data
+
+    def test_quiet_flags_pass(self):
+        tacmeas.check_idle(self.flags(), 50e-9, 1.2)
+
+    def test_each_flag_set_early_fails(self):
+        for name in ("started", "stopped", "ovr_lv"):
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.check_idle(self.flags(name, 0.0), 50e-9, 1.2)
+
+    def test_flag_after_the_first_edge_passes(self):
+        tacmeas.check_idle(self.flags("started", 60e-9), 50e-9, 1.2)
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.check_idle(self.flags(), 0.0, 1.2)
+
+
 class Edges(unittest.TestCase):
     def test_count_must_match(self):
         time = np.linspace(0, 10, 1001)

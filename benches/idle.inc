@@ -1,0 +1,18 @@
+* supplies at their DC values, so that the run starts from the IDLE operating point
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vrefsup refsup 0 {vdd}
+
+* IDLE from sources: powered, no boost, clr until 5 ns, arm one clock later
+* clr is asserted while the point is solved, because each capture latch's slave loop has three DC
+* solutions when nothing forces it. A deck adds its own clr pulses on the node clrpulse.
+vpd pd_lv 0 0
+vboost boost_lv 0 0
+vclridle clr clrpulse pwl(0 {vddd} 5n {vddd} 5.1n 0)
+varm arm 0 pwl(0 0 10n 0 10.1n {vddd})
+
+* hold the switch drives at their IDLE levels while the point is solved
+* Without them the solver fails at every corner: the drives close a loop through the integrator,
+* the comparator and the stop gate. The holds are released when the transient starts.
+.option rshunt=1e12
+.ic v(xtac.st)=0 v(xtac.stb)={vdd} v(xtac.sp)=0 v(xtac.spb)={vdd}
