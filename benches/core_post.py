@@ -21,10 +21,7 @@ def main():
     if len(starts) != 1:
         raise tacmeas.MeasurementError(f"{len(starts)} start edges, expected one")
     before = starts[0] - BEFORE_START_S
-    for flag in ("started", "stopped", "ovr_lv"):
-        level = tacmeas.sample(time, data[flag], before)
-        if level > 0.5 * vddd:
-            raise tacmeas.MeasurementError(f"{flag} is high ({level:.3g} V) before the start edge")
+    tacmeas.check_idle(data, before, vddd)
 
     # settle from the clr edge back to the baseline held before the start
     baseline = tacmeas.sample(time, out, before)

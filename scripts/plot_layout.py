@@ -23,10 +23,9 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
 
 # keep the aspect ratio of the cell
-box = view.box()
+box = view.active_cellview().cell.dbbox()
 height = int(WIDTH * box.height() / box.width())
-view.save_image(TARGET, WIDTH, height)
+view.save_image_with_options(TARGET, WIDTH, height, 0, 0, 0, box, False)
 print(f"plot_layout: wrote {TARGET} ({os.path.getsize(TARGET) // 1024} kB)")
