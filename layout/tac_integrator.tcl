@@ -19,7 +19,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# paint a via of the given size with its two metals around it
+# paint a via and its metals
 proc via {level x y {size 0.2} {metal 0.4}} {
     set below [dict get {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5 6 metal6} $level]
     set above [dict get {1 metal2 2 metal3 3 metal4 4 metal5 5 metal6 6 metal7} $level]
@@ -30,7 +30,7 @@ proc via {level x y {size 0.2} {metal 0.4}} {
     rect via$level [expr {$x - $vh}] [expr {$y - $vh}] [expr {$x + $vh}] [expr {$y + $vh}]
 }
 
-# stack vias from metal level 'from' down or up to level 'to'
+# stack vias between two metals
 proc stack {x y from to} {
     set sizes {1 {0.2 0.4} 2 {0.2 0.3} 3 {0.2 0.4} 4 {0.2 0.4} 5 {0.8 1.8} 6 {1.9 2.4}}
     set low [expr {min($from, $to)}]
@@ -46,12 +46,14 @@ proc stack {x y from to} {
 # columns, which end on metal3 bars in the channel above or below the row.
 # Vertical metal4 trunks join a net's bars across channels.
 
-# record a wire that leaves a device at (x, y) towards a bar of net in direction dir
+# record a wire from a device to its bar
 proc tap {row net layer x y dir} {
     lappend ::taps [list $row $net $layer $x $y $dir]
 }
 
-# place one MOS with its ring's lower left corner at (x, y) and record its taps
+# place a MOS and record its taps
+# The generator centres the device in its ring with the gate 0.095 um low (one
+# poly contact, on top), and spaces the contact columns L + 0.38 um apart.
 proc mos {row name model w l nf x y drain gate source sdir {flip 0}} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     magic::gencell sg13g2::$model $name w $w l $l nf $nf topc 1 botc 0 \
@@ -70,7 +72,7 @@ proc mos {row name model w l nf x y drain gate source sdir {flip 0}} {
     set sign [expr {$flip ? -1 : 1}]
     set bulk [expr {[string match *pmos $model] ? "vdda" : "vssa"}]
 
-    # source and drain columns
+    # route source and drain columns
     set down_columns {}
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$ox + $sign * ($k - $nf / 2.0) * $pitch}]
@@ -89,7 +91,7 @@ proc mos {row name model w l nf x y drain gate source sdir {flip 0}} {
         }
     }
 
-    # gate pad above a column that leaves downwards
+    # put the gate pad over a downward column
     set gx [lindex $down_columns [expr {[llength $down_columns] / 2}]]
     rect metal1 [expr {min($ox, $gx) - 0.15}] [expr {$top + 0.14}] [expr {max($ox, $gx) + 0.15}] [expr {$top + 0.30}]
     rect metal1 [expr {$gx - 0.15}] [expr {$top + 0.14}] [expr {$gx + 0.15}] [expr {$top + 0.70}]
@@ -97,7 +99,7 @@ proc mos {row name model w l nf x y drain gate source sdir {flip 0}} {
     rect via1 [expr {$gx - 0.1}] [expr {$top + 0.45}] [expr {$gx + 0.1}] [expr {$top + 0.65}]
     tap $row $gate metal2 $gx [expr {$top + 0.55}] up
 
-    # ring corner pad on the source side
+    # tap the ring on the source side
     set ry [expr {$sdir eq "up" ? $ry2 : $ry1}]
     rect metal1 [expr {$rx1 - 0.15}] [expr {$ry - 0.15}] [expr {$rx1 + 0.15}] [expr {$ry + 0.15}]
     rect metal2 [expr {$rx1 - 0.15}] [expr {$ry - 0.15}] [expr {$rx1 + 0.15}] [expr {$ry + 0.15}]
@@ -105,7 +107,7 @@ proc mos {row name model w l nf x y drain gate source sdir {flip 0}} {
     tap $row $bulk metal2 $rx1 $ry $sdir
 }
 
-# ring size of a MOS, from the generator's rules
+# size a MOS ring
 proc ring_width {l nf} {
     return [expr {$nf * ($l + 0.38) + 1.02}]
 }
@@ -114,7 +116,7 @@ proc ring_height {w} {
     return [expr {$w + 0.55 + 2 * $::guard_space}]
 }
 
-# place a group of devices on a row, from x to the right
+# place a group from x rightwards
 proc group {row x yc items} {
     foreach item $items {
         lassign $item name model w l nf drain gate source sdir flip
@@ -143,7 +145,8 @@ proc group_height {items} {
     return $height
 }
 
-# mirror a group for the other side: reverse the order, rename the nets and flip odd finger counts
+# mirror a group for the intn side
+# Devices with an odd finger count are flipped, so that drains and sources mirror too.
 proc mirror {items} {
     set swap {f1p f1n f2p f2n xp xn tailp tailn y1p y1n y2p y2n intp intn vgp vgn vgp_amp vgn_amp}
     set result {}
@@ -160,8 +163,8 @@ proc mirror {items} {
     return $result
 }
 
-# Devices, row by row from the array upwards
-# name model w l nf drain gate source source-side flip
+# Devices by row, R1 at the top and R8 on the array
+# Each OTA row is in ABBA order. Item fields: name model w l nf drain gate source source-side flip
 set P sg13_hv_pmos
 set N sg13_hv_nmos
 
@@ -242,6 +245,7 @@ proc unit_x {column} {
 }
 
 # place every unit
+puts "tac_integrator: drawing the capacitor array"
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         box [snap [unit_x $c]]um [snap [lindex $row_bottom $r]]um [snap [unit_x $c]]um [snap [lindex $row_bottom $r]]um
@@ -250,6 +254,8 @@ for {set r 0} {$r < 4} {incr r} {
 }
 
 # tab the core units: row 2 up into channel A, row 1 down into channel C
+# The near tracks carry intp in channel A and intn in channel C, so that each
+# side has one channel where its tabs are the short ones.
 set channel_a [expr {[lindex $row_bottom 2] + $unit}]
 set channel_c [lindex $row_bottom 1]
 set left_edge [expr {$xa - 9.0}]
@@ -279,7 +285,7 @@ foreach r {1 2} {
     }
 }
 
-# tracks, each reaching its own side's edge
+# draw each side's tracks out to its edge
 foreach r {1 2} {
     set base [expr {$r == 2 ? $channel_a : $channel_c}]
     set dir [expr {$r == 2 ? 1 : -1}]
@@ -303,7 +309,7 @@ foreach r {1 2} {
     }
 }
 
-# dummy ring: join plates on both metals, short them, tie to vssa at the top gap
+# join the dummy ring and short its plates
 set ring {}
 for {set c 0} {$c < $columns} {incr c} {lappend ring [list 3 $c]}
 foreach r {2 1 0} {lappend ring [list $r [expr {$columns - 1}]]}
@@ -360,7 +366,7 @@ proc bar_width {net} {
     return [expr {$net in {vdda vssa} ? 1.0 : 0.5}]
 }
 
-# stack bars upwards from y, one per net, and return the next free y
+# stack a channel's bars from y
 proc channel_bars {key nets y} {
     foreach net $nets {
         set width [bar_width $net]
@@ -380,6 +386,7 @@ proc row_height {row} {
     return [expr {$row eq "R8" ? max($height, 27.0) : $height}]
 }
 
+puts "tac_integrator: placing the rows"
 set bars [dict create]
 set row_center [dict create]
 set y [channel_bars R8,down [row_nets R8 down] [expr {$array_top + 6.0}]]
@@ -392,9 +399,8 @@ foreach row $rows next [lrange $rows 1 end] {
         set y [channel_bars $next,down [row_nets $next down] [expr {$y + 0.5}]]
     }
 }
-set top_edge $y
 
-# place the groups: each OTA beside the middle, the reset switches at the array's edges
+# place the groups, the reset switches at the array's corners
 set side_gap 20.0
 foreach row $rows {
     set yc [dict get $row_center $row]
@@ -428,7 +434,8 @@ tap R8 dump metal6 -6.0 [expr {$yc + 12.0}] up
 tap R8 vssa metal5 6.0 [expr {$yc - 13.0}] down
 
 # Trunks
-# Fixed trunks first: the array's edge connections and the supplies.
+# Fixed trunks first: the array's edge connections and the supplies. The dump
+# capacitor's via stacks at x = -6 and 6 um keep other trunks away.
 proc trunk {net x {width 0.44}} {
     lappend ::trunks [list $net $x $width]
 }
@@ -440,7 +447,8 @@ trunk vssa 0.0 2.0
 foreach x {-17.0 17.0} {trunk vdda $x 2.0}
 set reserved {-6.0 6.0}
 
-# every other net with bars in two channels gets one trunk at its leftmost tap
+# give every other net that spans two channels a trunk
+# Each starts at the net's leftmost tap and steps right past any trunk it would touch.
 set bar_keys [dict create]
 foreach key [dict keys $bars] {
     lassign [split $key ,] row dir net
@@ -477,6 +485,7 @@ foreach net [lsort [dict keys $bar_keys]] {
 }
 
 # draw the taps
+puts "tac_integrator: wiring [llength $taps] taps"
 set spans [dict create]
 foreach entry $taps {
     lassign $entry row net layer x y dir
@@ -499,7 +508,7 @@ foreach entry $taps {
     dict lappend spans $net,$row,$dir $x
 }
 
-# draw the bars, reaching their trunks
+# draw the bars out to their trunks
 foreach key [dict keys $bars] {
     lassign [split $key ,] row dir net
     set y [dict get $bars $key]
@@ -512,10 +521,12 @@ foreach key [dict keys $bars] {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $half}]
 }
 
-# draw the trunks with a via on each of their bars
+# draw the trunks and their vias
 foreach entry $trunks {
     lassign $entry net x width
     lassign [trunk_span $net] y1 y2
+
+    # reach down to the array's edge and to the dummy ring
     switch $net {
         intp - intn {set y1 [expr {$array_top + 3.0}]}
         vgp - vgn {set y1 [expr {$array_top + 3.0}]}
@@ -527,9 +538,12 @@ foreach entry $trunks {
         via 3 $x [dict get $bars $key] 0.2 0.4
     }
 }
+
+# tie the dummy ring to vssa
 via 4 0.0 [expr {$ring_tie - 2.0}] 0.2 0.4
 
-# Ports, labelled on their trunk or bar
+# label the ports on their trunks or bars
+puts "tac_integrator: labelling ports"
 set ports {vdda vssa vref st stb sp spb i_p i_n i_pr i_nr ib pd pdb intp intn vgp vgp_amp vgn vgn_amp}
 set index 0
 foreach net $ports {
@@ -556,7 +570,7 @@ foreach net $ports {
     port make $index
 }
 
-# Write the cell
+# write the GDS
 select top cell
 puts "tac_integrator: [box values]"
 gds write tac_integrator.gds

@@ -96,7 +96,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
 | `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `pd`, `rx`) at `CORNER` |
 | `make test` | Unit tests and sign-off of every configuration |
-| `make core`, `make extract`, `make model`, `make pnr` | Not built yet; each says so and exits non-zero |
+| `make core` | Draws the conversion stage with Magic into `build/core/tac_integrator.gds` |
+| `make extract` | Extracts the drawn conversion stage into `build/extracted/tac_integrator.spice` |
+| `make core-plot` | Draws `doc/plots/tac_integrator_layout.png` from the built GDS with KLayout |
+| `make model`, `make pnr` | Not built yet; each says so and exits non-zero |
 
 Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (process, vdda, temperature). Slow corners take the slow passives and HBT, fast corners the fast ones.
 
