@@ -3,9 +3,10 @@
 CORNER ?= tt_3v3_27
 CONFIG := signoff/tac.toml
 COSIM := build/cosim/tac_fsm_cosim.so
+CORE_GDS := build/core/tac_integrator.gds
 PYTHON ?= python3
 
-.PHONY: all setup cosim tb inl reset stab wake noise pd rx test signoff plots core extract model pnr clean
+.PHONY: all setup cosim tb inl reset stab wake noise pd rx test signoff plots core core-plot extract model pnr clean
 
 all: cosim
 
@@ -23,18 +24,18 @@ $(COSIM): logic/tac_fsm.sv logic/tac_fsm_cosim.v
 	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # one bench at one corner
-tb: $(COSIM)
+tb: $(COSIM) $(CORE_GDS)
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
-inl reset stab wake noise pd rx: $(COSIM)
+inl reset stab wake noise pd rx: $(CORE_GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # unit tests of the measurements, then sign-off
-test: $(COSIM)
+test: $(COSIM) $(CORE_GDS)
 	$(PYTHON) tests/run_unit.py
 	bash scripts/signoff_all.sh
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(CORE_GDS)
 	bash scripts/signoff_all.sh
 
 # datasheet plots from the typical-corner runs of tb, inl and reset
@@ -43,6 +44,10 @@ plots:
 
 # drawn conversion stage, built in a fresh folder because Magic reads stale .mag files
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# every bench simulates the extraction of this layout, so each needs it built
+$(CORE_GDS): layout/tac_integrator.tcl
+	$(MAKE) core
 
 core:
 	rm -rf build/core && mkdir -p build/core/work
@@ -53,12 +58,12 @@ core:
 	@echo "make core: build/core/tac_integrator.gds"
 
 # extracted netlist of the drawn core
-extract:
+extract: $(CORE_GDS)
 	signoff extract signoff/tac_core.toml tac_integrator
 	@echo "make extract: build/extracted/tac_integrator.spice"
 
 # layout picture for the documentation
-core-plot:
+core-plot: $(CORE_GDS)
 	klayout -zz -rd gds=build/core/tac_integrator.gds -rd png=doc/plots/tac_integrator_layout.png -r scripts/plot_layout.py
 
 model pnr:
