@@ -7,7 +7,7 @@ ginger-ramp loop stability at the IDLE operating point
 vvdda vdda 0 {vdd}
 vrefsup refsup 0 {vdd}
 iiref refsup iref 20u
-vvcm vcmsrc 0 0.6
+vvcm vcmsrc 0 dc 0.6 ac 0
 rvcm vcmsrc vcm 1k
 coutp outp 0 2p
 coutn outn 0 2p
@@ -79,5 +79,11 @@ let pm_cmfb_deg = $pm_cmfb
 echo "pm_integrator_deg = $&pm_integrator_deg"
 echo "pm_buffer_deg = $&pm_buffer_deg"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
+
+* differential output per volt of vcm, well below the common-mode loop's bandwidth
+alter vvcm acmag=1
+ac lin 1 1k 1k
+let vcm_to_diff_v_per_v = abs(v(outp) - v(outn))
+echo "vcm_to_diff_v_per_v = $&vcm_to_diff_v_per_v"
 .endc
 .end

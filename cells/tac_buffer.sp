@@ -1,6 +1,6 @@
 * tac_buffer output buffer
 
-.subckt tac_buffer_rise vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg cmf abp abn pd pdb
+.subckt tac_buffer_rise vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg abp abn pd pdb
 * input network, a copy of the feedback network
 xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
 xcin in inp cap_cmim w=126.6u l=126.6u
@@ -53,7 +53,7 @@ xm21 sf bf vdda vdda sg13_hv_pmos w=240u l=1u ad=69.6p as=69.6p pd=480.58u ps=48
 xm22 fb bpc sf vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; 4 uA/um, a narrow cascode keeps the fb capacitance low
 xm23 sc cmg vdda vdda sg13_hv_pmos w=345u l=1u ad=100.05p as=100.05p pd=690.58u ps=690.58u  ; 15 units of 23 uA as on the falling side, so cmg moves only the common mode
 xm24 fb bpc sc vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u
-xm30 st cmf vdda vdda sg13_hv_pmos w=46u l=1u ad=13.34p as=13.34p pd=92.58u ps=92.58u  ; 2 units on the filtered cmg line
+xm30 st bf vdda vdda sg13_hv_pmos w=46u l=1u ad=13.34p as=13.34p pd=92.58u ps=92.58u  ; the 2 extra units, fixed, so cmg moves both halves alike
 xm31 fb bpc st vdda sg13_hv_pmos w=23u l=0.5u ad=6.67p as=6.67p pd=46.58u ps=46.58u
 
 * power-down clamps
@@ -157,12 +157,6 @@ xb12 bpt bpt vdda vdda sg13_hv_pmos w=11.2u l=1u ad=3.248p as=3.248p pd=22.98u p
 xrbf ib bf vssa rppd w=1u l=38.5u  ; 10 kOhm
 xcbf bf vdda cap_cmim w=51.6u l=51.6u  ; 4 pF, corner near 4 MHz
 
-* filtered cmg line of the two extra rising units
-* The extra units set part of the differential shift, so a fast cmg step during a reset would appear between the outputs.
-xrcf cmg cmf vssa rppd w=0.5u l=190u  ; 100 kOhm
-xccf cmf vdda cap_cmim w=9.1u l=9.1u  ; 0.12 pF, 12 ns
-xd9 cmg byp cmf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u  ; shorted with rbf during wake-up
-
 * bf filter bypass after wake-up
 * The switch shorts rbf for about 570 ns after pd falls, so cbf charges from the ib diode directly.
 * Charging cbf through rbf would hold ib and every bias line off their values for over a microsecond.
@@ -177,7 +171,7 @@ xd7 dmid dlyn vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=
 xd8 ib byp bf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * two halves
-xrise vdda vssa intp fbp fbp_amp outp bpf bpc bn bnc bf cmg cmf abpr abnr pd pdb tac_buffer_rise
+xrise vdda vssa intp fbp fbp_amp outp bpf bpc bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
 xfall vdda vssa intn fbn fbn_amp outn ib bpt bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
 
 * common-mode sense
@@ -203,7 +197,6 @@ xc0 ib pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58
 xc1 bf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc2 bpc pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc3 cmg pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xc10 cmf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc4 bn pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc5 bnc pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xc6 cmc pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
