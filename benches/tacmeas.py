@@ -126,10 +126,7 @@ def tb_figures(data, vdd, vddd):
     # sample the held result at each strobe
     intervals, held = [], []
     for edge in strobes:
-        began = last_before(start, edge)
-        ended = last_before(stop, edge)
-        if ended < began:
-            raise MeasurementError(f"strobe at {edge:g} s has no stop after its start")
+        began, ended = converted_interval(start, stop, edge)
         intervals.append((ended - began) * 1e9)
         held.append(sample(time, out, edge))
     for number, (interval, value) in enumerate(zip(intervals, held), 1):
@@ -228,3 +225,20 @@ def run(main):
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# a strobe rises 4 clocks after the synchronised stop, so a later one belongs to no stop
+STROBE_AFTER_STOP_MAX_NS = 60.0
+
+
+def converted_interval(start, stop, strobe):
+    """Start and stop times of the conversion that a strobe reports.
+
+    The conversion ends at the last stop before the strobe and begins at the last start before that
+    stop, so a second start in hold, which the latch ignores, does not shorten the interval.
+    """
+    ended = last_before(stop, strobe)
+    began = last_before(start, ended)
+    if (strobe - ended) * 1e9 > STROBE_AFTER_STOP_MAX_NS:
+        raise MeasurementError(f"strobe at {strobe:g} s comes {(strobe - ended) * 1e9:.1f} ns after the last stop")
+    return began, ended

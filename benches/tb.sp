@@ -6,9 +6,11 @@ ginger-ramp whole-circuit transient with the state machine in d_cosim
 .include benches/harness.inc
 
 * a stray stop in IDLE, conversions of 5 and 15 ns, an unstopped start, then 10 ns
+* A second start comes in the hold of the 15 ns conversion, before its strobe, and must leave the result.
 xstart1 startp0 startn0 startp1 startn1 bench_edge at=1000n
 xstart2 startp1 startn1 startp2 startn2 bench_edge at=1150n
-xstart3 startp2 startn2 startp3 startn3 bench_edge at=1300n
+xrestart startp2 startn2 startpr startnr bench_edge at=1185n
+xstart3 startpr startnr startp3 startn3 bench_edge at=1300n
 xstart4 startp3 startn3 startp startn bench_edge at=1450n
 xstop0 stopp0 stopn0 stopp1 stopn1 bench_edge at=950n
 xstop1 stopp1 stopn1 stopp2 stopn2 bench_edge at=1005n

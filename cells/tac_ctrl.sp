@@ -101,17 +101,22 @@ xibst2 boostb boost vdda vssa tac_ctrl_inv wn=2u wp=4u
 
 * start and stop latches
 * Both paths are the same cells with the same loads, so their delays cancel in the interval.
-xfstart arm_h start clr_h clrb_h qstart qbstart vdda vssa tac_ctrl_dff
-xfstop qstart stop clr_h clrb_h qstop qbstop vdda vssa tac_ctrl_dff
+* Each latch feeds its own q back into its D, so that a second edge reloads the value it holds.
+xfstart dstart start clr_h clrb_h qstart qbstart vdda vssa tac_ctrl_dff
+xfstop dstop stop clr_h clrb_h qstop qbstop vdda vssa tac_ctrl_dff
+
+* D inputs: arm or qstart, and qstart or qstop
+xndstart armb_h qbstart dstart vdda vssa tac_ctrl_nand2
+xndstop qbstart qbstop dstop vdda vssa tac_ctrl_nand2
 
 * over-range forces the stop only after a start
 xnf ovr qstart nforce vdda vssa tac_ctrl_nand2
 xnst qbstart vdda st_i vdda vssa tac_ctrl_nand2
 xnsp qbstop nforce sp_i vdda vssa tac_ctrl_nand2
 
-* load qstop as the stop path loads qstart
-xdtg qstop qdummy vssa vdda vdda vssa tac_ctrl_tg
+* load qstop and qbstop as the start side loads qstart and qbstart
 xdnf vssa qstop ndummy vdda vssa tac_ctrl_nand2
+xdnb qbstop vdda nbdummy vdda vssa tac_ctrl_nand2
 
 * switch drivers
 xdst st_i st stb vdda vssa tac_ctrl_drive

@@ -168,6 +168,30 @@ class WholeCircuit(unittest.TestCase):
         self.assertEqual(figures["overrange_flags"], 0)
 
 
+class ConvertedInterval(unittest.TestCase):
+    def test_second_start_in_hold_is_skipped(self):
+        began, ended = tacmeas.converted_interval([100e-9, 135e-9], [115e-9], 145e-9)
+        self.assertAlmostEqual((ended - began) * 1e9, 15.0, places=6)
+
+    def test_strobe_long_after_the_stop_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.converted_interval([100e-9, 300e-9], [115e-9], 340e-9)
+
+    def test_stop_before_any_start_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.converted_interval([100e-9], [50e-9], 80e-9)
+
+    def test_second_start_keeps_the_gain(self):
+        data = WholeCircuit().sequence()
+        time = data["time"]
+        extra = np.where((time >= 280e-9) & (time < 283e-9), 1.0, 0.0)
+        data["start_p"] = data["start_p"] + extra
+        data["start_n"] = data["start_n"] - extra
+        figures = tacmeas.tb_figures(data, 3.3, 1.2)
+        self.assertAlmostEqual(figures["held2_ns"], 15.0, delta=0.05)
+        self.assertAlmostEqual(figures["gain_mv_ns"], 60.0, delta=0.5)
+
+
 class Idle(unittest.TestCase):
     def flags(self, name=None, at=None):
         time = np.linspace(0, 100e-9, 1001)

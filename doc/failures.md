@@ -8,6 +8,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **Start and stop paths differed by 100 ps.** qstart also loads the stop flip-flop and the over-range gate, while qstop loaded nothing. A dummy transmission gate and NAND input now load qstop the same way, which leaves 50 ps of constant offset.
 
+**A second start destroyed a held result.** The start flip-flop loaded arm, which falls as soon as the state machine leaves IDLE. A start edge in HOLD then cleared the start latch, the reset switches closed, and strobe still rose on a result near zero. In CONVERSION the same edge raised a false over-range. Each capture flip-flop now holds once set: the start flip-flop loads arm or qstart and the stop flip-flop loads qstart or qstop, each through a NAND of the complements. A dummy NAND input on qbstop keeps the start and stop paths' loads equal. The tb bench now sends a second start in the hold of its 15 ns conversion.
+
 ## tac_rx
 
 **The CML-to-CMOS stage never switched.** Its nMOS pair took the collector levels near vdda, so its tail sat at 2.2 V and the output could not fall below the inverter threshold. The collector currents are now folded by pMOS diodes into a push-pull output, which swings rail to rail.
