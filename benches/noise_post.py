@@ -7,6 +7,10 @@ import re
 import tacmeas
 
 GATE = 19e-9
+
+# C_F filters the shift currents above about 3 MHz, and nothing filters them below
+SPLIT_HZ = 1e6
+
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -36,6 +40,7 @@ def main():
     # held output noise over the slope at the output
     frequency, density = spectrum(folder, "noise_hold.dat")
     hold_v = math.sqrt(tacmeas.band_variance(frequency, density))
+    below, above = tacmeas.split_band_variance(frequency, density, SPLIT_HZ)
     slope = printed["transfer_v_per_a"] * 2 * math.pi * 1e6 * printed["current_a"] / 2
     hold_s = hold_v / slope
 
@@ -55,6 +60,8 @@ def main():
         "jitter_current_ps": current_s * 1e12,
         "jitter_rx_ps": rx_s * 1e12,
         "hold_noise_uv": hold_v * 1e6,
+        "hold_noise_below_1mhz_uv": math.sqrt(below) * 1e6,
+        "hold_noise_above_1mhz_uv": math.sqrt(above) * 1e6,
         "slope_mv_ns": slope * 1e-6,
     })
 

@@ -242,3 +242,19 @@ def converted_interval(start, stop, strobe):
     if (strobe - ended) * 1e9 > STROBE_AFTER_STOP_MAX_NS:
         raise MeasurementError(f"strobe at {strobe:g} s comes {(strobe - ended) * 1e9:.1f} ns after the last stop")
     return began, ended
+
+
+def split_band_variance(frequency, density, corner):
+    """Integrals of a one-sided density below and above corner, with the density interpolated there."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size:
+        raise MeasurementError("noise spectrum needs at least two points of equal count")
+    if not frequency[0] < corner < frequency[-1]:
+        raise MeasurementError(f"corner {corner:g} Hz lies outside the spectrum")
+    at_corner = float(np.interp(corner, frequency, density))
+    below = frequency < corner
+    above = frequency > corner
+    low = band_variance(np.append(frequency[below], corner), np.append(density[below], at_corner))
+    high = band_variance(np.insert(frequency[above], 0, corner), np.insert(density[above], 0, at_corner))
+    return low, high

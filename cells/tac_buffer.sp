@@ -154,8 +154,8 @@ xb11 bpt bn vssa vssa sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xb12 bpt bpt vdda vdda sg13_hv_pmos w=11.2u l=1u ad=3.248p as=3.248p pd=22.98u ps=22.98u  ; own tail diode keeps the pair's kick off ib and bf, 12% wide trims the tail current
 
 * filtered gate line of the fixed shift current
-xrbf ib bf vssa rppd w=1u l=38.5u  ; 10 kOhm
-xcbf bf vdda cap_cmim w=51.6u l=51.6u  ; 4 pF, corner near 4 MHz
+xrbf ib bf vssa rppd w=4u l=38.5u  ; 2.5 kOhm, its noise passes 14x into the shift below the C_F corner
+xcbf bf vdda cap_cmim w=51.6u l=51.6u  ; 4 pF, corner near 16 MHz
 
 * bf filter bypass after wake-up
 * The switch shorts rbf for about 570 ns after pd falls, so cbf charges from the ib diode directly.

@@ -82,8 +82,13 @@ xint nint_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=2
 xint_c ib_int ncasb nint_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 xcmp ncmp_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xcmp_c ib_cmp ncasb ncmp_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
-xbuf nbuf_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-xbuf_c ib_buf ncasb nbuf_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
+
+* buffer bias sink, a degenerated copy of the reference
+* The buffer multiplies this current 14 times into its fixed shift, whose noise reaches the
+* output unfiltered below 3 MHz, so it copies ngr like i_n and not the undegenerated ngb line.
+xbuf_r nbuf_s vssa vssa rppd w=2u l=115u b=0                                                               ; 15 kohm, as under the reference
+xbuf nbuf_c ngr nbuf_s vssa sg13_hv_nmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u                      ; unit copy
+xbuf_c ib_buf iref nbuf_c vssa sg13_hv_nmos w=20u l=2u ad=5.8p as=5.8p pd=40.58u ps=40.58u                  ; L=2u for ro, as the other ngr copies
 xrxa nrxa_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xrxa_c ib_rxa ncasb nrxa_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 xrxb nrxb_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u

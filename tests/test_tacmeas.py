@@ -93,6 +93,22 @@ class Noise(unittest.TestCase):
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.band_variance([1.0, 2.0], [1.0, -1.0])
 
+    def test_split_of_a_flat_density(self):
+        low, high = tacmeas.split_band_variance([1e3, 1e7], [2.0, 2.0], 1e6)
+        self.assertAlmostEqual(low, 2.0 * (1e6 - 1e3), delta=1e-3)
+        self.assertAlmostEqual(high, 2.0 * (1e7 - 1e6), delta=1e-3)
+
+    def test_split_adds_up_to_the_band(self):
+        frequency = np.logspace(3, 10, 141)
+        density = 1e-12 / frequency + 1e-18
+        low, high = tacmeas.split_band_variance(frequency, density, 1e6)
+        self.assertAlmostEqual((low + high) / tacmeas.band_variance(frequency, density), 1.0, delta=1e-3)
+        self.assertGreater(low, 0.0)
+
+    def test_split_outside_the_spectrum_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.split_band_variance([1e3, 1e5], [1.0, 1.0], 1e6)
+
     def test_falling_frequency_fails(self):
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.gated_integrator_variance([2.0, 1.0], [1.0, 1.0], 1e-9)
