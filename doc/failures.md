@@ -72,7 +72,7 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The common mode leaked into the result at 0.125 V/V.** The two extra shift units of the rising half sat on a filtered copy of cmg, which follows cmg at DC, so the rising half still carried 17 common-mode units against 15. Every common-mode correction moved outp - outn by 2/16 of itself, and vcm at 0.55 and 0.65 V moved the intercept by -6.3 and +6.3 mV. The two units now run from the fixed shift bias beside the 240 uA part, so cmg drives 15 units in each half. The differential change per volt of vcm is now 2 to 200 uV/V (stab bench), and the common-mode loop gains 3 degrees of phase margin. The unbalanced units had also taken part of the reset overshoot at ff_3v6_125, which rises from 2.42 to 2.77 mV with them balanced (below).
 
-**Reset overshoot of 2.4 mV at ff_3v6_125.** The falling half runs past its target as it comes out of slewing. More compensation on that half fixes it there but slows the settling at ss_3v0_125 past its band. Still open.
+**Reset overshoot of 2.4 mV at ff_3v6_125.** The falling half runs past its target as it comes out of slewing. More compensation on that half fixed it there but, with the unbalanced common-mode units, left up to 1.74 mV at ss_3v0_125 30 ns after reset. With the units balanced, the falling half's compensation capacitors are now 1.1 times the rising half's. The whole chain gives at most 1.70 mV (ff_3v6_125) and settles in 21 to 31 ns.
 
 ## Whole circuit and benches
 
@@ -80,9 +80,9 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **Bench control loops lost their variable names.** ngspice reads `$name.c` as one variable. The receiver bench names each vector explicitly.
 
-## Attempts on the open reset overshoot
+## Attempts on the reset overshoot
 
-Each attempt was run on the buffer alone with a full-scale step back to vref after a 300 ns hold, on 2026-12-20. The whole chain gives 2.42 mV at ff_3v6_125 with the committed buffer.
+Attempts 1 to 3 were run on the buffer alone with a full-scale step back to vref after a 300 ns hold, and attempts 4 and 5 on the whole chain with the reset bench, all on 2026-12-20. Before attempt 5 the whole chain gave 2.42 mV at ff_3v6_125, and 2.77 mV once the common-mode units were balanced.
 
 | Attempt | Change | Result at ff_3v6_125 |
 |---|---|---|
@@ -90,5 +90,6 @@ Each attempt was run on the buffer alone with a full-scale step back to vref aft
 | 2 | Own diode for the falling tail, trimmed 1.0, 1.12, 1.18 and 1.25 times | 3.10, 2.64, 2.26 and 1.79 mV, with wake-up slowing to 1.4 us at the widest |
 | 3 | Falling-half compensation 1.1 and 1.2 times larger | 1.76 and 0.98 mV, but 0.65 and 1.74 mV left 30 ns after reset at ss_3v0_125 |
 | 4 | Closing edge of the reset switch gate ramped in the st/stb driver, opening edge unchanged, on the whole chain with balanced common-mode units: a replica-gated jump to the switch threshold, then 0.15 V/ns; two replica levels (0.27 and 0.62 vdda) with 50 mV/ns between them; a plain 0.3 V/ns ramp | 0.39 mV but 63 ns to settle; 0.03 mV but 85 ns (108 ns at ss_3v0_125); 0.05 mV but 78 ns (89 ns at ss_3v0_125) |
+| 5 | Falling-half compensation 1.1 times larger, on the whole chain with balanced common-mode units (kept) | 1.70 mV, settling in 28 ns (31 ns at ss_3v0_125) |
 
-Attempt 4 ran the reset bench's deck on 2026-12-20. A ramped gate removes the overshoot, but it cannot return both sides together. The falling side's switch conducts as soon as stb exceeds intn + Vt, while the rising side's waits for vref + Vt, so intn returns 3 to 6 ns before intp. The output common mode then swings by up to 140 mV, the common-mode loop needs 50 to 100 ns to recover, and 10 to 15% of the excursion appears between the outputs as a 2 to 4 mV tail. With the old 17 and 15 common-mode units, the first ramp gave 0.64 mV and 38 ns at ff_3v6_125, because the unbalanced units happened to cancel most of that tail.
+A ramped gate removes the overshoot, but it cannot return both sides together. The falling side's switch conducts as soon as stb exceeds intn + Vt, while the rising side's waits for vref + Vt, so intn returns 3 to 6 ns before intp. The output common mode then swings by up to 140 mV, the common-mode loop needs 50 to 100 ns to recover, and 10 to 15% of the excursion appears between the outputs as a 2 to 4 mV tail. With the old 17 and 15 common-mode units, the first ramp gave 0.64 mV and 38 ns at ff_3v6_125, because the unbalanced units happened to cancel most of that tail.
