@@ -70,7 +70,7 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **A 1 to 1.5 mV tail after reset kept the fast corners out of the 1 mV band for 100 ns.** Three causes added up. The falling half's tail took its gate from ib while its drain swung with intn, which kicked ib and, through the shift-current filter, the fixed shift. The rising half had 17 common-mode units against 15 on the falling half, so part of every common-mode correction appeared between the outputs. The shift cascodes' drain charge returned through R_F C_F. The falling tail now has its own diode, both halves carry 15 units with the 2 extra shift units on a filtered copy of the common-mode line, and the shift cascodes are half as wide. The whole chain settles in 20 to 29 ns.
 
-**The common mode leaked into the result at 0.125 V/V.** The two extra shift units of the rising half sat on a filtered copy of cmg, which follows cmg at DC, so the rising half still carried 17 common-mode units against 15. Every common-mode correction moved outp - outn by 2/16 of itself, and vcm at 0.55 and 0.65 V moved the intercept by -6.3 and +6.3 mV. The two units now run from the fixed shift bias beside the 240 uA part, so cmg drives 15 units in each half. The differential change per volt of vcm is now 2 to 200 uV/V (stab bench), and the common-mode loop gains 3 degrees of phase margin. The unbalanced units had also taken part of the reset overshoot at ff_3v6_125, which rises from 2.42 to 2.77 mV with them balanced (below).
+**The common mode leaked into the result at 0.125 V/V.** The two extra shift units of the rising half sat on a filtered copy of cmg, which follows cmg at DC, so the rising half still carried 17 common-mode units against 15. Every common-mode correction moved outp - outn by 2/16 of itself, and vcm at 0.55 and 0.65 V moved the intercept by -6.3 and +6.3 mV. The two units now run from the fixed shift bias beside the 240 uA part, so cmg drives 15 units in each half. The differential change per volt of vcm is now 4 to 200 uV/V (stab bench), and the common-mode loop gains 3 degrees of phase margin. The unbalanced units had also taken part of the reset overshoot at ff_3v6_125, which rises from 2.42 to 2.77 mV with them balanced (below).
 
 **Reset overshoot of 2.4 mV at ff_3v6_125.** The falling half runs past its target as it comes out of slewing. More compensation on that half fixed it there but, with the unbalanced common-mode units, left up to 1.74 mV at ss_3v0_125 30 ns after reset. With the units balanced, the falling half's compensation capacitors are now 1.1 times the rising half's. The whole chain gives at most 1.70 mV (ff_3v6_125) and settles in 21 to 31 ns.
 
