@@ -93,6 +93,22 @@ class Noise(unittest.TestCase):
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.band_variance([1.0, 2.0], [1.0, -1.0])
 
+    def test_split_of_a_flat_density(self):
+        low, high = tacmeas.split_band_variance([1e3, 1e7], [2.0, 2.0], 1e6)
+        self.assertAlmostEqual(low, 2.0 * (1e6 - 1e3), delta=1e-3)
+        self.assertAlmostEqual(high, 2.0 * (1e7 - 1e6), delta=1e-3)
+
+    def test_split_adds_up_to_the_band(self):
+        frequency = np.logspace(3, 10, 141)
+        density = 1e-12 / frequency + 1e-18
+        low, high = tacmeas.split_band_variance(frequency, density, 1e6)
+        self.assertAlmostEqual((low + high) / tacmeas.band_variance(frequency, density), 1.0, delta=1e-3)
+        self.assertGreater(low, 0.0)
+
+    def test_split_outside_the_spectrum_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.split_band_variance([1e3, 1e5], [1.0, 1.0], 1e6)
+
     def test_falling_frequency_fails(self):
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.gated_integrator_variance([2.0, 1.0], [1.0, 1.0], 1e-9)
@@ -166,6 +182,30 @@ class WholeCircuit(unittest.TestCase):
     def test_late_trip_is_not_counted(self):
         figures = tacmeas.tb_figures(self.sequence(trip_delay_ns=55.0), 3.3, 1.2)
         self.assertEqual(figures["overrange_flags"], 0)
+
+
+class ConvertedInterval(unittest.TestCase):
+    def test_second_start_in_hold_is_skipped(self):
+        began, ended = tacmeas.converted_interval([100e-9, 135e-9], [115e-9], 145e-9)
+        self.assertAlmostEqual((ended - began) * 1e9, 15.0, places=6)
+
+    def test_strobe_long_after_the_stop_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.converted_interval([100e-9, 300e-9], [115e-9], 340e-9)
+
+    def test_stop_before_any_start_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.converted_interval([100e-9], [50e-9], 80e-9)
+
+    def test_second_start_keeps_the_gain(self):
+        data = WholeCircuit().sequence()
+        time = data["time"]
+        extra = np.where((time >= 280e-9) & (time < 283e-9), 1.0, 0.0)
+        data["start_p"] = data["start_p"] + extra
+        data["start_n"] = data["start_n"] - extra
+        figures = tacmeas.tb_figures(data, 3.3, 1.2)
+        self.assertAlmostEqual(figures["held2_ns"], 15.0, delta=0.05)
+        self.assertAlmostEqual(figures["gain_mv_ns"], 60.0, delta=0.5)
 
 
 class Idle(unittest.TestCase):
