@@ -9,9 +9,8 @@ xs0 startp0 startn0 startp startn bench_edge at=20n
 xp0 stopp0 stopn0 stopp stopn bench_edge at=40n
 
 .control
-save time v(outp) v(outn) v(clr) v(xtac.ovr) v(vdda) v(started) v(stopped) v(ovr_lv) v(xtac.intp) v(xtac.intn)
+save time v(outp) v(outn) v(clr) v(started) v(stopped) v(ovr_lv)
 tran 0.2n 640n
-wrdata reset.dat v(outp) v(outn) v(clr) v(xtac.ovr) v(vdda) v(started) v(stopped) v(ovr_lv)
-+ v(xtac.intp) v(xtac.intn)
+wrdata reset.dat v(outp) v(outn) v(clr) v(started) v(stopped) v(ovr_lv)
 .endc
 .end

@@ -6,11 +6,12 @@ import tacmeas
 
 TOLERANCE_V = 1e-3
 BASELINE_AT = 15e-9
+NAMES = ["outp", "outn", "clr", "started", "stopped", "ovr_lv"]
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = tacmeas.read_wrdata(os.path.join(folder, "reset.dat"), ["outp", "outn", "clr", "ovr", "vdda", "started", "stopped", "ovr_lv", "intp", "intn"])
+    data = tacmeas.read_wrdata(os.path.join(folder, "reset.dat"), NAMES)
     time = data["time"]
     out = data["outp"] - data["outn"]
     vddd = float(max(data["clr"]))
@@ -21,13 +22,8 @@ def main():
         raise tacmeas.MeasurementError(f"{len(clear)} clr edges after the baseline, expected one")
     held = tacmeas.sample(time, out, clear[0])
     settle, overshoot, settled = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
-
-    # a full-scale conversion must never reach the over-range threshold
-    vdd = float(data["vdda"][-1])
-    trips = [t for t in tacmeas.crossings(time, data["ovr"], 0.5 * vdd) if t < clear[0]]
     tacmeas.print_figures({"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3,
-                           "settled": int(settled), "held_v": held, "baseline_v": baseline,
-                           "fullscale_trips": len(trips)})
+                           "settled": int(settled), "held_v": held, "baseline_v": baseline})
 
 
 if __name__ == "__main__":

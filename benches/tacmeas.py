@@ -228,3 +228,44 @@ def run(main):
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def pedestal_mv(intervals_ns, volts):
+    """Output of the best-fit line at a 0 ns interval, in mV."""
+    return fit_line(intervals_ns, volts)[1] * 1e3
+
+
+def fullscale_figures(data, begin, vdd):
+    """Over-range trips after begin, and the peak of intp above vref from begin to the end of the run."""
+    time = data["time"]
+    window = time >= begin
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError(f"fewer than two points after {begin:g} s")
+    trips = [t for t in crossings(time, data["ovr"], 0.5 * vdd) if t >= begin]
+    rise = data["intp"][window] - data["vref"][window]
+    margin = data["vth"][window] - data["intp"][window]
+    return {"trips": len(trips), "peak_v": float(np.max(rise)), "margin_mv": float(np.min(margin)) * 1e3}
+
+
+def conversion_outcome(time, stopped, ovr_lv, stop_edge, end, level, capture=5e-9):
+    """Whether the stop edge set the stop latch within capture, and whether ovr_lv rose before end."""
+    if stop_edge < time[0] or end > time[-1] or end <= stop_edge:
+        raise MeasurementError(f"conversion window {stop_edge:g} to {end:g} s lies outside the run")
+    captured = any(stop_edge <= t <= stop_edge + capture for t in crossings(time, stopped, level))
+    aborted = any(stop_edge - capture <= t <= end for t in crossings(time, ovr_lv, level))
+    return captured, aborted
+
+
+def shortest_converting(intervals, converts):
+    """Shortest interval from which every longer one in the sweep converts."""
+    if len(intervals) == 0 or len(intervals) != len(converts):
+        raise MeasurementError("a sweep needs one outcome for each interval")
+    order = np.argsort(intervals)
+    shortest = None
+    for index in order[::-1]:
+        if not converts[index]:
+            break
+        shortest = float(intervals[index])
+    if shortest is None:
+        raise MeasurementError("the longest interval of the sweep does not convert")
+    return shortest

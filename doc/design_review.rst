@@ -66,7 +66,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - With vth at vref + 0.227 vdda, vdda 3.0 V, capacitors 10% low and the mirror 2% high, a 20 ns conversion reaches vref + 0.68 V and aborts. The locked corners pair 3.0 V only with slow capacitors, so they cannot show it.
      - Blocks full-scale conversions at a legal corner
      - vth is vref + 0.25 vdda (0.75 vdda). The planned trip moves to about 22 to 34 ns, with the peak still under vref + 0.9 V at 3.0 V.
-     - Row fullscale_3v0 of the project's configuration: the reset bench's 20 ns conversion at the ff corners run at vdd 3.0 V must not trip.
+     - Row fullscale_3v0 of the project's configuration: the 20 ns conversion of the fullscale bench at the ff corners run at vdd 3.0 V must not trip.
    * - 12
      - The follower's step response through C_F and the parasitic capacitance at the inverting node leaves a slow tail, 3.4 mV at 40 ns after a long hold.
      - Blocks reset settling and overshoot

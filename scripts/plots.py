@@ -11,7 +11,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import inl_post  # noqa: E402
@@ -58,13 +57,8 @@ def whole_circuit():
 
 
 def linearity():
-    names = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"]
-    data = tacmeas.read_wrdata(os.path.join(run_folder("inl"), "inl.dat"), names)
-    time = data["time"]
-    start, stop = tacmeas.edges(data, 10)
-    out = data["outp"] - data["outn"]
-    intervals = (np.array(stop) - np.array(start)) * 1e9
-    held = np.array([tacmeas.sample(time, out, edge + inl_post.SAMPLE_AFTER_STOP) for edge in stop])
+    data = tacmeas.read_wrdata(os.path.join(run_folder("inl"), "inl.dat"), inl_post.NAMES)
+    intervals, held, _ = inl_post.held_values(data)
     _, _, residual = tacmeas.fit_line(intervals, held)
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(intervals, residual / inl_post.FULL_SCALE_V * 100, "o-")
@@ -77,8 +71,7 @@ def linearity():
 
 
 def reset():
-    data = tacmeas.read_wrdata(os.path.join(run_folder("reset"), "reset.dat"),
-                               ["outp", "outn", "clr", "ovr", "vdda"])
+    data = tacmeas.read_wrdata(os.path.join(run_folder("reset"), "reset.dat"), reset_post.NAMES)
     time = data["time"]
     out = data["outp"] - data["outn"]
     baseline = tacmeas.sample(time, out, reset_post.BASELINE_AT)

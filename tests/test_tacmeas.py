@@ -205,6 +205,104 @@ class Edges(unittest.TestCase):
             tacmeas.edges(data, 2)
 
 
+class Pedestal(unittest.TestCase):
+    def test_known_intercept_and_sign(self):
+        intervals = np.arange(1, 20, 2, dtype=float)
+        self.assertAlmostEqual(tacmeas.pedestal_mv(intervals, 0.06 * intervals - 0.612), -612.0, places=6)
+        self.assertAlmostEqual(tacmeas.pedestal_mv(intervals, 0.03 * intervals + 0.025), 25.0, places=6)
+
+    def test_gain_does_not_leak_into_the_pedestal(self):
+        intervals = np.arange(1, 20, 2, dtype=float)
+        single = tacmeas.pedestal_mv(intervals, 0.06 * intervals - 0.6)
+        double = tacmeas.pedestal_mv(intervals, 0.12 * intervals - 0.6)
+        self.assertAlmostEqual(single, double, places=6)
+
+    def test_one_point_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.pedestal_mv([5.0], [0.3])
+
+
+class FullScale(unittest.TestCase):
+    def conversion(self, peak_at_ns=40.0, peak=0.72, trip=False):
+        """intp ramps from vref to a peak and holds; ovr rises at the peak when trip is set."""
+        time = np.arange(0, 100e-9, 0.1e-9)
+        vref = np.full_like(time, 1.5)
+        vth = vref + 0.75
+        rise = np.interp(time, [0, 20e-9, peak_at_ns * 1e-9, 100e-9], [0, 0, peak, peak * 0.98])
+        ovr = np.where(trip & (time >= peak_at_ns * 1e-9), 3.0, 0.0)
+        return {"time": time, "ovr": ovr, "intp": vref + rise, "vref": vref, "vth": vth}
+
+    def test_known_peak_and_margin(self):
+        figures = tacmeas.fullscale_figures(self.conversion(), 20e-9, 3.0)
+        self.assertEqual(figures["trips"], 0)
+        self.assertAlmostEqual(figures["peak_v"], 0.72, places=6)
+        self.assertAlmostEqual(figures["margin_mv"], 30.0, places=3)
+
+    def test_trip_is_counted(self):
+        figures = tacmeas.fullscale_figures(self.conversion(peak=0.8, trip=True), 20e-9, 3.0)
+        self.assertEqual(figures["trips"], 1)
+        self.assertAlmostEqual(figures["margin_mv"], -50.0, places=3)
+
+    def test_higher_bump_wins_in_either_order(self):
+        data = self.conversion(peak=0.0)
+        time = data["time"]
+
+        def bump(at, height):
+            return height * np.exp(-((time - at) / 3e-9) ** 2)
+
+        data["intp"] = data["vref"] + bump(30e-9, 0.70) + bump(70e-9, 0.65)
+        self.assertAlmostEqual(tacmeas.fullscale_figures(data, 20e-9, 3.0)["peak_v"], 0.70, places=3)
+        data["intp"] = data["vref"] + bump(30e-9, 0.65) + bump(70e-9, 0.70)
+        self.assertAlmostEqual(tacmeas.fullscale_figures(data, 20e-9, 3.0)["peak_v"], 0.70, places=3)
+
+    def test_trip_before_the_start_is_not_counted(self):
+        data = self.conversion()
+        data["ovr"] = np.where(data["time"] < 10e-9, 3.0, 0.0)
+        data["ovr"][0] = 0.0
+        self.assertEqual(tacmeas.fullscale_figures(data, 20e-9, 3.0)["trips"], 0)
+
+    def test_start_after_the_run_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.fullscale_figures(self.conversion(), 200e-9, 3.0)
+
+
+class Shortest(unittest.TestCase):
+    def flags(self, stopped_at, ovr_at=None):
+        time = np.arange(0, 120e-9, 0.1e-9)
+        stopped = np.where(time >= stopped_at, 1.2, 0.0)
+        ovr = np.where(time >= ovr_at, 1.2, 0.0) if ovr_at is not None else np.zeros_like(time)
+        return time, stopped, ovr
+
+    def test_stop_edge_captured(self):
+        time, stopped, ovr = self.flags(21.5e-9)
+        self.assertEqual(tacmeas.conversion_outcome(time, stopped, ovr, 20e-9, 110e-9, 0.6), (True, False))
+
+    def test_forced_stop_reads_as_an_abort(self):
+        time, stopped, ovr = self.flags(48e-9, 46e-9)
+        self.assertEqual(tacmeas.conversion_outcome(time, stopped, ovr, 20e-9, 110e-9, 0.6), (False, True))
+
+    def test_window_outside_the_run_fails(self):
+        time, stopped, ovr = self.flags(21.5e-9)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.conversion_outcome(time, stopped, ovr, 20e-9, 200e-9, 0.6)
+
+    def test_shortest_in_either_order(self):
+        intervals = [0.0, 0.1, 0.2, 0.3, 0.5]
+        converts = [False, False, True, True, True]
+        self.assertAlmostEqual(tacmeas.shortest_converting(intervals, converts), 0.2)
+        self.assertAlmostEqual(tacmeas.shortest_converting(intervals[::-1], converts[::-1]), 0.2)
+
+    def test_gap_counts_from_above(self):
+        intervals = [0.0, 0.1, 0.2, 0.3, 0.5]
+        self.assertAlmostEqual(tacmeas.shortest_converting(intervals, [False, True, False, True, True]), 0.3)
+
+    def test_nothing_converts_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.shortest_converting([0.0, 0.5], [True, False])
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.shortest_converting([], [])
+
+
 class Files(unittest.TestCase):
     def test_round_trip(self):
         with tempfile.TemporaryDirectory() as folder:
