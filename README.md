@@ -79,13 +79,13 @@ make setup
 
 ## Test
 
-The test command runs the unit tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`:
+The test command runs the unit tests of the project's own measurement code, then `signoff run` on every configuration in `signoff/` at once, each with its log in `build/signoff_NAME.log`, and prints `signoff/pending`:
 
 ```
 make test
 ```
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the test command accepts it. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and the test command accepts it. `SIGNOFF FAIL`, `SIGNOFF ERROR` or a log that ends without a verdict fails it.
 
 ## Make targets
 
@@ -94,8 +94,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make setup` | Installs the system and Python packages that the build and benches use |
 | `make cosim` | Builds the state machine into a Verilator library for d_cosim |
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
-| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `pd`, `rx`) at `CORNER` |
+| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `fullscale`, `pd`, `rx`) at `CORNER` |
 | `make test` | Unit tests and sign-off of every configuration |
+| `make shortest` | Shortest converting interval at the five corners, from `sweeps/shortest.toml` (not in CI) |
+| `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, judged by the same rows (not in CI) |
 | `make core`, `make extract`, `make model`, `make pnr` | Not built yet; each says so and exits non-zero |
 
 Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (process, vdda, temperature). Slow corners take the slow passives and HBT, fast corners the fast ones.
@@ -108,5 +110,6 @@ Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (proces
 | logic/ | The state machine and its d_cosim wrapper |
 | benches/ | ngspice decks, their shared harness and the measurement scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
+| sweeps/ | Configurations and decks of the sweeps that CI does not run |
 | tests/ | Unit tests of the measurements and their input cases |
 | doc/ | Design review, design failures and the datasheet |
