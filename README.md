@@ -35,24 +35,29 @@ Every figure below is from the schematic (transistors with junction areas and es
 | Phase margin, integrator | stab | 60 deg | 71.9 deg | 70.5 deg (ss_3v0_m40) | met |
 | Phase margin, buffer | stab | 60 deg | 72.8 deg | 65.4 deg (ff_3v6_125) | met |
 | Phase margin, common-mode loop | stab | 60 deg | 67.8 deg | 65.8 deg (ff_3v6_m40) | met |
-| No trip in a 20 ns conversion at 3.0 V, fast capacitors | reset | 0 | | 0 at ff_3v6_m40 and ff_3v6_125 | met |
+| No trip in a 20 ns conversion at 3.0 V, fast capacitors | fullscale | 0 | | 0 at ff_3v6_m40 and ff_3v6_125 | met |
 
 The jitter estimate at the typical corner splits into 5.99 ps from the hold noise (358 uV rms at the output), 1.16 ps from the conversion currents and 0.22 ps from each receiver. Active power reaches 23.5 mW at ff_3v6_m40, where the limit does not apply. The model, logic bench and place-and-route rows are not built yet.
 
 ## Run time
 
-CPU time of one run of each bench at tt_3v3_27, measured with `/usr/bin/time` around `signoff sim signoff/tac.toml BENCH --corner tt_3v3_27` on commit 0abd407 on 2026-12-20, with several benches running at once. A whole `signoff run` runs each bench at the five corners, inl also at four mismatch samples and reset also at 3.0 V on the two fast corners, in about 125 CPU-minutes, which took 20 minutes on 8 cores in `.ci/run`.
+Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. The operating point itself costs about 21 s of CPU time at the typical corner, in dynamic gmin stepping. inl converts its ten intervals 92 ns apart (sample 30 ns after stop, clr from 32 to 82 ns, next start 10 ns after clr falls), and the 20 ns trip case runs alone in the short fullscale bench.
 
-| Bench | CPU time for one run |
-|---|---|
-| tb | 5.6 min |
-| inl | 5.1 min (mean of the nominal run and four mismatch samples) |
-| reset | 3.9 min (mean of the run and its 3.0 V variant) |
-| wake | 3.0 min |
-| noise | 1.5 min |
-| stab | 1.4 min |
-| rx | 1.1 min |
-| pd | 0.4 min |
+The table gives the CPU time (user plus system) of one run of each bench at tt_3v3_27, measured with `/usr/bin/time -v` around `signoff sim signoff/tac.toml BENCH --corner tt_3v3_27 --samples 0 -j 1` on 2026-12-20, with the machine loaded by about eight other simulations. The earlier inl figure is for the bench that still spent the wake-up (commit 5fafc25), measured the same way on the same day, and the earlier reset figure is for the run with its 3.0 V variant (commit 9392e1c). The earlier figures of the unchanged benches were measured on commit 0abd407 with fewer simulations beside them.
+
+| Bench | Runs in a sign-off | CPU time for one run | Earlier |
+|---|---|---|---|
+| tb | 5 | 412 s | 5.6 min |
+| inl | 9 (five corners, four mismatch samples) | 301 s, 265 s mean with the four samples | 368 s |
+| reset | 5 | 87 s | 169 s for the run and its 3.0 V variant |
+| fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 47 s (63 s at ff_3v6_m40) | new |
+| wake | 5 | 199 s | 3.0 min |
+| noise | 2 | 109 s | 1.5 min |
+| stab | 5 | 90 s | 1.4 min |
+| rx | 5, and 5 more for the planted receiver fault | 63 s | 1.1 min |
+| pd | 1 | 25 s | 0.4 min |
+
+Most of the CPU time of inl goes into its edges, not its quiet stretches. Its ten conversions take about 8,300 time points, where the wake-up version took 13,900, of which 4,600 were in the wake-up. `make test` starts every configuration in `signoff/` at once.
 
 ## Ports
 
@@ -60,7 +65,7 @@ CPU time of one run of each bench at tt_3v3_27, measured with `/usr/bin/time` ar
 |---|---|---|---|
 | vdda, vssa | supply | 3.0 to 3.6 V | Analog supply and ground |
 | vddd, vssd | supply | 1.08 to 1.32 V | Logic supply and ground |
-| start_p, start_n, stop_p, stop_n | input | differential | Edges through 50 ohm, 100 ps 10-90%, common mode 1.2 V, 200 mV on each pin |
+| start_p, start_n, stop_p, stop_n | input | differential | Edges through 50 ohm, 100 ps 10-90%, common mode 1.2 V, 200 mV on each pin. A stop less than 0.6 ns after start can be missed, and the conversion then aborts as over-range |
 | iref | input | analog | 20 uA sunk by the macro, clamped to vssa in power-down |
 | vcm | input | analog | The ADC's common mode, 0.6 V |
 | outp, outn | output | analog | -0.6 V (0 ns) to +0.6 V (20 ns) differential about vcm |

@@ -6,7 +6,9 @@ ginger-ramp converts the interval between a start edge and a stop edge into a di
 
 You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm and ready rise. A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps, and strobe rises 4 clocks after the synchronised stop is seen, at least 25 ns after the stop edge. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
 
-An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda (about 27 ns at the typical corner). The comparator forces the stop within about 2.5 ns, the state machine aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. en low returns the macro to OFF from any state.
+An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda (about 27 ns at the typical corner). The comparator forces the stop within about 2.5 ns, the state machine aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored.
+
+The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is ignored and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125. Close to that limit the stop latch resolves late, so the result can read high, by up to 13.5 mV (about 0.2 ns) at ff_3v6_m40. The README lists the sweep at each corner. en low returns the macro to OFF from any state.
 
 ## Timing
 
@@ -18,6 +20,7 @@ An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda (
 | strobe after the synchronised stop | 4 clocks |
 | RESET | 10 clocks (50 ns) |
 | CONVERSION timeout | 12 clocks |
+| Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
 | Dead time | about 120 ns plus the ADC's hold time |
 
 ## Blocks
