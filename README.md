@@ -39,6 +39,34 @@ Every figure below is from the schematic (transistors with junction areas and es
 
 The jitter estimate at the typical corner splits into 5.99 ps from the hold noise (358 uV rms at the output), 1.16 ps from the conversion currents and 0.22 ps from each receiver. Active power reaches 23.5 mW at ff_3v6_m40, where the limit does not apply. The model, logic bench and place-and-route rows are not built yet.
 
+### Mismatch
+
+The rows inl_mismatch and fullscale_mismatch were added after that run. Their figures come from `signoff sim` with `--samples 4` on 2026-12-20, on the circuits of 9392e1c with the benches that start from the IDLE point. The pedestal is the best-fit line's value at 0 ns.
+
+| Run | Gain (mV/ns) | INL (% FS) | Pedestal (mV) |
+|---|---|---|---|
+| tt_3v3_27, nominal | 59.71 | 0.026 | -595.1 |
+| tt_3v3_27, sample 1 | 59.71 | 0.023 | -591.7 |
+| tt_3v3_27, sample 2 | 59.91 | 0.023 | -580.8 |
+| tt_3v3_27, sample 3 | 59.72 | 0.032 | -560.3 |
+| tt_3v3_27, sample 4 | 59.68 | 0.029 | -618.5 |
+
+The gain moves by 0.4% over the samples, while the pedestal moves by 58 mV, about 1 ns of full scale. In the 20 ns conversion at 3.0 V on the fast corners no sample trips. intp stays 62.8 to 81.6 mV below vth at ff_3v6_m40 (76.5 mV nominal) and 67.8 to 81.8 mV at ff_3v6_125 (77.6 mV nominal).
+
+### Shortest converting interval
+
+`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows. The error is the held result's distance from the reference line. Runs of 2026-12-20. At tt_3v3_27 and ff_3v6_m40 the sweep stopped at 0.5 ns, because the steps from 0.6 ns were added after those runs.
+
+| Corner | Shortest converting interval | Error there | Error 0.1 ns longer | Longest that aborts |
+|---|---|---|---|---|
+| tt_3v3_27 | 0.4 ns | +3.86 mV | -0.37 mV | 0.3 ns |
+| ss_3v0_m40 | 0.5 ns | -1.46 mV | -0.77 mV | 0.4 ns |
+| ss_3v0_125 | 0.6 ns | +1.03 mV | -0.75 mV | 0.5 ns |
+| ff_3v6_m40 | 0.3 ns | +13.5 mV | +0.37 mV | 0.2 ns |
+| ff_3v6_125 | 0.4 ns | +9.67 mV | +0.22 mV | 0.3 ns |
+
+Every interval at or below the last one listed as aborting, 0 ns included, ends as an over-range abort.
+
 ## Run time
 
 Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. The operating point itself costs about 21 s of CPU time at the typical corner, in dynamic gmin stepping. inl converts its ten intervals 92 ns apart (sample 30 ns after stop, clr from 32 to 82 ns, next start 10 ns after clr falls), and the 20 ns trip case runs alone in the short fullscale bench.
