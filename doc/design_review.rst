@@ -77,3 +77,18 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Hides a broken abort path
      - tb counts an overrange flag only where the comparator's ovr rose first, the trip lies within 20 to 40 ns of the start and intp peaks under vref + 0.3 vdda.
      - tb (overrange_flags), with unit tests for an abort without a trip and a late trip.
+   * - 17
+     - A bench started from the IDLE operating point can settle with a capture latch set, the integrator open and its outputs at a rail, while the log still reports a converged point.
+     - Silent wrong starts in every bench moved off the wake-up
+     - benches/idle.inc holds clr asserted and the switch drives at their IDLE levels while the point is solved, and releases them a few ns into the run.
+     - The post scripts of inl, reset, fullscale and the shortest-interval sweep fail unless started, stopped and ovr_lv are low before the first edge (unit-tested).
+   * - 19
+     - A start and a stop at the same instant: the stop latch samples a start latch that has not risen, so the conversion runs on and ends as an over-range abort.
+     - Under-range reads as over-range
+     - Stated in the datasheet and the README port table. The shortest converting interval is 0.4 ns at tt_3v3_27 and 0.6 ns at ss_3v0_125.
+     - `make shortest`, outside CI, with the result of each corner in the README.
+   * - 20
+     - The schematic configuration took 1,428 s of CI time, and the mismatch rows, the model, the logic and the extracted core still have to fit in 30 minutes on 8 cores.
+     - Blocks CI within 30 minutes
+     - Only tb and wake simulate the wake-up. inl and reset start from the IDLE point, the full-scale trip case has its own short bench, and the configurations in signoff/ run side by side.
+     - CPU time of each bench in the README. The clean-clone `.ci/run` time is not measured yet.
