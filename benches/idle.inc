@@ -14,7 +14,9 @@ varm arm 0 pwl(0 0 10n 0 10.1n {vddd})
 * hold the switch drives at their IDLE levels while the point is solved
 * Without them the solver fails at every corner: the drives close a loop through the integrator,
 * the comparator and the stop gate. The holds are released when the transient starts.
-.option rshunt=1e12
+* The shunt is 10 GOhm because at 1 TOhm the point fails at sf_3v3_27 with iref at nan. It draws
+* under 0.4 nA from any node, which droops a held 8 pF side by 0.01 mV in 300 ns.
+.option rshunt=1e10
 .ic v(xtac.st)=0 v(xtac.stb)={vdd} v(xtac.sp)=0 v(xtac.spb)={vdd}
 
 * one 50 ns clr pulse, as the state machine's RESET; a deck chains them from clrpulse to ground

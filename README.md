@@ -67,6 +67,36 @@ The gain moves by 0.4% over the samples, while the pedestal moves by 58 mV, abou
 
 Every interval at or below the last one listed as aborting, 0 ns included, ends as an over-range abort.
 
+### Crossed corners
+
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (`sweeps/crossed.toml`). The run of 2026-12-20 on commit 4648bab took 29 minutes with two simulations at a time. At sf_3v3_27 the IDLE operating point of inl, reset and fullscale failed in that run, with iref at nan. Those three benches were run again at sf_3v3_27 with the 10 GOhm node shunt that benches/idle.inc now carries, and the other crossings' figures of them come from the 1 TOhm shunt of the first run.
+
+| Crossing | Process | vdda | Temperature | Passives and HBT | vddd |
+|---|---|---|---|---|---|
+| sf_3v3_27 | sf | 3.3 V | 27 C | typical | 1.2 V |
+| fs_3v3_27 | fs | 3.3 V | 27 C | typical | 1.2 V |
+| ff_3v0_125 | ff | 3.0 V | 125 C | fast (bcs) | 1.08 V |
+| ss_bcs_3v6_m40 | ss | 3.6 V | -40 C | fast (bcs) | 1.32 V |
+| ff_wcs_3v0_125 | ff | 3.0 V | 125 C | slow (wcs) | 1.08 V |
+
+| Figure (limit) | sf_3v3_27 | fs_3v3_27 | ff_3v0_125 | ss_bcs_3v6_m40 | ff_wcs_3v0_125 |
+|---|---|---|---|---|---|
+| Gain (48 to 72 mV/ns) | 59.71 | 59.72 | 66.30 | 66.38 | 54.23 |
+| INL (0.1% FS) | 0.024 | 0.027 | 0.038 | 0.031 | 0.027 |
+| Pedestal (mV) | -593.4 | -596.9 | -531.4 | -567.7 | -624.5 |
+| Reset settling (40 ns) | 23.9 | 24.3 | 27.8 | 22.7 | 24.5 |
+| Reset overshoot (2 mV) | 0.003 | 0.006 | 1.98 | 0.012 | 0.23 |
+| Trips in 20 ns (0) | 0 (0 at 3.0 V) | 0 | 0 | 0 (0 at 3.0 V) | 0 |
+| Least distance of intp below vth (mV) | 216.6 (138.2 at 3.0 V) | 220.3 | 77.6 | 224.8 (70.6 at 3.0 V) | 198.1 |
+| Wake-up gain error (1%) | 0.017 | 0.017 | 0.001 | 0.009 | 0.047 |
+| Power-down current (5 uA) | 0.023 | 0.021 | 0.28 | 0.015 | 0.28 |
+| Largest npn13G2 Vce (1.5 V) | 0.88 | 0.88 | 0.67 | 0.91 | 0.80 |
+| Phase margin, integrator (60 deg) | 72.1 | 71.5 | 72.3 | 71.8 | 72.2 |
+| Phase margin, buffer (60 deg) | 72.6 | 72.6 | 65.7 | 70.5 | 70.1 |
+| Phase margin, common-mode loop (60 deg) | 67.6 | 68.0 | 67.8 | 67.3 | 68.8 |
+
+With those reruns every row is met at every crossing. The reset overshoot at ff_3v0_125 (1.98 mV) lies close to its 2 mV limit, as at ff_3v6_125 among the locked corners.
+
 ## Run time
 
 Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. The operating point itself costs about 21 s of CPU time at the typical corner, in dynamic gmin stepping. inl converts its ten intervals 92 ns apart (sample 30 ns after stop, clr from 32 to 82 ns, next start 10 ns after clr falls), and the 20 ns trip case runs alone in the short fullscale bench.
