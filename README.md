@@ -115,7 +115,7 @@ The table gives the CPU time (user plus system) of one run of each bench at tt_3
 | rx | 5, and 5 more for the planted receiver fault | 63 s | 1.1 min |
 | pd | 1 | 25 s | 0.4 min |
 
-Most of the CPU time of inl goes into its edges, not its quiet stretches. Its ten conversions take about 8,300 time points, where the wake-up version took 13,900, of which 4,600 were in the wake-up. `make test` starts every configuration in `signoff/` at once.
+Summed over the runs of a sign-off, these figures give about 129 CPU-minutes for signoff/tac.toml, where the wake-up inl and the reset bench's 3.0 V variant gave about 138. The eight mismatch runs of fullscale take 7 of the minutes saved. Most of the CPU time of inl goes into its edges, not its quiet stretches. Its ten conversions take about 8,300 time points, where the wake-up version took 13,900, of which 4,600 were in the wake-up. `make test` starts every configuration in `signoff/` at once. The time of a clean-clone `.ci/run` with these benches has not been measured.
 
 ## Ports
 
