@@ -19,7 +19,7 @@ varm arm 0 pwl(0 0 10n 0 10.1n {vddd})
 .option rshunt=1e10
 .ic v(xtac.st)=0 v(xtac.stb)={vdd} v(xtac.sp)=0 v(xtac.spb)={vdd}
 
-* one 50 ns clr pulse, as the state machine's RESET; a deck chains them from clrpulse to ground
+* 50 ns clr pulses like the RESET of the state machine, chained from clrpulse to ground
 .subckt bench_clear pin nout at=1u width=50n
 vc pin nout pulse(0 {vddd} {at} 100p 100p {width} 1)
 .ends bench_clear

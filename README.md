@@ -106,8 +106,8 @@ The table gives the CPU time (user plus system) of one run of each bench at tt_3
 | Bench | Runs in a sign-off | CPU time for one run | Earlier |
 |---|---|---|---|
 | tb | 5 | 412 s | 5.6 min |
-| inl | 9 (five corners, four mismatch samples) | 301 s, 265 s mean with the four samples | 368 s |
-| reset | 5 | 87 s | 169 s for the run and its 3.0 V variant |
+| inl | 9 (five corners, four mismatch samples) | 301 s (228 s in a later run beside fewer simulations), 265 s mean with the four samples | 368 s |
+| reset | 5 | 87 s (95 s in a later run) | 169 s for the run and its 3.0 V variant |
 | fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 47 s (63 s at ff_3v6_m40) | new |
 | wake | 5 | 199 s | 3.0 min |
 | noise | 2 | 109 s | 1.5 min |
