@@ -55,14 +55,14 @@ The gain moves by 0.4% over the samples, while the pedestal moves by 58 mV, abou
 
 ### Shortest converting interval
 
-`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows. The error is the held result's distance from the reference line. Runs of 2026-12-20. At tt_3v3_27 and ff_3v6_m40 the sweep stopped at 0.5 ns, because the steps from 0.6 ns were added after those runs.
+`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows. The error is the held result's distance from the reference line. Runs of 2026-12-20 with the whole sweep. The runs at the ss corners and ff_3v6_125 used the 1 TOhm node shunt, and those at tt_3v3_27 and ff_3v6_m40 the 10 GOhm one that benches/idle.inc now carries. Earlier runs at those two corners with the 1 TOhm shunt gave the same shortest intervals, with errors within 0.1 mV of these.
 
 | Corner | Shortest converting interval | Error there | Error 0.1 ns longer | Longest that aborts |
 |---|---|---|---|---|
-| tt_3v3_27 | 0.4 ns | +3.86 mV | -0.37 mV | 0.3 ns |
+| tt_3v3_27 | 0.4 ns | +3.89 mV | -0.36 mV | 0.3 ns |
 | ss_3v0_m40 | 0.5 ns | -1.46 mV | -0.77 mV | 0.4 ns |
 | ss_3v0_125 | 0.6 ns | +1.03 mV | -0.75 mV | 0.5 ns |
-| ff_3v6_m40 | 0.3 ns | +13.5 mV | +0.37 mV | 0.2 ns |
+| ff_3v6_m40 | 0.3 ns | +13.6 mV | +0.41 mV | 0.2 ns |
 | ff_3v6_125 | 0.4 ns | +9.67 mV | +0.22 mV | 0.3 ns |
 
 Every interval at or below the last one listed as aborting, 0 ns included, ends as an over-range abort.
