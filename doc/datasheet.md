@@ -8,7 +8,7 @@ You enable the macro with en. The state machine leaves OFF for WAKE, where the m
 
 An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda (about 27 ns at the typical corner). The comparator forces the stop within about 2.5 ns, the state machine aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored.
 
-The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is ignored and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125. Close to that limit the stop latch resolves late, so the result can read high, by up to 13.5 mV (about 0.2 ns) at ff_3v6_m40. The README lists the sweep at each corner. en low returns the macro to OFF from any state.
+The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is ignored and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125. Close to that limit the stop latch resolves late, so the result can read high, by up to 13.6 mV (about 0.2 ns) at ff_3v6_m40. The README lists the sweep at each corner. en low returns the macro to OFF from any state.
 
 ## Timing
 
