@@ -1,12 +1,14 @@
 # ginger-ramp
 
+SHELL := /bin/bash
 CORNER ?= tt_3v3_27
 CONFIG := signoff/tac.toml
 COSIM := build/cosim/tac_fsm_cosim.so
 CORE_GDS := build/core/tac_integrator.gds
 PYTHON ?= python3
 
-.PHONY: all setup cosim tb inl reset stab wake noise pd rx test signoff plots core core-plot extract model pnr clean
+.PHONY: all setup cosim tb inl reset fullscale stab wake noise pd rx test signoff shortest crossed plots
+.PHONY: core core-plot extract model pnr clean
 
 all: cosim
 
@@ -27,7 +29,7 @@ $(COSIM): logic/tac_fsm.sv logic/tac_fsm_cosim.v
 tb: $(COSIM) $(CORE_GDS)
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
-inl reset stab wake noise pd rx: $(CORE_GDS)
+inl reset fullscale stab wake noise pd rx: $(CORE_GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # unit tests of the measurements, then sign-off
@@ -37,6 +39,19 @@ test: $(COSIM) $(CORE_GDS)
 
 signoff: $(COSIM) $(CORE_GDS)
 	bash scripts/signoff_all.sh
+
+# shortest converting interval at each locked corner, outside CI
+SHORTEST_CORNERS := tt_3v3_27 ss_3v0_m40 ss_3v0_125 ff_3v6_m40 ff_3v6_125
+
+shortest:
+	@mkdir -p build
+	bash scripts/sweep.sh sweeps/shortest.toml shortest $(SHORTEST_CORNERS) 2>&1 | tee build/shortest.log; \
+		exit $${PIPESTATUS[0]}
+
+# every block's shortest bench at the crossed corners, outside CI, two runs at a time
+crossed:
+	@mkdir -p build
+	signoff run sweeps/crossed.toml --only spec -j 2 2>&1 | tee build/crossed.log; exit $${PIPESTATUS[0]}
 
 # datasheet plots from the typical-corner runs of tb, inl and reset
 plots:
