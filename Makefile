@@ -6,6 +6,7 @@ CONFIG := signoff/tac.toml
 COSIM := build/cosim/tac_fsm_cosim.so
 CORE_GDS := build/core/tac_integrator.gds
 PYTHON ?= python3
+JOBS ?= 2
 
 .PHONY: all setup cosim tb inl reset fullscale stab wake noise pd rx test signoff shortest crossed plots
 .PHONY: core core-plot extract model pnr clean
@@ -43,15 +44,15 @@ signoff: $(COSIM) $(CORE_GDS)
 # shortest converting interval at each locked corner, outside CI
 SHORTEST_CORNERS := tt_3v3_27 ss_3v0_m40 ss_3v0_125 ff_3v6_m40 ff_3v6_125
 
-shortest:
+shortest: $(CORE_GDS)
 	@mkdir -p build
 	bash scripts/sweep.sh sweeps/shortest.toml shortest $(SHORTEST_CORNERS) 2>&1 | tee build/shortest.log; \
 		exit $${PIPESTATUS[0]}
 
 # every block's shortest bench at the crossed corners, outside CI, two runs at a time
-crossed:
+crossed: $(CORE_GDS)
 	@mkdir -p build
-	signoff run sweeps/crossed.toml --only spec -j 2 2>&1 | tee build/crossed.log; exit $${PIPESTATUS[0]}
+	signoff run sweeps/crossed.toml --only spec -j $(JOBS) 2>&1 | tee build/crossed.log; exit $${PIPESTATUS[0]}
 
 # datasheet plots from the typical-corner runs of tb, inl and reset
 plots:
