@@ -8,10 +8,10 @@ apt-get update -qq
 apt-get install -y -qq make g++ python3 > /dev/null
 
 echo "setup: Python packages"
-python3 -m pip install --quiet numpy
+python3 -m pip install --quiet numpy matplotlib
 
 echo "setup: tools"
-for tool in ngspice verilator signoff; do
+for tool in ngspice verilator magic klayout signoff; do
     command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 under PDK_ROOT"; exit 1; }
