@@ -24,15 +24,7 @@ def main():
     tacmeas.check_idle(data, before, vddd)
 
     # settle from the clr edge back to the baseline held before the start
-    baseline = tacmeas.sample(time, out, before)
-    clear = [t for t in tacmeas.crossings(time, data["clr"], 0.5 * vddd) if t > starts[0]]
-    if len(clear) != 1:
-        raise tacmeas.MeasurementError(f"{len(clear)} clr edges after the start, expected one")
-    held = tacmeas.sample(time, out, clear[0])
-    settle, overshoot, settled = tacmeas.settle_time(time, out, baseline, clear[0], TOLERANCE_V)
-    tacmeas.print_figures({"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3,
-                           "settled": int(settled), "held_v": held, "baseline_v": baseline})
-
+    tacmeas.print_figures(tacmeas.reset_figures(time, out, data["clr"], before, vddd, TOLERANCE_V))
 
 if __name__ == "__main__":
     tacmeas.run(main)

@@ -213,6 +213,18 @@ def settle_time(time, value, baseline, begin, tolerance):
     return float(settled_at - begin), overshoot, settled
 
 
+def reset_figures(time, out, clr, after, vddd, tolerance):
+    """Settling of out back to its value at after, timed from the one rising clr edge that follows."""
+    baseline = sample(time, out, after)
+    clear = [t for t in crossings(time, clr, 0.5 * vddd) if t > after]
+    if len(clear) != 1:
+        raise MeasurementError(f"{len(clear)} clr edges after {after:g} s, expected one")
+    held = sample(time, out, clear[0])
+    settle, overshoot, settled = settle_time(time, out, baseline, clear[0], tolerance)
+    return {"settle_ns": settle * 1e9, "overshoot_mv": overshoot * 1e3, "settled": int(settled),
+            "held_v": held, "baseline_v": baseline}
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -234,6 +234,39 @@ class Idle(unittest.TestCase):
             tacmeas.check_idle(self.flags(), 0.0, 1.2)
 
 
+class Reset(unittest.TestCase):
+    def record(self, clear_edges=(100e-9,)):
+        time = np.linspace(0, 300e-9, 3001)
+        clr = np.zeros_like(time)
+        for edge in clear_edges:
+            clr[(time >= edge) & (time < edge + 50e-9)] = 1.2
+        # held at 1.2 V until the first clr edge, then back to 0 with a 10 ns time constant
+        out = np.full_like(time, 1.2)
+        settling = time >= clear_edges[0]
+        out[settling] = 1.2 * np.exp(-(time[settling] - clear_edges[0]) / 10e-9)
+        out[time < 20e-9] = 0.0
+        return time, out, clr
+
+    def test_known_settling(self):
+        time, out, clr = self.record()
+        figures = tacmeas.reset_figures(time, out, clr, 10e-9, 1.2, 1e-3)
+        # 1.2 V to 1 mV takes ln(1200) time constants
+        self.assertAlmostEqual(figures["settle_ns"], 10 * math.log(1200), delta=0.2)
+        self.assertAlmostEqual(figures["held_v"], 1.2, places=6)
+        self.assertAlmostEqual(figures["baseline_v"], 0.0, places=9)
+        self.assertEqual(figures["settled"], 1)
+
+    def test_two_clear_edges_fail(self):
+        time, out, clr = self.record((100e-9, 200e-9))
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.reset_figures(time, out, clr, 10e-9, 1.2, 1e-3)
+
+    def test_no_clear_edge_fails(self):
+        time, out, clr = self.record()
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.reset_figures(time, out, clr, 200e-9, 1.2, 1e-3)
+
+
 class Edges(unittest.TestCase):
     def test_count_must_match(self):
         time = np.linspace(0, 10, 1001)
