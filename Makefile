@@ -5,6 +5,7 @@ CORNER ?= tt_3v3_27
 CONFIG := signoff/tac.toml
 COSIM := build/cosim/tac_fsm_cosim.so
 CORE_GDS := build/core/tac_integrator.gds
+CORE_NETLIST := build/extracted/tac_integrator_merged.spice
 PYTHON ?= python3
 JOBS ?= 2
 
@@ -27,30 +28,30 @@ $(COSIM): logic/tac_fsm.sv logic/tac_fsm_cosim.v
 	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
 # one bench at one corner
-tb: $(COSIM) $(CORE_GDS)
+tb: $(COSIM) $(CORE_NETLIST)
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
-inl reset fullscale stab wake noise pd rx: $(CORE_GDS)
+inl reset fullscale stab wake noise pd rx: $(CORE_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # unit tests of the measurements, then sign-off
-test: $(COSIM) $(CORE_GDS)
+test: $(COSIM) $(CORE_NETLIST)
 	$(PYTHON) tests/run_unit.py
 	bash scripts/signoff_all.sh
 
-signoff: $(COSIM) $(CORE_GDS)
+signoff: $(COSIM) $(CORE_NETLIST)
 	bash scripts/signoff_all.sh
 
 # shortest converting interval at each locked corner, outside CI
 SHORTEST_CORNERS := tt_3v3_27 ss_3v0_m40 ss_3v0_125 ff_3v6_m40 ff_3v6_125
 
-shortest: $(CORE_GDS)
+shortest: $(CORE_NETLIST)
 	@mkdir -p build
 	bash scripts/sweep.sh sweeps/shortest.toml shortest $(SHORTEST_CORNERS) 2>&1 | tee build/shortest.log; \
 		exit $${PIPESTATUS[0]}
 
 # every block's shortest bench at the crossed corners, outside CI, two runs at a time
-crossed: $(CORE_GDS)
+crossed: $(CORE_NETLIST)
 	@mkdir -p build
 	signoff run sweeps/crossed.toml --only spec -j $(JOBS) 2>&1 | tee build/crossed.log; exit $${PIPESTATUS[0]}
 
@@ -73,10 +74,13 @@ core:
 	mv build/core/work/tac_integrator.gds build/core/tac_integrator.gds
 	@echo "make core: build/core/tac_integrator.gds"
 
-# extracted netlist of the drawn core
-extract: $(CORE_GDS)
+# extracted netlist of the drawn core, and the copy with merged fingers that the benches simulate
+extract: $(CORE_NETLIST)
+
+$(CORE_NETLIST): $(CORE_GDS) scripts/merge_fingers.py
 	signoff extract signoff/tac_core.toml tac_integrator
-	@echo "make extract: build/extracted/tac_integrator.spice"
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tac_integrator.spice $(CORE_NETLIST)
+	@echo "make extract: build/extracted/tac_integrator.spice, merged in $(CORE_NETLIST)"
 
 # layout picture for the documentation
 core-plot: $(CORE_GDS)
