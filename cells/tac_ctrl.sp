@@ -101,13 +101,14 @@ xibst2 boostb boost vdda vssa tac_ctrl_inv wn=2u wp=4u
 
 * start and stop latches
 * Both paths are the same cells with the same loads, so their delays cancel in the interval.
-* Each latch feeds its own q back into its D, so that a second edge reloads the value it holds.
+* The start latch feeds its own q back into its D, so that a second start reloads the value it
+* holds. The stop latch takes qstart directly, with no gate between the latches: qstart holds once
+* set and only clr, which clears both, releases it, so the stop latch holds too.
 xfstart dstart start clr_h clrb_h qstart qbstart vdda vssa tac_ctrl_dff
-xfstop dstop stop clr_h clrb_h qstop qbstop vdda vssa tac_ctrl_dff
+xfstop qstart stop clr_h clrb_h qstop qbstop vdda vssa tac_ctrl_dff
 
-* D inputs: arm or qstart, and qstart or qstop
+* start D: arm or qstart
 xndstart armb_h qbstart dstart vdda vssa tac_ctrl_nand2
-xndstop qbstart qbstop dstop vdda vssa tac_ctrl_nand2
 
 * over-range forces the stop only after a start
 xnf ovr qstart nforce vdda vssa tac_ctrl_nand2
@@ -115,6 +116,7 @@ xnst qbstart vdda st_i vdda vssa tac_ctrl_nand2
 xnsp qbstop nforce sp_i vdda vssa tac_ctrl_nand2
 
 * load qstop and qbstop as the start side loads qstart and qbstart
+xdtg qstop qdummy vssa vdda vdda vssa tac_ctrl_tg
 xdnf vssa qstop ndummy vdda vssa tac_ctrl_nand2
 xdnb qbstop vdda nbdummy vdda vssa tac_ctrl_nand2
 

@@ -56,6 +56,10 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **intp - intn was 77 mV low 20 ns after reset, and settled only after 200 ns.** The stopped currents went to the rails, so the mirror's outputs swung by up to 1.5 V in hold and their cascode lines recovered slowly at reset. In hold all four currents now flow into one dump node held at vref by a small follower, through switches that copy the integrating ones, so every mirror output stays within 25 mV of its working voltage. The error 30 ns after reset is under 0.4 mV at every corner.
 
+**The reset switch could not be drawn at 100 um in 14 fingers.** 100/14 um is off the 5 nm grid. The switches are 99.96 um, 14 fingers of 7.14 um.
+
+**Every bench ran 60% slower on the extracted core.** Magic extracts each finger of a multi-finger MOS as a device of its own, 343 devices where the schematic has 56, so the reset bench took 142 CPU-seconds in place of 87, and the clean-clone `.ci/run` took 1,761 s. The benches now simulate a copy of the extraction in which the fingers of each device are merged back into one device with ng fingers and summed junction areas (scripts/merge_fingers.py), which is how the kit's model takes a multi-finger device. The reset bench then takes 86 CPU-seconds, and its figures at tt_3v3_27 agree with the finger-by-finger netlist within 0.01 ns and 0.004 mV.
+
 ## tac_buffer
 
 **The outputs latched at vdda at the first operating point.** The folded cascode's inputs were swapped, which gave positive feedback. They are now the right way round.
@@ -72,6 +76,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The common mode leaked into the result at 0.125 V/V.** The two extra shift units of the rising half sat on a filtered copy of cmg, which follows cmg at DC, so the rising half still carried 17 common-mode units against 15. Every common-mode correction moved outp - outn by 2/16 of itself, and vcm at 0.55 and 0.65 V moved the intercept by -6.3 and +6.3 mV. The two units now run from the fixed shift bias beside the 240 uA part, so cmg drives 15 units in each half. The differential change per volt of vcm is now 4 to 200 uV/V (stab bench), and the common-mode loop gains 3 degrees of phase margin. The unbalanced units had also taken part of the reset overshoot at ff_3v6_125, which rises from 2.42 to 2.77 mV with them balanced (below).
 
+**Hold noise below 1 MHz held the jitter margin to 9% at ss_3v0_125.** Below 1 MHz, under the C_F corner, 62% of the hold noise came from the mirror's undegenerated bias diode and its copy that feed the buffer, whose current the buffer multiplies 14 times into the fixed shift. Another 16% came from the 10 kOhm filter resistor on the fixed shift's gate. The buffer's bias now comes from a degenerated copy of the reference and the filter resistor is 2.5 kOhm. The jitter estimate at ss_3v0_125 fell from 7.27 to 6.78 ps on the schematic, short of the 6.4 ps (20% margin) aimed for. Above 1 MHz the buffer and integrator OTAs carry 75% of what remains, and only a redesign of the OTAs lowers that. Still open as a target, with no row on it.
+
 **Reset overshoot of 2.4 mV at ff_3v6_125.** The falling half runs past its target as it comes out of slewing. More compensation on that half fixed it there but, with the unbalanced common-mode units, left up to 1.74 mV at ss_3v0_125 30 ns after reset. With the units balanced, the falling half's compensation capacitors are now 1.1 times the rising half's. The whole chain gives at most 1.70 mV (ff_3v6_125) and settles in 21 to 31 ns.
 
 ## Whole circuit and benches
@@ -79,6 +85,12 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 **The whole-circuit operating point failed with the state machine in d_cosim.** d_cosim outputs read zero at the DC point, so the macro was solved powered up and not cleared, where the operating point does not converge. The cosimulation wrapper now sends pd and clr inverted and the deck inverts them back, so the DC point sees them asserted, as after rst_n.
 
 **Bench control loops lost their variable names.** ngspice reads `$name.c` as one variable. The receiver bench names each vector explicitly.
+
+**The IDLE operating point failed at every corner.** Solved with clr asserted and the macro powered, the solver failed in gmin and source stepping, because the switch drives close a loop through the integrator, the comparator and the stop gate. Each deck that starts from IDLE now holds st, stb, sp and spb at their IDLE levels with .ic (without uic) while the point is solved, and the transient releases them.
+
+**The IDLE operating point failed at sf_3v3_27 with iref at nan.** A 1 TOhm shunt on every node was too weak there. The shunt is now 10 GOhm, which moved the reset and inl figures at the locked corners by under 0.02 ns and 0.01 mV/ns.
+
+**A stop soon after start aborted at up to 0.8 ns at ss_3v0_125.** The first hold-once-set fix gave the stop flip-flop a D of qstart or qstop, a NAND of the complements, so the stop latch saw the start latch two gate delays later. The shortest interval that converts grew from 0.4 to 0.6 ns at tt_3v3_27, and at ss_3v0_125 no interval up to 0.8 ns converted. The OR was redundant, because qstart itself holds once set and only clr, which clears both latches, releases it. The stop flip-flop takes qstart directly again, and the shortest intervals are back at 0.3 to 0.6 ns.
 
 ## Attempts on the reset overshoot
 
