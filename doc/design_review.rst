@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. The state column gives what the whole-circuit runs at tt_3v3_27 show today. Findings 11 to 13 came from a second reading of the plan.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, and findings 14 to 22 from a reading of the first whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -16,79 +16,109 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Each integrator OTA carries the whole 240 uA conversion current through its capacitor or closed reset switch, so its pair is over 90% steered, its gm and GBW collapse, and the held value steps at stop.
      - Blocks INL, integrator stability and reset
      - A replica of each conversion current, steered by sp with it, feeds each OTA output. The OTA carries only its load current.
-     - stab (pm_integrator, at least 71 degrees), inl (gain, inl at most 0.031% FS). Met.
+     - stab (pm_integrator, at least 73.1 degrees), inl (INL at most 0.045% FS), in the clean-clone .ci/run of cc22793. Met.
    * - 2
      - Threshold, common mode and shift made as fixed currents in rppd do not track the signal, which scales with the capacitors. At ff_3v6_m40 a 20 ns conversion aborts, and at ss_3v0_125 the output saturates.
      - Blocks wake, reset and full scale
      - vth is a ratio of vdda from the vref divider. vcm is an input pin. The shift is budgeted at 10%.
-     - tb (trip_ns, peak_v), reset at 20 ns. See finding 11 for the ratio. Met.
+     - tb (trip 32.1 to 33.8 ns after the start, intp at most 1.05 V above vref), reset and fullscale at 20 ns, in the clean-clone .ci/run of cc22793. See finding 11 for the ratio. Met.
    * - 3
      - The strobe came 10 to 16 ns after stop while a 50 MHz buffer still lagged the ramp, so the ADC saw an interval-dependent error of 0.2% FS.
      - Blocks jitter and INL in use
      - strobe rises 4 clocks after stopped is seen, at least 25 ns after stop.
-     - tb samples outp - outn at each rising strobe. The buffer's loops cross unity at 42 to 64 MHz, short of the planned 150 MHz, while gain and INL are met (open as a target, no row).
+     - tb samples outp - outn at each rising strobe. The buffer's loops cross unity at 38 to 79 MHz (stab, in the clean-clone .ci/run of cc22793), short of the planned 150 MHz, while gain and INL are met (open as a target, no row).
    * - 4
      - The shift and common-mode currents put about 170 uV on the output through R_F, over the hold-noise budget.
      - Costs margin on the jitter rows
      - C_F across each R_F filters the shift currents.
-     - noise (jitter_hold_ps). Hold noise is 355 uV, over the 160 uV budget, and the jitter row is met at 6.1 ps (tt) and 7.3 ps (ss_3v0_125).
+     - noise (jitter_hold_ps). Hold noise is 328 uV at tt_3v3_27, over the 160 uV budget, and the jitter row is met at 5.64 ps (tt_3v3_27) and 6.72 ps (ss_3v0_125), in the clean-clone .ci/run of cc22793. See finding 15.
    * - 5
      - The reference diode's noise needs a 24 pF gate filter at or below 300 kHz, which the 20 uA diode then needs microseconds to charge.
      - Blocks wake at every corner
      - Boost precharges the gate lines from replica diodes at ten (nMOS) and twenty (pMOS) times the reference for 400 ns.
-     - wake (gain_error_pct, at most 0.23%), noise (jitter_current_ps, 1.2 ps). Met.
+     - wake (gain_error_pct, at most 0.17%), noise (jitter_current_ps, 1.2 ps), in the clean-clone .ci/run of cc22793. Met.
    * - 6
      - A two-pole buffer at 60 degrees overshoots by 80 mV on the 0.72 V reset step.
      - Blocks reset_overshoot
      - Buffer phase margin target 75 degrees.
-     - stab (pm_buffer, at least 66 degrees), reset (overshoot_mv, 3.9 mV at ff_3v6_125, open).
+     - stab (pm_buffer, at least 67.3 degrees), reset (overshoot_mv, at most 1.42 mV, at ff_3v6_125), in the clean-clone .ci/run of cc22793. See finding 16.
    * - 7
      - Identical buffer halves clip, a pMOS pair on the rising side and an nMOS pair on the falling side.
      - Blocks gain and INL at 3.0 V
      - Complementary halves: nMOS input on intp, pMOS input on intn.
-     - inl, stab reports the worse half.
+     - inl (gain 54.0 mV/ns and INL 0.020% FS at ss_3v0_m40), and stab reports the worse half (at least 67.3 degrees), in the clean-clone .ci/run of cc22793.
    * - 8
      - An npn cascode cannot hold every Vce at 1.5 V at 3.6 V, and its base falls to 0 V in power-down.
      - Blocks receiver_vce
      - sg13_hv nMOS cascodes with their gate at Vgs + Vbe + 0.5 V hold the collectors near Vbe + 0.5 V.
-     - rx (vce_max_v), at most 1.01 V over the corners, and a planted fault with the cascode gates on vdda that the row catches.
+     - rx (vce_max_v), at most 1.01 V over the corners, and a planted fault with the cascode gates on vdda that the row catches, in the clean-clone .ci/run of cc22793.
    * - 9
      - The 3.3 V latches were cleared only in RESET, so after power-up or en falling a powered-down result was strobed, and ovr could set the stop latch with no start.
      - Blocks tb strobes, overrange and wake
      - clr is high in OFF and WAKE and dominates set. ovr sets the stop latch only after start. arm rises one clock after clr falls. pd and clr are asserted when vddd is absent.
-     - tb starts with both latches forced set and prints strobes 3 at every corner. The logic bench is not built yet.
+     - tb starts with both latches forced set and prints strobes 3 at every corner, in the clean-clone .ci/run of cc22793. The logic bench is not built yet.
    * - 10
      - A bench source on vdda feeding iref in power-down adds 20 uA to the 5 uA row, or drives the pin to a nonphysical voltage.
      - Blocks powerdown as benched
      - iref is clamped to vssa in power-down, and the benches feed it from its own supply node.
-     - pd prints idd_ua (0.18 uA at ff_3v6_125) and iref_ua.
+     - pd prints idd_ua (0.39 uA at ff_3v6_125) and iref_ua (20 uA), in the clean-clone .ci/run of cc22793.
    * - 11
      - With vth at vref + 0.227 vdda, vdda 3.0 V, capacitors 10% low and the mirror 2% high, a 20 ns conversion reaches vref + 0.68 V and aborts. The locked corners pair 3.0 V only with slow capacitors, so they cannot show it.
      - Blocks full-scale conversions at a legal corner
      - vth is vref + 0.25 vdda (0.75 vdda). The planned trip moves to about 22 to 34 ns, with the peak still under vref + 0.9 V at 3.0 V.
-     - Row fullscale_3v0 of the project's configuration: the 20 ns conversion of the fullscale bench at the ff corners run at vdd 3.0 V must not trip.
+     - Row fullscale_3v0 of the project's configuration: the 20 ns conversion of the fullscale bench at the ff corners run at vdd 3.0 V must not trip. No trip, with intp 83 to 87 mV below vth, in the clean-clone .ci/run of cc22793.
    * - 12
      - The follower's step response through C_F and the parasitic capacitance at the inverting node leaves a slow tail, 3.4 mV at 40 ns after a long hold.
      - Blocks reset settling and overshoot
      - A matching R_F and C_F network with a dummy Cp ahead of each non-inverting input cancels the tail.
-     - reset holds full scale for 300 ns before clr (settle_ns, overshoot_mv). Met at tt and ss. At the ff corners a 1 to 1.5 mV tail and a 3.9 mV overshoot at ff_3v6_125 remain (open).
+     - reset holds full scale for 300 ns before clr (settle_ns, overshoot_mv). Met at every corner, settling in at most 31.8 ns, in the clean-clone .ci/run of cc22793.
    * - 13
      - A dead over-range comparator passes both tb rows, because the 12-clock timeout raises the same overrange flag.
      - Hides a broken abort path
      - tb counts an overrange flag only where the comparator's ovr rose first, the trip lies within 20 to 40 ns of the start and intp peaks under vref + 0.3 vdda.
-     - tb (overrange_flags), with unit tests for an abort without a trip and a late trip.
+     - tb (overrange_flags 1 at every corner, in the clean-clone .ci/run of cc22793), with unit tests for an abort without a trip and a late trip.
+   * - 14
+     - The rising buffer half carried 17 shift units on the common-mode line and the falling half 15, so every common-mode correction moved outp - outn by 2/16 of itself (0.125 V/V at tt_3v3_27: vcm at 0.55 and 0.65 V moved the intercept by -6.3 and +6.3 mV).
+     - Pedestal follows vcm and every drift that the loop corrects
+     - The two extra shift units of the rising half run from the fixed shift bias, so the loop drives 15 units in each half.
+     - Row vcm_rejection of the project (stab, at most 0.02 V/V at every corner): 0.0002 V/V worst (ff_3v6_125) in the clean-clone .ci/run of cc22793.
+   * - 15
+     - At tt_3v3_27, 149 uV of the 358 uV hold noise lay below 1 MHz, under the C_F corner, and the jitter row had 9% margin at ss_3v0_125 (7.27 ps).
+     - Margin of the jitter row
+     - The buffer's bias comes from a degenerated copy of the reference in place of the undegenerated bias diode, which carried 62% of the noise below 1 MHz, and the fixed shift's gate filter resistor is 2.5 kOhm in place of 10 kOhm. Above 1 MHz the buffer and integrator OTAs carry 75% of what remains, which only a redesign of the OTAs lowers. The 20% margin aimed for is not reached.
+     - noise prints the hold noise below and above 1 MHz: 100 and 312 uV at tt_3v3_27. Jitter 6.72 ps at ss_3v0_125 (16% margin) and 5.64 ps at tt_3v3_27 with the extracted core in the clean-clone .ci/run of cc22793. The stretch row stays missed.
+   * - 16
+     - Reset overshoot 2.42 mV at ff_3v6_125 after three compensation attempts on the falling buffer half.
+     - Blocks reset_overshoot
+     - A ramped closing edge of the reset switch gate was tried (attempt 4 in doc/failures.md). It removes the overshoot but returns intn 3 to 6 ns before intp, because the two switches turn on at different gate voltages, and the common-mode loop then leaves a 2 to 4 mV tail for 60 to 100 ns. It was not kept. With the common-mode units balanced (finding 14), falling-half compensation 1.1 times the rising half's (attempt 5) holds the overshoot under 2 mV at every corner.
+     - reset at every corner: overshoot 1.42 mV worst (ff_3v6_125), settling 31.8 ns worst (ss_3v0_125) in the clean-clone .ci/run of cc22793. fullscale_3v0 0 trips.
    * - 17
      - A bench started from the IDLE operating point can settle with a capture latch set, the integrator open and its outputs at a rail, while the log still reports a converged point.
      - Silent wrong starts in every bench moved off the wake-up
      - benches/idle.inc holds clr asserted and the switch drives at their IDLE levels while the point is solved, and releases them a few ns into the run.
-     - The post scripts of inl, reset, fullscale and the shortest-interval sweep fail unless started, stopped and ovr_lv are low before the first edge (unit-tested).
+     - The post scripts of inl, reset, fullscale, core and the shortest-interval sweep fail unless started, stopped and ovr_lv are low before the first edge (unit-tested).
+   * - 18
+     - The start flip-flop's D was arm, which falls when the state machine leaves IDLE, so a second start edge in HOLD cleared the start latch, the reset switches closed and strobe rose on a result near zero. In CONVERSION the same edge raised a false over-range.
+     - Wrong result flagged valid
+     - The start flip-flop holds once set (D is arm or qstart, a NAND of the complements). The stop flip-flop's D stays qstart, which now holds until clr clears both latches, so the stop latch holds too with no gate between the latches. Dummy loads on qstop and qbstop keep the two paths equal.
+     - tb sends a second start in the hold of its 15 ns conversion. With the old latch its gain reads -23.0 mV/ns at tt_3v3_27 (a tb run of 2026-12-20 with the old latch), with the new one 59.46 mV/ns in the clean-clone .ci/run of cc22793.
    * - 19
      - A start and a stop at the same instant: the stop latch samples a start latch that has not risen, so the conversion runs on and ends as an over-range abort.
      - Under-range reads as over-range
      - Stated in the datasheet and the README port table. The shortest converting interval is 0.4 ns at tt_3v3_27 and 0.6 ns at ss_3v0_125.
-     - `make shortest`, outside CI, with the result of each corner in the README.
+     - `make shortest`, outside CI, on the circuits of cc22793, with the result of each corner in the datasheet.
    * - 20
      - The schematic configuration took 1,428 s of CI time, and the mismatch rows, the model, the logic and the extracted core still have to fit in 30 minutes on 8 cores.
      - Blocks CI within 30 minutes
-     - Only tb and wake simulate the wake-up. inl and reset start from the IDLE point, the full-scale trip case has its own short bench, and the configurations in signoff/ run side by side.
-     - CPU time of each bench in the README. The clean-clone `.ci/run` time is not measured yet.
+     - Only tb and wake simulate the wake-up. inl and reset start from the IDLE point, the full-scale trip case has its own short bench, and the configurations in signoff/ run side by side. The benches simulate the extracted core with the fingers of each device merged, which Magic lists one by one.
+     - The clean-clone .ci/run of cc22793 took 1,205 s on 8 cores, where an earlier run with the finger-by-finger extraction took 1,761 s. The README gives the time of each bench.
+   * - 21
+     - Code-density DNL of a linear, noiseless model measures only the counting floor, and at ss the 1.08 V span leaves about 100 codes empty.
+     - The reported DNL would mislead beside the reference's 0.79%
+     - The model is to carry the chain's INL residue and the jitter as seeded noise, count only codes inside the span and print the floor.
+     - Not built yet. The model bench stands in signoff/pending.
+   * - 22
+     - Findings 6 and 12 gave a 3.9 mV reset overshoot at ff_3v6_125 while the README gave 2.42 mV, and no state named the run behind its figure.
+     - Misleads the reader
+     - Every state now names its run.
+     - This table.
