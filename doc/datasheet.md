@@ -86,3 +86,32 @@ The gain moves by 0.7% over the samples, while the pedestal moves by 21 mV, abou
 
 Every interval at or below the one listed as aborting, 0 ns included, ends as an over-range abort.
 
+### Crossed corners
+
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing.
+
+| Crossing | Process | vdda | Temperature | Passives and HBT | vddd |
+|---|---|---|---|---|---|
+| sf_3v3_27 | sf | 3.3 V | 27 C | typical | 1.2 V |
+| fs_3v3_27 | fs | 3.3 V | 27 C | typical | 1.2 V |
+| ff_3v0_125 | ff | 3.0 V | 125 C | fast (bcs) | 1.08 V |
+| ss_bcs_3v6_m40 | ss | 3.6 V | -40 C | fast (bcs) | 1.32 V |
+| ff_wcs_3v0_125 | ff | 3.0 V | 125 C | slow (wcs) | 1.08 V |
+
+| Figure (limit) | sf_3v3_27 | fs_3v3_27 | ff_3v0_125 | ss_bcs_3v6_m40 | ff_wcs_3v0_125 |
+|---|---|---|---|---|---|
+| Gain (48 to 72 mV/ns) | 59.43 | 59.43 | 65.95 | 66.03 | 53.99 |
+| INL (0.1% FS) | 0.028 | 0.030 | 0.041 | 0.038 | 0.029 |
+| Pedestal (mV) | -591.5 | -595.2 | -538.4 | -533.0 | -657.4 |
+| Reset settling (40 ns) | 25.5 | 26.1 | 28.4 | 24.0 | 26.9 |
+| Reset overshoot (2 mV) | 0.13 | 0.15 | 1.16 | 0.06 | 0.19 |
+| Trips in 20 ns (0) | 0 | 0 | 0 | 0, and 0 at 3.0 V | 0 |
+| Least distance of intp below vth (mV) | 224.5 | 226.4 | 83.3 | 236.8, and 83.8 at 3.0 V | 201.4 |
+| Wake-up gain error (1%) | 0.010 | 0.012 | 0.009 | 0.006 | 0.081 |
+| Power-down current (5 uA) | 0.023 | 0.021 | 0.28 | 0.016 | 0.29 |
+| Largest npn13G2 Vce (1.5 V) | 0.88 | 0.88 | 0.67 | 0.91 | 0.80 |
+| Phase margin, integrator (60 deg) | 74.4 | 73.6 | 74.4 | 73.8 | 74.3 |
+| Phase margin, buffer (60 deg) | 72.9 | 72.6 | 67.5 | 70.6 | 71.7 |
+| Phase margin, common-mode loop (60 deg) | 70.5 | 70.9 | 70.7 | 70.2 | 71.8 |
+
+An earlier run of the same sweep, before the IDLE benches' node shunt was lowered from 1 TOhm to 10 GOhm, could not solve the IDLE operating point of inl, reset and fullscale at sf_3v3_27 (iref at nan). With the 10 GOhm shunt every crossing solves.
