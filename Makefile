@@ -42,13 +42,13 @@ test: $(COSIM) $(CORE_NETLIST)
 signoff: $(COSIM) $(CORE_NETLIST)
 	bash scripts/signoff_all.sh
 
-# shortest converting interval at each locked corner, outside CI
-SHORTEST_CORNERS := tt_3v3_27 ss_3v0_m40 ss_3v0_125 ff_3v6_m40 ff_3v6_125
+# shortest converting interval at each locked corner, outside CI, with every corner's run kept in build/shortest
+SHORTEST_CORNERS := tt_3v3_27,ss_3v0_m40,ss_3v0_125,ff_3v6_m40,ff_3v6_125
 
 shortest: $(CORE_NETLIST)
 	@mkdir -p build
-	bash scripts/sweep.sh sweeps/shortest.toml shortest $(SHORTEST_CORNERS) 2>&1 | tee build/shortest.log; \
-		exit $${PIPESTATUS[0]}
+	signoff sim sweeps/shortest.toml shortest --corner $(SHORTEST_CORNERS) -j $(JOBS) --out build/shortest 2>&1 \
+		| tee build/shortest.log; exit $${PIPESTATUS[0]}
 
 # every block's shortest bench at the crossed corners, outside CI, two runs at a time
 crossed: $(CORE_NETLIST)

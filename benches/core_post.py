@@ -26,5 +26,6 @@ def main():
     # settle from the clr edge back to the baseline held before the start
     tacmeas.print_figures(tacmeas.reset_figures(time, out, data["clr"], before, vddd, TOLERANCE_V))
 
+
 if __name__ == "__main__":
     tacmeas.run(main)

@@ -18,5 +18,6 @@ def main():
     tacmeas.check_idle(data, BASELINE_AT, vddd)
     tacmeas.print_figures(tacmeas.reset_figures(time, out, data["clr"], BASELINE_AT, vddd, TOLERANCE_V))
 
+
 if __name__ == "__main__":
     tacmeas.run(main)

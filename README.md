@@ -125,6 +125,6 @@ Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (proces
 | benches/ | ngspice decks, their shared harness and the measurement scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | sweeps/ | Configurations and decks of the sweeps that CI does not run |
-| scripts/ | Set-up, sign-off, sweep, plot and finger-merge scripts |
+| scripts/ | Set-up, sign-off, plot and finger-merge scripts |
 | tests/ | Unit tests of the measurements and the finger merge, their input cases and the planted faults |
 | doc/ | Design review, design failures, the datasheet and its plots |
