@@ -311,3 +311,62 @@ def shortest_converting(intervals, converts):
     if shortest is None:
         raise MeasurementError("the longest interval of the sweep does not convert")
     return shortest
+
+
+def exponential_through(times, values):
+    """Amplitude at time zero and time constant of the decaying exponential through two points."""
+    (t1, t2), (e1, e2) = times, values
+    if not t2 > t1:
+        raise MeasurementError("an exponential needs two points in time order")
+    if e1 == 0 or e2 == 0 or e1 / e2 <= 1:
+        raise MeasurementError(f"{e1:g} and {e2:g} do not decay as one exponential")
+    tau = (t2 - t1) / math.log(e1 / e2)
+    return e1 * math.exp(t1 / tau), tau
+
+
+def parabolic_bow(intervals, held, full_scale):
+    """Peak of the parabola that is zero at 0 and at full scale, fitted with a line to the results."""
+    intervals = np.asarray(intervals, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if intervals.size < 3 or intervals.size != held.size:
+        raise MeasurementError("a bow needs at least three results")
+    share = intervals / full_scale
+    basis = np.column_stack([np.ones_like(share), intervals, 4.0 * share * (1.0 - share)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasurementError("a bow needs three distinct intervals")
+    solution, *_ = np.linalg.lstsq(basis, held, rcond=None)
+    return float(solution[2])
+
+
+def code_density_dnl(held_mv, low_mv, high_mv, bits, span_mv):
+    """RMS DNL in % LSB of an ideal ADC over the codes strictly inside the held span, its counting
+    floor sqrt(codes / N) in % LSB, and the count of codes judged."""
+    held_mv = np.asarray(held_mv, dtype=float)
+    levels = 2 ** bits
+    code = np.floor((held_mv + span_mv / 2) / span_mv * levels).astype(int)
+    first = max(int(math.floor((low_mv + span_mv / 2) / span_mv * levels)) + 1, 0)
+    last = min(int(math.floor((high_mv + span_mv / 2) / span_mv * levels)) - 1, levels - 1)
+    if last - first < 2:
+        raise MeasurementError(f"the span from {low_mv:g} to {high_mv:g} mV holds too few codes")
+    inside = code[(code >= first) & (code <= last)]
+    counts = np.bincount(inside - first, minlength=last - first + 1)
+    if inside.size == 0 or counts.mean() < 1:
+        raise MeasurementError("fewer results than codes in the span")
+    dnl = counts / counts.mean() - 1.0
+    codes = counts.size
+    return float(np.sqrt(np.mean(dnl ** 2)) * 100.0), math.sqrt(codes / inside.size) * 100.0, codes
+
+
+def settling_points(time, error, levels):
+    """For each level, the last time at which |error| still reaches it and the error there; a level
+    that the error never falls below gives the run's last point."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    points = []
+    for level in levels:
+        reached = np.nonzero(np.abs(error) >= level)[0]
+        if reached.size == 0:
+            raise MeasurementError(f"the error never reaches {level:g}")
+        index = reached[-1]
+        points.append((float(time[index]), float(error[index])))
+    return points

@@ -1,0 +1,301 @@
+"""Real-number model against the transistors"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+import tacmeas
+
+ROOT = os.getcwd()
+DECKS = os.path.join(ROOT, "benches", "model")
+LOGIC = os.path.join(ROOT, "logic")
+
+START_AT_S = 5e-9
+STAGE_STOP_AT_S = 23e-9
+RAMP_FIT_NS = (1.0, 17.0)
+TRANSFER_FIT_NS = (2.0, 18.0)
+GATE_S = 19e-9
+WAKE_ENABLE_S = 10e-9
+WAKE_FIT_LEVELS = (1e-2, 1e-3)
+CHAIN_INTERVALS_NS = [2.0, 10.0, 18.0]
+SAMPLE_AFTER_STOP_S = 25e-9
+CONVERSIONS = 20000
+ADC_BITS = 10
+ADC_SPAN_MV = 1200.0
+FULL_SCALE_NS = 20.0
+CHAIN_NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "clr", "started", "stopped", "ovr_lv"]
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                         r"failed!|^\s*meas\w*\s.*failed", re.I)
+
+
+def environment():
+    needed = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise tacmeas.MeasurementError(f"{name} is not set: run this bench through signoff")
+        needed[name] = os.environ[name]
+    return needed
+
+
+def simulate(name, paths):
+    """Write one block deck into the run folder, run ngspice on it, and return its log."""
+    folder = paths["SIGNOFF_DIR"]
+    with open(os.path.join(DECKS, f"{name}.sp")) as source:
+        deck = source.read()
+    for key, value in (("$SIGNOFF_HEADER", paths["SIGNOFF_HEADER"]), ("$SIGNOFF_NETLIST", paths["SIGNOFF_NETLIST"]),
+                       ("$ROOT", ROOT)):
+        deck = deck.replace(key, value)
+    with open(os.path.join(folder, f"model_{name}.sp"), "w") as target:
+        target.write(deck)
+
+    print(f"model: simulating the {name} run", flush=True)
+    log_path = os.path.join(folder, f"model_{name}.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"model_{name}.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: the {name} run took {after.ru_utime - before.ru_utime:.1f} CPU-s", flush=True)
+    with open(log_path) as log:
+        text = log.read()
+    errors = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"ngspice exited with {done.returncode}"
+        raise tacmeas.MeasurementError(f"the {name} run failed: {reason} (see {log_path})")
+    return text
+
+
+def logged(text, names, run):
+    """Figures that a run printed, each one required."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise tacmeas.MeasurementError(f"the {run} run printed no {', '.join(missing)}")
+    return found
+
+
+def write_params(folder, name, values):
+    with open(os.path.join(folder, name), "w") as target:
+        target.write("* written by benches/model.py from this run's block results\n")
+        for key, value in values.items():
+            target.write(f".param {key}={value:.9g}\n")
+
+
+def mirror_run(paths):
+    """Currents and references of the enabled mirror, their noise, and their wake-up."""
+    folder = paths["SIGNOFF_DIR"]
+    names = ["i_p_a", "i_n_a", "i_pr_a", "i_nr_a", "ib_int_a", "ib_cmp_a", "ib_buf_a", "vref_v", "vth_v"]
+    found = logged(simulate("mirror", paths), names, "mirror")
+    write_params(folder, "mirror.param", found)
+
+    # conversion current noise through the gated integrator
+    noise = tacmeas.read_wrdata(os.path.join(folder, "mirror_noise.dat"), ["density"])
+    current = found["i_p_a"] + found["i_n_a"]
+    charge = math.sqrt(tacmeas.gated_integrator_variance(noise["time"], noise["density"] ** 2, GATE_S))
+
+    # gain error of the settling currents after enable, as one exponential through its last 1% and 0.1%
+    wake = tacmeas.read_wrdata(os.path.join(folder, "mirror_wake.dat"), ["i_p", "i_n"])
+    error = (wake["i_p"] + wake["i_n"]) / current - 1.0
+    points = tacmeas.settling_points(wake["time"] - WAKE_ENABLE_S, error, WAKE_FIT_LEVELS)
+    amplitude, tau = tacmeas.exponential_through(*zip(*points))
+    return found, charge / current, amplitude * 100.0, tau * 1e9
+
+
+def stage_run(paths):
+    """Ramps of both integrator outputs under the mirror's currents, and the held output."""
+    folder = paths["SIGNOFF_DIR"]
+    simulate("stage", paths)
+    data = tacmeas.read_wrdata(os.path.join(folder, "stage.dat"), ["intp", "intn", "outp", "outn"])
+    elapsed = (data["time"] - START_AT_S) * 1e9
+    window = (elapsed >= RAMP_FIT_NS[0]) & (elapsed <= RAMP_FIT_NS[1])
+    slope_p, intp0, _ = tacmeas.fit_line(elapsed[window], data["intp"][window])
+    slope_n, intn0, _ = tacmeas.fit_line(elapsed[window], data["intn"][window])
+    ramps = {"intp0_v": intp0, "intn0_v": intn0, "slope_p_v_per_ns": slope_p, "slope_n_v_per_ns": slope_n}
+    write_params(folder, "stage.param", ramps)
+    held_mv = 1e3 * tacmeas.sample(data["time"], data["outp"] - data["outn"], STAGE_STOP_AT_S + SAMPLE_AFTER_STOP_S)
+    return ramps, held_mv
+
+
+def buffer_run(paths):
+    """Differential output along the ramps: the gain in mV/ns, and the time constant of the
+    small-signal response in ns."""
+    folder = paths["SIGNOFF_DIR"]
+    found = logged(simulate("buffer", paths), ["bandwidth_hz"], "buffer")
+    data = tacmeas.read_wrdata(os.path.join(folder, "buffer.dat"), ["outp", "outn"])
+    elapsed = data["time"]
+    window = (elapsed >= TRANSFER_FIT_NS[0] - 1e-9) & (elapsed <= TRANSFER_FIT_NS[1] + 1e-9)
+    gain, _, _ = tacmeas.fit_line(elapsed[window], 1e3 * (data["outp"] - data["outn"])[window])
+    return gain, 1e9 / (2 * math.pi * found["bandwidth_hz"])
+
+
+def comparator_run(paths, ramps):
+    """Static threshold above the ramp's origin, and the delay of the trip on the ramp."""
+    found = logged(simulate("comparator", paths), ["trip_v", "trip_at_s"], "comparator")
+    ramp_mv_per_ns = 1e3 * ramps["slope_p_v_per_ns"]
+    threshold_mv = 1e3 * (found["trip_v"] - ramps["intp0_v"])
+    delay_ns = (found["trip_at_s"] - START_AT_S) * 1e9 - threshold_mv / ramp_mv_per_ns
+    return ramp_mv_per_ns, threshold_mv, delay_ns
+
+
+def capture_run(paths):
+    """Flag delay, forced-stop delay and the shortest interval that converts."""
+    names = ["start_edge_s", "stop_edge_s", "st_s", "sp_s", "started_s", "stopped_s", "fovr_s", "fsp_s"]
+    found = logged(simulate("capture", paths), names, "capture")
+    window = logged(simulate("window", paths), ["window_short_s", "window_long_s"], "window")
+    if not 0 < window["window_long_s"] < 2e-9:
+        raise tacmeas.MeasurementError(f"no converting interval found under 2 ns ({window['window_long_s']:g} s)")
+    return {
+        "flag_delay_ns": (found["started_s"] - found["start_edge_s"]) * 1e9,
+        "forced_stop_delay_ns": (found["fsp_s"] - found["fovr_s"]) * 1e9,
+        "shortest_interval_ns": window["window_long_s"] * 1e9,
+        "start_path_ns": (found["st_s"] - found["start_edge_s"]) * 1e9,
+        "stop_path_ns": (found["sp_s"] - found["stop_edge_s"]) * 1e9,
+    }
+
+
+def hold_run(paths):
+    folder = paths["SIGNOFF_DIR"]
+    simulate("hold", paths)
+    noise = tacmeas.read_wrdata(os.path.join(folder, "hold_noise.dat"), ["density"])
+    return math.sqrt(tacmeas.band_variance(noise["time"], noise["density"] ** 2))
+
+
+def chain_run(paths):
+    """Held results of the whole transistor chain at three intervals."""
+    folder = paths["SIGNOFF_DIR"]
+    with open(os.path.join(ROOT, "cells", "tac_top.sp")) as source:
+        top = re.search(r"(?ms)^\.subckt tac_top\b.*?^\.ends tac_top\b", source.read())
+    if not top:
+        raise tacmeas.MeasurementError("cells/tac_top.sp holds no tac_top")
+    with open(os.path.join(folder, "tac_top.sp"), "w") as target:
+        target.write(top.group(0) + "\n")
+
+    simulate("chain", paths)
+    data = tacmeas.read_wrdata(os.path.join(folder, "chain.dat"), CHAIN_NAMES)
+    start, stop = tacmeas.edges(data, len(CHAIN_INTERVALS_NS))
+    tacmeas.check_idle(data, start[0], float(max(data["clr"])))
+    out = data["outp"] - data["outn"]
+    intervals = (np.array(stop) - np.array(start)) * 1e9
+    held = [1e3 * tacmeas.sample(data["time"], out, edge + SAMPLE_AFTER_STOP_S) for edge in stop]
+    return intervals, held
+
+
+def icarus(paths, name, parameters, conversions):
+    """Compile the model bench with these parameters, run it in Icarus, and return what it printed."""
+    folder = paths["SIGNOFF_DIR"]
+    command = ["iverilog", "-g2012", "-o", os.path.join(folder, f"{name}.vvp")]
+    command += [f"-Ptb_model.{key}={value:.9g}" for key, value in parameters.items()]
+    command += [f"-Ptb_model.conversions={conversions}"]
+    command += [os.path.join(LOGIC, file) for file in ("tb_model.sv", "tac_model.sv", "tac_fsm.sv")]
+    print(f"model: running the real-number model in Icarus ({name})", flush=True)
+    for step in (command, ["vvp", "-n", f"{name}.vvp"]):
+        done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        with open(os.path.join(folder, f"{name}.log"), "a") as log:
+            log.write(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise tacmeas.MeasurementError(f"{step[0]} failed: {(done.stderr or done.stdout).strip()[:300]}")
+    found = logged(done.stdout, ["bench_failures", "density_conversions"], name)
+    if found["bench_failures"] != 0:
+        raise tacmeas.MeasurementError(f"the model bench counted {found['bench_failures']:.0f} failures")
+    return done.stdout
+
+
+def model_figures(paths, parameters):
+    """Figures of single conversions, from the model without its timing noise, as the transient
+    of the chain has none."""
+    text = icarus(paths, "tb_model_figures", parameters | {"jitter_ps": 0.0}, 0)
+    found = logged(text, ["wake_held_mv", "settled_held_mv", "trip_ns", "dead_time_ns"], "model")
+    held = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "held":
+            held[float(words[1])] = float(words[2])
+    if sorted(held) != CHAIN_INTERVALS_NS:
+        raise tacmeas.MeasurementError(f"the model bench held {sorted(held)}, expected {CHAIN_INTERVALS_NS}")
+    return found, held
+
+
+def model_density(paths, parameters):
+    """Held results of uniformly spread intervals, from the model with its timing noise."""
+    text = icarus(paths, "tb_model_density", parameters, CONVERSIONS)
+    accepted = logged(text, ["density_conversions"], "model")["density_conversions"]
+    density = np.loadtxt(os.path.join(paths["SIGNOFF_DIR"], "density.txt"), ndmin=2)
+    if density.shape[0] != int(accepted) or accepted < CONVERSIONS / 2:
+        raise tacmeas.MeasurementError(f"density.txt holds {density.shape[0]} of {accepted:.0f} results")
+    return density[:, 1]
+
+
+def main():
+    paths = environment()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(vddd)):
+        raise tacmeas.MeasurementError("SIGNOFF_VDD or SIGNOFF_VDDD is not set")
+
+    # block runs
+    bias, current_jitter_s, wake_error_pct, wake_tau_ns = mirror_run(paths)
+    ramps, stage_held_mv = stage_run(paths)
+    gain, reset_tau_ns = buffer_run(paths)
+    ramp, threshold, trip_delay = comparator_run(paths, ramps)
+    capture = capture_run(paths)
+    stage_interval_ns = (STAGE_STOP_AT_S - START_AT_S) * 1e9
+    pedestal = stage_held_mv - gain * (stage_interval_ns + capture["stop_path_ns"] - capture["start_path_ns"])
+    hold_v = hold_run(paths)
+    hold_jitter_s = hold_v / (gain * 1e6)
+    jitter_ps = math.hypot(hold_jitter_s, current_jitter_s) * 1e12
+
+    # whole chain and its bow
+    intervals, chain_held = chain_run(paths)
+    chain_gain, chain_pedestal, _ = tacmeas.fit_line(intervals, chain_held)
+    bow = tacmeas.parabolic_bow(intervals, chain_held, FULL_SCALE_NS)
+
+    # model
+    parameters = {
+        "gain_mv_per_ns": gain, "pedestal_mv": pedestal, "inl_bow_mv": bow, "jitter_ps": jitter_ps,
+        "ramp_mv_per_ns": ramp, "trip_threshold_mv": threshold, "trip_delay_ns": trip_delay,
+        "forced_stop_delay_ns": capture["forced_stop_delay_ns"],
+        "shortest_interval_ns": capture["shortest_interval_ns"], "flag_delay_ns": capture["flag_delay_ns"],
+        "reset_tau_ns": reset_tau_ns, "wake_error_pct": wake_error_pct, "wake_tau_ns": wake_tau_ns,
+        "vdda_v": vdd, "vddd_v": vddd,
+    }
+    found, model_held = model_figures(paths, parameters)
+    density = model_density(paths, parameters)
+    model_gain, model_pedestal, _ = tacmeas.fit_line(CHAIN_INTERVALS_NS, [model_held[t] for t in CHAIN_INTERVALS_NS])
+    low_mv = model_pedestal + model_gain * capture["shortest_interval_ns"]
+    high_mv = model_pedestal + model_gain * FULL_SCALE_NS
+    dnl, floor, codes = tacmeas.code_density_dnl(density, low_mv, high_mv, ADC_BITS, ADC_SPAN_MV)
+    wake_model = ((found["wake_held_mv"] - model_pedestal) / (found["settled_held_mv"] - model_pedestal) - 1) * 100
+
+    tacmeas.print_figures({
+        "gain_error_pct": abs(model_gain - chain_gain) / chain_gain * 100.0,
+        "model_gain_mv_ns": model_gain,
+        "chain_gain_mv_ns": chain_gain,
+        "pedestal_mv": model_pedestal,
+        "chain_pedestal_mv": chain_pedestal,
+        "inl_bow_mv": bow,
+        "trip_ns": found["trip_ns"],
+        "dead_time_ns": found["dead_time_ns"],
+        "wake_error_pct": wake_model,
+        "wake_tau_ns": wake_tau_ns,
+        "shortest_interval_ns": capture["shortest_interval_ns"],
+        "jitter_ps": jitter_ps,
+        "hold_noise_uv": hold_v * 1e6,
+        "dnl_rms_pct_lsb": dnl,
+        "dnl_floor_pct_lsb": floor,
+        "dnl_codes": codes,
+    })
+
+
+if __name__ == "__main__":
+    tacmeas.run(main)

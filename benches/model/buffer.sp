@@ -1,0 +1,34 @@
+ginger-ramp model block run: buffer transfer along the integrator ramps
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "mirror.param"
+.include "stage.param"
+
+* supplies, bias and ADC load
+vvdda vdda 0 {vdd}
+ibuf ib_buf 0 {ib_buf_a}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vvcm vcmsrc 0 0.6
+rvcm vcmsrc vcm 1k
+coutp outp 0 2p
+coutn outn 0 2p
+
+* inputs follow the integrator outputs' ramps, with the interval in ns as the voltage of node elapsed
+velapsed elapsed 0 dc 10 ac 1
+eintp intp 0 vol = {intp0_v} + {slope_p_v_per_ns} * v(elapsed)
+eintn intn 0 vol = {intn0_v} + {slope_n_v_per_ns} * v(elapsed)
+xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc tac_buffer
+
+.control
+dc velapsed 0 20 0.5
+wrdata buffer.dat v(outp) v(outn)
+destroy all
+
+* small-signal bandwidth at mid-scale, which sets how the output returns at reset
+ac dec 50 100k 10g
+let response = abs(v(outp) - v(outn))
+let corner = response[0] / sqrt(2)
+meas ac bandwidth_hz when response=$&corner fall=1
+.endc
+.end

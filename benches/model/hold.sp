@@ -1,0 +1,43 @@
+ginger-ramp model block run: hold noise of the conversion stage and buffer
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+
+* supplies, reference, mirror and ADC load
+* The mirror stays, because its bias currents carry the reference noise into the buffer's shifts.
+vvdda vdda 0 {vdd}
+vrefsup refsup 0 {vdd}
+iiref refsup iref 20u
+vboost boost 0 0
+vboostb boostb 0 {vdd}
+xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
++ tac_mirror
+vbrxa ib_rxa 0 {vdd-0.9}
+vbrxb ib_rxb 0 {vdd-0.9}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vvcm vcmsrc 0 dc 0.6 ac 0
+rvcm vcmsrc vcm 1k
+coutp outp 0 2p
+coutn outn 0 2p
+
+* integrator and buffer in HOLD: switches open, currents in the dumps
+* The noiseless 1 GOhm across each capacitor only sets the DC point, which an open integrator lacks.
+vst st 0 {vdd}
+vstb stb 0 0
+vsp sp 0 {vdd}
+vspb spb 0 0
+xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn vgp vgp vgn vgn tac_integrator
+xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
+xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc tac_buffer
+cload ovr 0 10f
+rholdp intp vgp 1g noisy=0
+rholdn intn vgn 1g noisy=0
+
+.control
+alter vvcm acmag=1
+noise v(outp,outn) vvcm dec 20 1k 10g
+alter vvcm acmag=0
+setplot previous
+wrdata hold_noise.dat onoise_spectrum
+.endc
+.end
