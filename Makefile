@@ -86,9 +86,13 @@ $(CORE_NETLIST): $(CORE_GDS) scripts/merge_fingers.py
 core-plot: $(CORE_GDS)
 	klayout -zz -rd gds=build/core/tac_integrator.gds -rd png=doc/plots/tac_integrator_layout.png -r scripts/plot_layout.py
 
-model pnr:
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending"
 	@exit 1
+
+# state machine through the stock OpenROAD flow, timed at the slow and fast corners
+pnr:
+	bash scripts/pnr.sh
 
 clean:
 	rm -rf build

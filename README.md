@@ -111,7 +111,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make core-plot` | Draws `doc/plots/tac_integrator_layout.png` from the built GDS with KLayout |
 | `make shortest` | Shortest converting interval at the five corners, from `sweeps/shortest.toml` (not in CI) |
 | `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, judged by the same rows (not in CI) |
-| `make model`, `make pnr` | Not built yet; each says so and exits non-zero |
+| `make pnr` | Places and routes the state machine with the OpenROAD flow in `build/pnr`, then prints its routed slack, route violations and leakage |
+| `make model` | Not built yet; says so and exits non-zero |
 
 Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (process, vdda, temperature). Slow corners take the slow passives and HBT, fast corners the fast ones.
 
@@ -122,9 +123,10 @@ Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (proces
 | cells/ | One SPICE subcircuit file per block, and `tac_top.sp`, which joins them |
 | layout/ | The Magic script that draws the conversion stage |
 | logic/ | The state machine and its d_cosim wrapper |
+| flow/ | The OpenROAD flow configuration, constraints and timing script of the state machine |
 | benches/ | ngspice decks, their shared harness and the measurement scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | sweeps/ | Configurations and decks of the sweeps that CI does not run |
-| scripts/ | Set-up, sign-off, plot and finger-merge scripts |
+| scripts/ | Set-up, sign-off, place-and-route, plot and finger-merge scripts |
 | tests/ | Unit tests of the measurements and the finger merge, their input cases and the planted faults |
 | doc/ | Design review, design failures, the datasheet and its plots |
