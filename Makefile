@@ -10,7 +10,7 @@ PYTHON ?= python3
 JOBS ?= 2
 
 .PHONY: all setup cosim tb inl reset fullscale stab wake noise pd rx test signoff shortest crossed plots
-.PHONY: core core-plot extract model pnr clean
+.PHONY: core core-plot extract model logic pnr clean
 
 all: cosim
 
@@ -85,6 +85,12 @@ $(CORE_NETLIST): $(CORE_GDS) scripts/merge_fingers.py
 # layout picture for the documentation
 core-plot: $(CORE_GDS)
 	klayout -zz -rd gds=build/core/tac_integrator.gds -rd png=doc/plots/tac_integrator_layout.png -r scripts/plot_layout.py
+
+# state machine with the real-number model, and the reset test, in Icarus
+logic:
+	@mkdir -p build/logic
+	bash scripts/logic.sh | tee build/logic/summary.log; exit $${PIPESTATUS[0]}
+	@if grep -Eq '^(failures|reset_unknowns) = [1-9]' build/logic/summary.log; then echo "make logic: failing checks"; exit 1; fi
 
 model pnr:
 	@echo "make $@: not built yet; it stands in signoff/pending"

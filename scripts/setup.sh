@@ -11,7 +11,7 @@ echo "setup: Python packages"
 python3 -m pip install --quiet numpy matplotlib
 
 echo "setup: tools"
-for tool in ngspice verilator magic klayout signoff; do
+for tool in ngspice verilator iverilog vvp magic klayout signoff; do
     command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 under PDK_ROOT"; exit 1; }
