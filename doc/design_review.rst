@@ -56,7 +56,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The 3.3 V latches were cleared only in RESET, so after power-up or en falling a powered-down result was strobed, and ovr could set the stop latch with no start.
      - Blocks tb strobes, overrange and wake
      - clr is high in OFF and WAKE and dominates set. ovr sets the stop latch only after start. arm rises one clock after clr falls. pd and clr are asserted when vddd is absent.
-     - tb starts with both latches forced set and prints strobes 3 at every corner, in the clean-clone .ci/run of cc22793. The logic bench is not built yet.
+     - tb starts with both latches forced set and prints strobes 3 at every corner, in the clean-clone .ci/run of cc22793. The logic bench (row logic_failures) checks that clr is high in OFF, WAKE and RESET and after en falls in every state, that a start before arm is ignored, and that arm rises one clock after clr falls, with failures 0 in a `signoff sim` at tt_3v3_27, not yet in a clean-clone .ci/run.
    * - 10
      - A bench source on vdda feeding iref in power-down adds 20 uA to the 5 uA row, or drives the pin to a nonphysical voltage.
      - Blocks powerdown as benched

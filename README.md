@@ -41,7 +41,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit cc22793 on 202
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project row) | fullscale | 0 | | 0 at ff_3v6_m40 and ff_3v6_125 | met |
 | The same, 4 mismatch samples at each fast corner (project row) | fullscale | 0 | | 0 in all 8 samples | met |
 
-The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS, and the planted layout fault (one capacitor unit joined to the other side) fails LVS. The datasheet gives the layout, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. The model, logic bench and place-and-route rows are not built yet.
+The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS, and the planted layout fault (one capacitor unit joined to the other side) fails LVS. The datasheet gives the layout, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. The model and place-and-route rows are not built yet.
 
 ## Run time
 
@@ -81,7 +81,7 @@ The table gives the time of each run in that `.ci/run`, from its run folder's fi
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Magic and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy (and matplotlib for `make plots`), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. On a fresh machine, install the rest with:
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy (and matplotlib for `make plots`), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. On a fresh machine, install the rest with:
 
 ```
 make setup
@@ -106,6 +106,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
 | `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `fullscale`, `pd`, `rx`) at `CORNER` |
 | `make test` | Unit tests and sign-off of every configuration |
+| `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model) and the reset test in Icarus, and fails on any failing check or unknown output |
 | `make core` | Draws the conversion stage with Magic into `build/core/tac_integrator.gds` |
 | `make extract` | Extracts the drawn conversion stage into `build/extracted/tac_integrator.spice` |
 | `make core-plot` | Draws `doc/plots/tac_integrator_layout.png` from the built GDS with KLayout |
@@ -121,7 +122,7 @@ Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (proces
 |---|---|
 | cells/ | One SPICE subcircuit file per block, and `tac_top.sp`, which joins them |
 | layout/ | The Magic script that draws the conversion stage |
-| logic/ | The state machine and its d_cosim wrapper |
+| logic/ | The state machine, its d_cosim wrapper, the real-number model, and the Icarus testbench and reset test |
 | benches/ | ngspice decks, their shared harness and the measurement scripts |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | sweeps/ | Configurations and decks of the sweeps that CI does not run |
