@@ -17,10 +17,11 @@ LOGIC = os.path.join(ROOT, "logic")
 
 START_AT_S = 5e-9
 STAGE_STOP_AT_S = 23e-9
-RAMP_FIT_NS = (1.0, 17.0)
+RAMP_FIT_NS = (4.0, 17.0)
 TRANSFER_FIT_NS = (2.0, 18.0)
 GATE_S = 19e-9
 WAKE_ENABLE_S = 10e-9
+DRIVE_WINDOW_S = (-0.3e-9, 2.5e-9)
 WAKE_FIT_LEVELS = (1e-2, 1e-3)
 CHAIN_INTERVALS_NS = [2.0, 10.0, 18.0]
 SAMPLE_AFTER_STOP_S = 25e-9
@@ -93,7 +94,7 @@ def write_params(folder, name, values):
 
 
 def mirror_run(paths):
-    """Currents and references of the enabled mirror, their noise, and their wake-up."""
+    """Currents and references of the enabled mirror, and the timing noise of the currents."""
     folder = paths["SIGNOFF_DIR"]
     names = ["i_p_a", "i_n_a", "i_pr_a", "i_nr_a", "ib_int_a", "ib_cmp_a", "ib_buf_a", "vref_v", "vth_v"]
     found = logged(simulate("mirror", paths), names, "mirror")
@@ -104,12 +105,18 @@ def mirror_run(paths):
     current = found["i_p_a"] + found["i_n_a"]
     charge = math.sqrt(tacmeas.gated_integrator_variance(noise["time"], noise["density"] ** 2, GATE_S))
 
-    # gain error of the settling currents after enable, as one exponential through its last 1% and 0.1%
-    wake = tacmeas.read_wrdata(os.path.join(folder, "mirror_wake.dat"), ["i_p", "i_n"])
+    return found, charge / current
+
+
+def wake_run(paths, current):
+    """Gain error of the mirror currents after enable, as the exponential envelope through its last 1%
+    and 0.1%."""
+    folder = paths["SIGNOFF_DIR"]
+    simulate("wake", paths)
+    wake = tacmeas.read_wrdata(os.path.join(folder, "wake.dat"), ["i_p", "i_n"])
     error = (wake["i_p"] + wake["i_n"]) / current - 1.0
-    points = tacmeas.settling_points(wake["time"] - WAKE_ENABLE_S, error, WAKE_FIT_LEVELS)
-    amplitude, tau = tacmeas.exponential_through(*zip(*points))
-    return found, charge / current, amplitude * 100.0, tau * 1e9
+    amplitude, tau = tacmeas.settling_envelope(wake["time"] - WAKE_ENABLE_S, error, *WAKE_FIT_LEVELS)
+    return amplitude * 100.0, tau * 1e9
 
 
 def stage_run(paths):
@@ -149,9 +156,19 @@ def comparator_run(paths, ramps):
 
 
 def capture_run(paths):
-    """Flag delay, forced-stop delay and the shortest interval that converts."""
-    names = ["start_edge_s", "stop_edge_s", "st_s", "sp_s", "started_s", "stopped_s", "fovr_s", "fsp_s"]
+    """Flag delay, forced-stop delay and the shortest interval that converts, and the switch drives
+    of a capture replayed into the stage run."""
+    folder = paths["SIGNOFF_DIR"]
+    names = ["start_edge_s", "stop_edge_s", "st_s", "sp_s", "started_s", "fovr_s", "fsp_s"]
     found = logged(simulate("capture", paths), names, "capture")
+    drives = tacmeas.read_wrdata(os.path.join(folder, "capture.dat"), ["st", "stb", "sp", "spb"])
+    with open(os.path.join(folder, "drives.inc"), "w") as target:
+        target.write("* written by benches/model.py from this run's capture run\n")
+        for name, edge, place in (("st", "start_edge_s", START_AT_S), ("stb", "start_edge_s", START_AT_S),
+                                  ("sp", "stop_edge_s", STAGE_STOP_AT_S), ("spb", "stop_edge_s", STAGE_STOP_AT_S)):
+            target.write(tacmeas.replayed_source(f"v{name}", name, drives["time"], drives[name],
+                                                 found[edge], place, DRIVE_WINDOW_S) + "\n")
+
     window = logged(simulate("window", paths), ["window_short_s", "window_long_s"], "window")
     if not 0 < window["window_long_s"] < 2e-9:
         raise tacmeas.MeasurementError(f"no converting interval found under 2 ns ({window['window_long_s']:g} s)")
@@ -244,13 +261,13 @@ def main():
         raise tacmeas.MeasurementError("SIGNOFF_VDD or SIGNOFF_VDDD is not set")
 
     # block runs
-    bias, current_jitter_s, wake_error_pct, wake_tau_ns = mirror_run(paths)
+    bias, current_jitter_s = mirror_run(paths)
+    wake_error_pct, wake_tau_ns = wake_run(paths, bias["i_p_a"] + bias["i_n_a"])
+    capture = capture_run(paths)
     ramps, stage_held_mv = stage_run(paths)
     gain, reset_tau_ns = buffer_run(paths)
     ramp, threshold, trip_delay = comparator_run(paths, ramps)
-    capture = capture_run(paths)
-    stage_interval_ns = (STAGE_STOP_AT_S - START_AT_S) * 1e9
-    pedestal = stage_held_mv - gain * (stage_interval_ns + capture["stop_path_ns"] - capture["start_path_ns"])
+    pedestal = stage_held_mv - gain * (STAGE_STOP_AT_S - START_AT_S) * 1e9
     hold_v = hold_run(paths)
     hold_jitter_s = hold_v / (gain * 1e6)
     jitter_ps = math.hypot(hold_jitter_s, current_jitter_s) * 1e12
@@ -289,6 +306,8 @@ def main():
         "wake_error_pct": wake_model,
         "wake_tau_ns": wake_tau_ns,
         "shortest_interval_ns": capture["shortest_interval_ns"],
+        "start_path_ns": capture["start_path_ns"],
+        "stop_path_ns": capture["stop_path_ns"],
         "jitter_ps": jitter_ps,
         "hold_noise_uv": hold_v * 1e6,
         "dnl_rms_pct_lsb": dnl,

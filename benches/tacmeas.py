@@ -313,17 +313,6 @@ def shortest_converting(intervals, converts):
     return shortest
 
 
-def exponential_through(times, values):
-    """Amplitude at time zero and time constant of the decaying exponential through two points."""
-    (t1, t2), (e1, e2) = times, values
-    if not t2 > t1:
-        raise MeasurementError("an exponential needs two points in time order")
-    if e1 == 0 or e2 == 0 or e1 / e2 <= 1:
-        raise MeasurementError(f"{e1:g} and {e2:g} do not decay as one exponential")
-    tau = (t2 - t1) / math.log(e1 / e2)
-    return e1 * math.exp(t1 / tau), tau
-
-
 def parabolic_bow(intervals, held, full_scale):
     """Peak of the parabola that is zero at 0 and at full scale, fitted with a line to the results."""
     intervals = np.asarray(intervals, dtype=float)
@@ -357,16 +346,40 @@ def code_density_dnl(held_mv, low_mv, high_mv, bits, span_mv):
     return float(np.sqrt(np.mean(dnl ** 2)) * 100.0), math.sqrt(codes / inside.size) * 100.0, codes
 
 
-def settling_points(time, error, levels):
-    """For each level, the last time at which |error| still reaches it and the error there; a level
-    that the error never falls below gives the run's last point."""
+def settling_envelope(time, error, upper, lower):
+    """Amplitude at time zero and time constant of the exponential envelope through the last times at
+    which |error| reaches upper and lower. The amplitude takes the sign of the error at the later point,
+    which is the side from which a late conversion sees the error."""
     time = np.asarray(time, dtype=float)
     error = np.asarray(error, dtype=float)
+    if not 0 < lower < upper:
+        raise MeasurementError("an envelope needs 0 < lower < upper")
     points = []
-    for level in levels:
+    for level in (upper, lower):
         reached = np.nonzero(np.abs(error) >= level)[0]
         if reached.size == 0:
             raise MeasurementError(f"the error never reaches {level:g}")
-        index = reached[-1]
-        points.append((float(time[index]), float(error[index])))
-    return points
+        points.append((float(time[reached[-1]]), float(abs(error[reached[-1]]))))
+    (t1, e1), (t2, e2) = points
+    if t2 == t1:
+        raise MeasurementError(f"the error stays above {lower:g} to the end of the run")
+    tau = (t2 - t1) / math.log(e1 / e2)
+    return math.copysign(e1 * math.exp(t1 / tau), error[reached[-1]]), tau
+
+
+def replayed_source(name, node, time, value, edge, place, window):
+    """A PWL voltage source that repeats a recorded waveform around edge, moved so that edge falls at
+    place, and holds its first and last values outside the window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= edge + window[0]) & (time <= edge + window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two points of {node} around {edge:g} s")
+    moved = time[inside] - edge + place
+    if moved[0] <= 0:
+        raise MeasurementError(f"{node} cannot be moved to {place:g} s")
+    points = [(0.0, value[inside][0])] + list(zip(moved, value[inside]))
+    lines = [f"{name} {node} 0 pwl("]
+    for index in range(0, len(points), 6):
+        lines.append("+ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points[index:index + 6]))
+    return "\n".join(lines) + ")"

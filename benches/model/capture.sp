@@ -3,9 +3,12 @@ ginger-ramp model block run: receiver and capture delays
 .include "$SIGNOFF_NETLIST"
 .include "mirror.param"
 
+* a weak shunt on every node lets the operating point of the receivers converge when cold
+.option rshunt=1e10
+
 .include "$ROOT/benches/model/switch_loads.inc"
 
-* supplies, bias, logic inputs: clr until 5 ns, arm from 10 ns
+* supplies, bias, logic inputs: clr until 3 ns, arm from 5 ns
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vchan chan 0 {vref_v}
@@ -13,14 +16,14 @@ irxa ib_rxa 0 {ib_cmp_a}
 irxb ib_rxb 0 {ib_cmp_a}
 vpd pd_lv 0 0
 vboost boost_lv 0 0
-vclr clr 0 pwl(0 {vddd} 5n {vddd} 5.1n 0)
-varm arm 0 pwl(0 0 10n 0 10.1n {vddd})
+vclr clr 0 pwl(0 {vddd} 3n {vddd} 3.1n 0)
+varm arm 0 pwl(0 0 5n 0 5.1n {vddd})
 
-* start at 15 ns and stop at 20 ns through 50 ohm, 200 mV on each pin, 100 ps 10-90 % edges
-vstartp startps 0 pwl(0 1.1 15n 1.1 15.125n 1.3)
-vstartn startns 0 pwl(0 1.3 15n 1.3 15.125n 1.1)
-vstopp stopps 0 pwl(0 1.1 20n 1.1 20.125n 1.3)
-vstopn stopns 0 pwl(0 1.3 20n 1.3 20.125n 1.1)
+* start at 8 ns and stop at 13 ns through 50 ohm, 200 mV on each pin, 100 ps 10-90 % edges
+vstartp startps 0 pwl(0 1.1 8n 1.1 8.125n 1.3)
+vstartn startns 0 pwl(0 1.3 8n 1.3 8.125n 1.1)
+vstopp stopps 0 pwl(0 1.1 13n 1.1 13.125n 1.3)
+vstopn stopns 0 pwl(0 1.3 13n 1.3 13.125n 1.1)
 rstartp startps start_p 50
 rstartn startns start_n 50
 rstopp stopps stop_p 50
@@ -32,21 +35,27 @@ xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb b
 vovr ovr 0 0
 xload st stb sp spb vdda chan switch_loads
 
-* a second capture with no stop, forced by the comparator output at 20 ns
-vfstart fstart 0 pwl(0 0 15n 0 15.15n {vdd})
+* a second capture with no stop, forced by the comparator output at 13 ns
+vfstart fstart 0 pwl(0 0 8n 0 8.15n {vdd})
 vfstop fstop 0 0
-vfovr fovr 0 pwl(0 0 20n 0 20.15n {vdd})
+vfovr fovr 0 pwl(0 0 13n 0 13.15n {vdd})
 xfctrl vdda 0 vddd 0 fstart fstop fovr arm clr pd_lv boost_lv fst fstb fsp fspb fpd fpdb fboost fboostb
 + fstarted fstopped fovr_lv tac_ctrl
 xfload fst fstb fsp fspb vdda chan switch_loads
 
-.tran 0.01n 26n
-.meas tran start_edge_s when v(start_p)=v(start_n) rise=1
-.meas tran stop_edge_s when v(stop_p)=v(stop_n) rise=1
-.meas tran st_s when v(st)={vdd/2} rise=1
-.meas tran sp_s when v(sp)={vdd/2} rise=1
-.meas tran started_s when v(started)={vddd/2} rise=1
-.meas tran stopped_s when v(stopped)={vddd/2} rise=1
-.meas tran fovr_s when v(fovr)={vdd/2} rise=1
-.meas tran fsp_s when v(fsp)={vdd/2} rise=1
+* thresholds for the control section
+.csparam half_supply={vdd/2}
+.csparam half_logic={vddd/2}
+
+.control
+tran 0.01n 17n
+meas tran start_edge_s when v(start_p)=v(start_n) rise=1
+meas tran stop_edge_s when v(stop_p)=v(stop_n) rise=1
+meas tran st_s when v(st)=$&half_supply rise=1
+meas tran sp_s when v(sp)=$&half_supply rise=1
+meas tran started_s when v(started)=$&half_logic rise=1
+meas tran fovr_s when v(fovr)=$&half_supply rise=1
+meas tran fsp_s when v(fsp)=$&half_supply rise=1
+wrdata capture.dat v(st) v(stb) v(sp) v(spb)
+.endc
 .end

@@ -1,4 +1,4 @@
-ginger-ramp model block run: mirror currents, their noise and their wake-up
+ginger-ramp model block run: mirror currents and their noise
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 
@@ -6,7 +6,6 @@ ginger-ramp model block run: mirror currents, their noise and their wake-up
 vvdda vdda 0 {vdd}
 vrefsup refsup 0 {vdd}
 iiref refsup iref 20u
-iiref2 refsup iref2 20u
 
 * enabled mirror, outputs held at the virtual-ground level
 * The held voltages stand for the integrator's virtual grounds and for the pMOS diodes of the
@@ -29,23 +28,6 @@ vbrxa ib_rxa 0 {vdd-0.9}
 vbrxb ib_rxb 0 {vdd-0.9}
 hcurrent_n sum_n 0 vsensen 1
 hcurrent_p sum sum_n vsensep 1
-
-* a second mirror enabled at 10 ns, with boost for 400 ns as the state machine gives it
-vpdw pdw 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vpdbw pdbw 0 pwl(0 0 10n 0 10.1n {vdd})
-vboostw boostw 0 pwl(0 0 10n 0 10.1n {vdd} 410n {vdd} 410.1n 0)
-vboostbw boostbw 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 410n 0 410.1n {vdd})
-xwake vdda 0 iref2 pdw pdbw boostw boostbw w_p w_n w_pr w_nr w_int w_cmp w_buf w_rxa w_rxb vrefw vthw
-+ tac_mirror
-vwsensep w_p vg 0
-vwsensen vg w_n 0
-vwpr w_pr 0 {vdd/2}
-vwnr w_nr 0 {vdd/2}
-vwint w_int 0 {vdd-0.9}
-vwcmp w_cmp 0 {vdd-0.9}
-vwbuf w_buf 0 {vdd-0.9}
-vwrxa w_rxa 0 {vdd-0.9}
-vwrxb w_rxb 0 {vdd-0.9}
 
 .control
 * settled currents and references
@@ -70,10 +52,5 @@ noise v(sum) vvg dec 20 1k 10g
 alter vvg acmag=0
 setplot previous
 wrdata mirror_noise.dat onoise_spectrum
-destroy all
-
-* wake-up of the conversion currents from power-down
-tran 1n 1200n
-wrdata mirror_wake.dat i(vwsensep) i(vwsensen)
 .endc
 .end

@@ -27,11 +27,8 @@ xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
 xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc tac_buffer
 cload ovr 0 10f
 
-* reset switches open at 5 ns, and the currents leave the virtual grounds at 23 ns
-vst st 0 pwl(0 0 5n 0 5.15n {vdd})
-vstb stb 0 pwl(0 {vdd} 5n {vdd} 5.15n 0)
-vsp sp 0 pwl(0 0 23n 0 23.15n {vdd})
-vspb spb 0 pwl(0 {vdd} 23n {vdd} 23.15n 0)
+* switch drives recorded in the capture run, with the start edge moved to 5 ns and the stop edge to 23 ns
+.include "drives.inc"
 
 .control
 tran 0.05n 48n

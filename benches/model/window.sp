@@ -2,39 +2,42 @@ ginger-ramp model block run: shortest interval that the capture latches convert
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "mirror.param"
+
+* a weak shunt on every node lets the operating point of the receivers converge when cold
+.option rshunt=1e10
 .include "$ROOT/benches/model/switch_loads.inc"
 .param interval=1n
 
-* supplies, logic inputs: clr until 5 ns, arm from 10 ns
+* supplies, logic inputs: clr until 3 ns, arm from 5 ns
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vchan chan 0 {vref_v}
 vpd pd_lv 0 0
 vboost boost_lv 0 0
-vclr clr 0 pwl(0 {vddd} 5n {vddd} 5.1n 0)
-varm arm 0 pwl(0 0 10n 0 10.1n {vddd})
+vclr clr 0 pwl(0 {vddd} 3n {vddd} 3.1n 0)
+varm arm 0 pwl(0 0 5n 0 5.1n {vddd})
 
 * start and stop at the receiver outputs' levels, with the stop one interval after the start
-vstart start 0 pwl(0 0 15n 0 15.15n {vdd})
-vstop stop 0 pwl(0 0 {15n + interval} 0 {15.15n + interval} {vdd})
+vstart start 0 pwl(0 0 8n 0 8.15n {vdd})
+vstop stop 0 pwl(0 0 {8n + interval} 0 {8.15n + interval} {vdd})
 vovr ovr 0 0
 xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
 + started stopped ovr_lv tac_ctrl
 xload st stb sp spb vdda chan switch_loads
 
-* halve the interval range six times: 0 ns never converts, 2 ns always does
+* halve the interval range five times: 0 ns never converts, 2 ns always does
 * A stop that is missed leaves sp low, and one that is taken raises it within a few ns.
 .control
 set short = 0
 set long = 2e-9
-repeat 6
+repeat 5
   let middle = ($short + $long) / 2
   set middle = "$&middle"
   alterparam interval = $middle
   reset
   save v(sp)
-  tran 0.01n 24n
-  meas tran sp_end find v(sp) at=24n
+  tran 0.01n 14n
+  meas tran sp_end find v(sp) at=14n
   if sp_end > 1.0
     set long = "$middle"
   else
