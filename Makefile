@@ -92,9 +92,9 @@ logic:
 	bash scripts/logic.sh | tee build/logic/summary.log; exit $${PIPESTATUS[0]}
 	@if grep -Eq '^(failures|reset_unknowns) = [1-9]' build/logic/summary.log; then echo "make logic: failing checks"; exit 1; fi
 
-model:
-	@echo "make $@: not built yet; it stands in signoff/pending"
-	@exit 1
+# block runs at CORNER, the real-number model fitted to them, and its gain against the whole chain
+model: $(CORE_NETLIST)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # state machine through the stock OpenROAD flow, timed at the slow and fast corners
 pnr:

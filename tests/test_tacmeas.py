@@ -401,5 +401,90 @@ class Files(unittest.TestCase):
             tacmeas.read_wrdata(os.path.join(CASES, "three_columns.dat"), ["a", "b"])
 
 
+class ModelFits(unittest.TestCase):
+    def test_envelope_of_a_plain_exponential(self):
+        time = np.linspace(0, 1e-6, 2001)
+        error = -0.05 * np.exp(-time / 100e-9)
+        amplitude, tau = tacmeas.settling_envelope(time, error, 1e-2, 1e-3)
+        self.assertAlmostEqual(tau, 100e-9, delta=1e-9)
+        self.assertAlmostEqual(amplitude, -0.05, delta=1e-3)
+
+    def test_envelope_takes_the_late_sign(self):
+        time = np.linspace(0, 1e-6, 2001)
+        error = 0.05 * np.exp(-time / 100e-9) * np.cos(2 * np.pi * time / 400e-9)
+        amplitude, tau = tacmeas.settling_envelope(time, error, 1e-2, 1e-3)
+        late = error[np.nonzero(np.abs(error) >= 1e-3)[0][-1]]
+        self.assertEqual(np.sign(amplitude), np.sign(late))
+        self.assertGreater(tau, 0)
+
+    def test_envelope_that_never_settles_fails(self):
+        time = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.settling_envelope(time, np.full(11, 0.02), 1e-2, 1e-3)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.settling_envelope(time, np.zeros(11), 1e-2, 1e-3)
+
+    def test_bow_of_a_parabola(self):
+        intervals = np.array([2.0, 10.0, 18.0])
+        share = intervals / 20
+        held = -590 + 60 * intervals + 4 * 1.5 * share * (1 - share)
+        self.assertAlmostEqual(tacmeas.parabolic_bow(intervals, held, 20.0), 1.5)
+        self.assertAlmostEqual(tacmeas.parabolic_bow(intervals, -590 + 60 * intervals, 20.0), 0.0)
+
+    def test_bow_needs_three_intervals(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.parabolic_bow([2.0, 18.0], [1.0, 2.0], 20.0)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.parabolic_bow([2.0, 2.0, 18.0], [1.0, 1.0, 2.0], 20.0)
+
+
+class CodeDensity(unittest.TestCase):
+    def test_evenly_spread_results_give_no_dnl(self):
+        held = np.arange(-500.0, 500.0, 1200.0 / 1024 / 8) + 1e-6
+        dnl, floor, codes = tacmeas.code_density_dnl(held, -500, 500, 10, 1200)
+        self.assertLess(dnl, 1e-9)
+        self.assertAlmostEqual(floor, 100 * np.sqrt(1 / 8), places=6)
+        self.assertEqual(codes, int(np.floor(500 / 1200 * 1024 + 512)) - int(np.floor(-500 / 1200 * 1024 + 512)) - 1)
+
+    def test_random_results_sit_near_the_floor(self):
+        held = np.random.default_rng(7).uniform(-590, 610, 100000)
+        dnl, floor, _ = tacmeas.code_density_dnl(held, -590, 610, 10, 1200)
+        self.assertAlmostEqual(dnl / floor, 1.0, delta=0.1)
+
+    def test_codes_outside_the_span_are_left_out(self):
+        held = np.concatenate([np.full(1000, -700.0), np.arange(-300.0, 300.0, 0.1)])
+        dnl, _, _ = tacmeas.code_density_dnl(held, -300, 300, 10, 1200)
+        self.assertLess(dnl, 5.0)
+
+    def test_too_few_results_fail(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.code_density_dnl([0.0, 1.0], -300, 300, 10, 1200)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.code_density_dnl([0.0], 0, 1, 10, 1200)
+
+
+class Replay(unittest.TestCase):
+    def test_edge_moves_and_levels_hold(self):
+        time = np.linspace(0, 20e-9, 2001)
+        value = np.where(time > 10e-9, 3.3, 0.0)
+        text = tacmeas.replayed_source("vst", "st", time, value, 10e-9, 5e-9, (-0.3e-9, 2.5e-9))
+        self.assertTrue(text.startswith("vst st 0 pwl("))
+        body = [line[2:] for line in text.rstrip(")").splitlines()[1:]]
+        numbers = [float(word) for line in body for word in line.split()]
+        times, levels = numbers[0::2], numbers[1::2]
+        self.assertEqual(times[0], 0.0)
+        self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
+        self.assertAlmostEqual(times[1], 4.7e-9, delta=1e-11)
+        self.assertAlmostEqual(times[-1], 7.5e-9, delta=1e-11)
+        self.assertEqual((levels[0], levels[-1]), (0.0, 3.3))
+
+    def test_edge_outside_the_record_fails(self):
+        time = np.linspace(0, 20e-9, 201)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.replayed_source("vst", "st", time, time, 30e-9, 5e-9, (-0.3e-9, 2.5e-9))
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.replayed_source("vst", "st", time, time, 10e-9, 0.1e-9, (-0.3e-9, 2.5e-9))
+
+
 if __name__ == "__main__":
     unittest.main()
