@@ -67,7 +67,6 @@ module tac_model #(
     real  diff_mv = 0.0;
     real  start_last_v = 0.0;
     real  stop_last_v = 0.0;
-    int   conversion = 0;
     int   noise_seed = seed;
 
     // supplies, enable and clear
@@ -103,7 +102,6 @@ module tac_model #(
         start_q = 1'b0;
         stop_q = 1'b0;
         ovr = 1'b0;
-        conversion = conversion + 1;
     end
 
     // start latch: D is arm or its own output, so a second start leaves it set
@@ -112,8 +110,6 @@ module tac_model #(
             start_q = 1'b1;
             t_start = $realtime;
             gain_now_mv_per_ns = wake_gain_mv_per_ns(t_start - t_powered);
-            conversion = conversion + 1;
-            watch_trip(conversion);
         end
         start_last_v = start_p - start_n;
     end
@@ -132,19 +128,17 @@ module tac_model #(
         held_mv = transfer_mv(t_stop - t_start + jitter_ns());
     endtask
 
-    // comparator trip and the forced stop that follows it
-    task automatic watch_trip(input int id);
-        fork
-            begin
-                #(trip_threshold_mv / ramp_mv_per_ns + trip_delay_ns);
-                if (conversion == id && !stop_q) begin
-                    ovr = 1'b1;
-                    #(forced_stop_delay_ns);
-                    if (conversion == id && !stop_q) capture($realtime);
-                end
-            end
-        join_none
-    endtask
+    // comparator trip and the forced stop that follows it, both cancelled by a clear
+    always @(posedge start_q) begin : trip_watch
+        #(trip_threshold_mv / ramp_mv_per_ns + trip_delay_ns);
+        if (start_q && !stop_q) begin
+            ovr = 1'b1;
+            #(forced_stop_delay_ns);
+            if (start_q && !stop_q) capture($realtime);
+        end
+    end
+
+    always @(posedge clearing) disable trip_watch;
 
     // result at the buffer output
     function automatic real result_mv();

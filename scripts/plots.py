@@ -1,13 +1,14 @@
 """Datasheet plots from the typical-corner bench runs
 
-Run `make plots` after `make test`, or after `make tb inl reset`. It reads the runs under build/signoff and
-writes doc/plots/*.png.
+Run `make plots` after `make test`, or after `make tb inl reset wake noise`. It reads the runs under
+build/signoff and writes doc/plots/*.png.
 """
 
 import os
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -59,15 +60,48 @@ def whole_circuit():
 def linearity():
     data = tacmeas.read_wrdata(os.path.join(run_folder("inl"), "inl.dat"), inl_post.NAMES)
     intervals, held, _ = inl_post.held_values(data)
-    _, _, residual = tacmeas.fit_line(intervals, held)
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(intervals, residual / inl_post.FULL_SCALE_V * 100, "o-")
-    axis.axhline(0.1, color="grey", linestyle="--")
-    axis.axhline(-0.1, color="grey", linestyle="--")
-    axis.set_xlabel("interval (ns)")
-    axis.set_ylabel("deviation from best line (% FS)")
-    axis.set_title("Linearity, inl at tt_3v3_27")
+    slope, intercept, residual = tacmeas.fit_line(intervals, held)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.plot(intervals, held, "o")
+    top.plot(intervals, slope * intervals + intercept, color="grey", linewidth=0.8)
+    top.set_ylabel("outp - outn (V)")
+    top.set_title("Transfer and linearity, inl at tt_3v3_27")
+    bottom.plot(intervals, residual / inl_post.FULL_SCALE_V * 100, "o-")
+    bottom.axhline(0.1, color="grey", linestyle="--")
+    bottom.axhline(-0.1, color="grey", linestyle="--")
+    bottom.set_xlabel("interval (ns)")
+    bottom.set_ylabel("deviation from best line (% FS)")
     save(figure, "inl_tt.png")
+
+
+def wake():
+    data = tacmeas.read_wrdata(os.path.join(run_folder("wake"), "wake.dat"),
+                               ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"])
+    time = data["time"] * 1e6
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(time, data["outp"] - data["outn"], label="outp - outn")
+    axis.plot(time, data["outp"], linewidth=0.8, label="outp")
+    axis.plot(time, data["outn"], linewidth=0.8, label="outn")
+    axis.set_xlabel("time (us), en at 0.05 us")
+    axis.set_ylabel("V")
+    axis.legend(loc="lower right", fontsize=8)
+    axis.set_title("Wake-up, conversions at 1 and 4 us, wake at tt_3v3_27")
+    save(figure, "wake_tt.png")
+
+
+def hold_noise():
+    data = tacmeas.read_wrdata(os.path.join(run_folder("noise"), "noise_hold.dat"), ["density"])
+    frequency, density = data["time"], data["density"]
+    variance = np.concatenate([[0.0], np.cumsum(np.diff(frequency) * 0.5 * (density[1:] ** 2 + density[:-1] ** 2))])
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.loglog(frequency, density * 1e9, label="density")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("nV/sqrt(Hz)")
+    other = axis.twinx()
+    other.semilogx(frequency, np.sqrt(variance) * 1e6, color="tab:orange", label="integrated")
+    other.set_ylabel("integrated from 1 kHz (uV rms)")
+    axis.set_title("Hold noise at outp - outn, noise at tt_3v3_27")
+    save(figure, "noise_tt.png")
 
 
 def reset():
@@ -95,6 +129,8 @@ def main():
     whole_circuit()
     linearity()
     reset()
+    wake()
+    hold_noise()
 
 
 if __name__ == "__main__":
