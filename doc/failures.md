@@ -105,3 +105,25 @@ Attempts 1 to 3 were run on the buffer alone with a full-scale step back to vref
 | 5 | Falling-half compensation 1.1 times larger, on the whole chain with balanced common-mode units (kept) | 1.70 mV, settling in 28 ns (31 ns at ss_3v0_125) |
 
 A ramped gate removes the overshoot, but it cannot return both sides together. The falling side's switch conducts as soon as stb exceeds intn + Vt, while the rising side's waits for vref + Vt, so intn returns 3 to 6 ns before intp. The output common mode then swings by up to 140 mV, the common-mode loop needs 50 to 100 ns to recover, and 10 to 15% of the excursion appears between the outputs as a 2 to 4 mV tail. With the old 17 and 15 common-mode units, the first ramp gave 0.64 mV and 38 ns at ff_3v6_125, because the unbalanced units happened to cancel most of that tail.
+
+## Model bench
+
+**The model's gain came out 5.5% low at tt_3v3_27.** The stage run fitted its ramps from 1 ns after the start, but with the switch drives replayed from the capture run both integrator outputs are kicked for about 3 ns after the reset switches open, and the fit took the kick for slope. The ramps are now fitted from 4 to 17 ns after the start, and the model's gain agrees with the whole chain's within 0.13% at every corner.
+
+**The model's pedestal was 23 mV off the whole chain's.** The stage run drove the switches with ideal 150 ps edges, which inject less charge at start and stop than tac_ctrl's drivers. The capture run now records st, stb, sp and spb, and the stage run replays them with the start edge at 5 ns and the stop edge at 23 ns. The pedestals then agree within 6 mV.
+
+**The comparator run stopped with "no data saved for Transient analysis".** A deck with a .dc and a .tran line, each with its own .meas, ran the sweep and then refused the transient. Both analyses now run from a control section, whose sweep limits come from the deck's parameters through .csparam.
+
+**The capture run's operating point failed at ss_3v0_m40.** The cold npn13G2 pair of each receiver did not converge from a 20 uA bench sink. The capture and window runs carry the same 10 GOhm shunt on every node as the IDLE decks.
+
+**The wake-up fit failed at the ff corners.** The mirror currents overshoot after boost, so the gain error crosses zero, and an exponential through two points of opposite sign has no time constant. The model now takes the exponential envelope through the last instants at which the error still reaches 1% and 0.1%, with the sign of the later one.
+
+**Icarus Verilog 12 aborts the model bench.** It asserts on fork and join_none inside an automatic task (of_JOIN_DETACH). The model's trip watch is now a named block that a clear disables, and the set-up requires Icarus Verilog 13, which the model bench and the logic testbench need for their bounded waits.
+
+## State machine flow
+
+**The asynchronous inputs were reported as unconstrained.** With only a maximum delay on rst_n, started, stopped and ovr, the timing check listed them as missing input delays and the first synchroniser stages as unconstrained. A zero input delay on those ports clears the report, and the maximum delay still bounds them.
+
+**The post-CTS repair lost the constraints.** The flow unsets SDC_FILE before its post-CTS script runs, so the constraint path is passed under a name of its own (TAC_SDC).
+
+**make pnr inside make passed its settings into the flow.** The calling make's MAKEFLAGS reached the flow's own make. scripts/pnr.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL first.
