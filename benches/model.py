@@ -253,6 +253,15 @@ def model_density(paths, parameters):
     return density[:, 1]
 
 
+def write_model_parameters(folder, parameters):
+    """The model's parameters at this corner, as an override list for an instance of tac_model."""
+    names = [name for name in parameters if name not in ("vdda_v", "vddd_v")]
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    with open(os.path.join(folder, "tac_model_parameters.svh"), "w") as target:
+        target.write(f"// tac_model parameters at {corner}, written by benches/model.py from its block runs\n")
+        target.write(",\n".join(f".{name}({parameters[name]:.6g})" for name in names) + "\n")
+
+
 def main():
     paths = environment()
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -286,6 +295,7 @@ def main():
         "reset_tau_ns": reset_tau_ns, "wake_error_pct": wake_error_pct, "wake_tau_ns": wake_tau_ns,
         "vdda_v": vdd, "vddd_v": vddd,
     }
+    write_model_parameters(paths["SIGNOFF_DIR"], parameters)
     found, model_held = model_figures(paths, parameters)
     density = model_density(paths, parameters)
     model_gain, model_pedestal, _ = tacmeas.fit_line(CHAIN_INTERVALS_NS, [model_held[t] for t in CHAIN_INTERVALS_NS])

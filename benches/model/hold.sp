@@ -2,6 +2,9 @@ ginger-ramp model block run: hold noise of the conversion stage and buffer
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 
+* a weak shunt on every node lets the operating point converge at ff_3v6_m40
+.option rshunt=1e12
+
 * supplies, reference, mirror and ADC load
 * The mirror stays, because its bias currents carry the reference noise into the buffer's shifts.
 vvdda vdda 0 {vdd}
