@@ -55,8 +55,14 @@ crossed: $(CORE_NETLIST)
 	@mkdir -p build
 	signoff run sweeps/crossed.toml --only spec -j $(JOBS) 2>&1 | tee build/crossed.log; exit $${PIPESTATUS[0]}
 
-# datasheet plots from the typical-corner runs of tb, inl and reset
-plots:
+# datasheet plots from the typical-corner runs, each simulated first if no sign-off run holds it
+PLOT_BENCHES := tb inl reset wake noise
+
+plots: $(COSIM) $(CORE_NETLIST)
+	@for bench in $(PLOT_BENCHES); do \
+		test -d build/signoff/tac/spec/$$bench/tt_3v3_27 || test -d build/signoff/tac.sim.$$bench/spec/$$bench/tt_3v3_27 \
+			|| signoff sim $(CONFIG) $$bench --corner tt_3v3_27 || exit 1; \
+	done
 	$(PYTHON) scripts/plots.py
 
 # drawn conversion stage, built in a fresh folder because Magic reads stale .mag files
