@@ -56,7 +56,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The 3.3 V latches were cleared only in RESET, so after power-up or en falling a powered-down result was strobed, and ovr could set the stop latch with no start.
      - Blocks tb strobes, overrange and wake
      - clr is high in OFF and WAKE and dominates set. ovr sets the stop latch only after start. arm rises one clock after clr falls. pd and clr are asserted when vddd is absent.
-     - tb starts with both latches forced set and prints strobes 3 at every corner, in the clean-clone .ci/run of cc22793. The logic bench (row logic_failures) checks that clr is high in OFF, WAKE and RESET and after en falls in every state, that a start before arm is ignored, and that arm rises one clock after clr falls, with failures 0 in a `signoff sim` at tt_3v3_27, not yet in a clean-clone .ci/run.
+     - tb starts with both latches forced set and prints strobes 3 at every corner, in the clean-clone .ci/run of cc22793. The logic bench (row logic_failures) checks that clr is high in OFF, WAKE and RESET and after en falls in every state, that a start before arm is ignored, and that arm rises one clock after clr falls, with failures 0 in the clean-clone .ci/run of bd0cb19.
    * - 10
      - A bench source on vdda feeding iref in power-down adds 20 uA to the 5 uA row, or drives the pin to a nonphysical voltage.
      - Blocks powerdown as benched
@@ -106,17 +106,17 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A start and a stop at the same instant: the stop latch samples a start latch that has not risen, so the conversion runs on and ends as an over-range abort.
      - Under-range reads as over-range
      - Stated in the datasheet and the README port table. The shortest converting interval is 0.4 ns at tt_3v3_27 and 0.6 ns at ss_3v0_125.
-     - `make shortest`, outside CI, on the circuits of cc22793, with the result of each corner in the datasheet.
+     - `make shortest`, outside CI, on the circuits of cc22793, with the result of each corner in the datasheet. The model bench finds the shortest interval on tac_ctrl alone at every corner (0.31 to 0.62 ns), and the model and the logic testbench follow the same rule (cases simultaneous_start_stop and shortest_interval, failures 0), in the clean-clone .ci/run of bd0cb19.
    * - 20
      - The schematic configuration took 1,428 s of CI time, and the mismatch rows, the model, the logic and the extracted core still have to fit in 30 minutes on 8 cores.
      - Blocks CI within 30 minutes
      - Only tb and wake simulate the wake-up. inl and reset start from the IDLE point, the full-scale trip case has its own short bench, and the configurations in signoff/ run side by side. The benches simulate the extracted core with the fingers of each device merged, which Magic lists one by one.
-     - The clean-clone .ci/run of cc22793 took 1,205 s on 8 cores, where an earlier run with the finger-by-finger extraction took 1,761 s. The README gives the time of each bench.
+     - The clean-clone .ci/run of bd0cb19, with the model, the logic benches, the flow and four planted faults, took 1,231 s on 8 cores. The model bench compares on three intervals in 134 s a run. An earlier run with the finger-by-finger extraction took 1,761 s without them. The README gives the time of each bench.
    * - 21
      - Code-density DNL of a linear, noiseless model measures only the counting floor, and at ss the 1.08 V span leaves about 100 codes empty.
      - The reported DNL would mislead beside the reference's 0.79%
-     - The model is to carry the chain's INL residue and the jitter as seeded noise, count only codes inside the span and print the floor.
-     - Not built yet. The model bench stands in signoff/pending.
+     - The model carries the chain's INL residue as a parabola through its three results and the jitter estimate of its own block runs as seeded noise. The histogram counts only codes inside the span at the corner's gain, and the counting floor is printed beside the DNL.
+     - model prints dnl_rms_pct_lsb (21.9 to 24.5% LSB) beside dnl_floor_pct_lsb (21.5 to 23.7% LSB) at the five corners, in the clean-clone .ci/run of bd0cb19 (row model_dnl, reported).
    * - 22
      - Findings 6 and 12 gave a 3.9 mV reset overshoot at ff_3v6_125 while the README gave 2.42 mV, and no state named the run behind its figure.
      - Misleads the reader

@@ -14,55 +14,69 @@ ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit cc22793 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml), simulated in ngspice 45. Every bench simulates tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads. signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The worst corner is named for each row. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows not met are listed in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
 
-| Row | Bench | Limit | Typical | Worst (corner) | State |
-|---|---|---|---|---|---|
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.5 mV/ns | 53.9 (ss_3v0_125) to 66.1 (ff_3v6_m40) | met |
-| Valid conversions flagged | tb | 3 | 3 | 3 at every corner | met |
-| Over-range aborts | tb | 1 | 1 | 1 at every corner | met |
-| Active power | tb | 26 mW | 19.0 mW | | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.4 mV/ns | 54.0 (ss_3v0_125) to 66.0 (ff_3v6_m40) | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.3 to 59.7 mV/ns | | met |
-| Integral nonlinearity | inl | 0.1% FS | 0.029% FS | 0.045% FS (ff_3v6_125) | met |
-| Integral nonlinearity, 4 mismatch samples (project row) | inl | 0.1% FS | 0.028 to 0.033% FS | | met |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.64 ps | 6.72 ps (ss_3v0_125) | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.64 ps | | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 25.8 ns | 31.8 ns (ss_3v0_125) | met |
-| Reset overshoot | reset | 2 mV | 0.14 mV | 1.42 mV (ff_3v6_125) | met |
-| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | met |
-| Power-down current on vdda | pd | 5 uA | | 0.39 uA (ff_3v6_125) | met |
-| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | met |
-| Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | met |
-| Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | met |
-| Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | met |
-| Differential output per volt of vcm (project row) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | met |
-| No trip in a 20 ns conversion at 3.0 V, fast capacitors (project row) | fullscale | 0 | | 0 at ff_3v6_m40 and ff_3v6_125 | met |
-| The same, 4 mismatch samples at each fast corner (project row) | fullscale | 0 | | 0 in all 8 samples | met |
+| Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
+|---|---|---|---|---|---|---|
+| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.46 mV/ns |  | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.46 mV/ns | 53.90 (ss_3v0_125) to 66.06 (ff_3v6_m40) | extracted core | met |
+| Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
+| Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
+| Active power | tb | 26 mW | 19.0 mW |  | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.43 mV/ns | 53.99 (ss_3v0_125) to 66.04 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.30 to 59.69 mV/ns |  | extracted core | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.029% FS | 0.045% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.033% FS |  | extracted core | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 5.64 ps | 6.72 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 5.64 ps |  | extracted core | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 25.8 ns | 31.8 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot | reset | 2 mV | 0.14 mV | 1.42 mV (ff_3v6_125) | extracted core | met |
+| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | extracted core | met |
+| Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
+| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
+| Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
+| Differential output per volt of vcm (project) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | extracted core | met |
+| No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
+| The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
+| Model gain against the transistors | model | 2% | 0.023% | 0.150% (ss_3v0_125) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.8% LSB (floor 22.5%) | 21.9 to 24.5% LSB | model | reported |
+| Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
+| Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.018 ns (1.08 V, 125 C) | routed | met |
+| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.124 ns (1.32 V, -40 C) | routed | met |
+| Routing violations | pnr | 0 | 0 |  | routed | met |
+| Logic leakage (reported) | pnr | none | 0.028 uW (1.2 V, 25 C) |  | routed | reported |
 
-The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS, and the planted layout fault (one capacitor unit joined to the other side) fails LVS. The datasheet gives the layout, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. The model and place-and-route rows are not built yet.
+The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%, and the 4 ps stretch row is missed. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. Each of the four planted faults is caught: the receiver's cascode gates on vdda (receiver_vce), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.0 to 16.0% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 9 failing checks) and one capacitor unit of the core joined to the other side (LVS). The datasheet gives the model's figures at each corner, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. signoff/pending is empty.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit cc22793 took 1,205 s (20.1 minutes) on 8 cores, with signoff/tac.toml (1,082 s of simulations, then 85 s for the planted receiver fault) and signoff/tac_core.toml (4.5 minutes) running side by side.
+The clean-clone `.ci/run` of commit bd0cb19 took 1,231 s (20.5 minutes) on 8 cores. signoff/tac.toml spent 802 s on its rows and then 402 s on its three planted faults, while signoff/tac_core.toml (extraction, LVS, DRC, the core bench and its fault) took about 200 s beside it.
 
-Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, and the 20 ns trip case runs alone in the short fullscale bench.
+Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, and the model bench compares the model with the whole chain on three intervals.
 
-The table gives the time of each run in that `.ci/run`, from its run folder's first and last file. Every ngspice run is single-threaded and up to eight ran at once, so these times are close to CPU time on a loaded machine. They add up to 142 CPU-minutes for signoff/tac.toml.
+The table gives the time of each run in that `.ci/run`, from its run folder's first and last file. Every ngspice run is single-threaded and up to eight ran at once, so these times are close to CPU time on a loaded machine. The flow runs on two threads.
 
 | Bench | Runs in a sign-off | Mean time of one run |
 |---|---|---|
-| tb | 5 | 513 s |
-| inl | 9 (five corners, four mismatch samples) | 323 s |
-| wake | 5 | 205 s |
-| reset | 5 | 109 s |
-| noise | 2 | 105 s |
-| stab | 5 | 88 s |
-| rx | 5, and 5 more for the planted receiver fault | 70 s |
-| fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 44 s |
-| pd | 1 | 23 s |
-| core (tac_core.toml, finger by finger) | 5 | 195 s |
+| tb | 5 | 360 s |
+| inl | 9 (five corners, four mismatch samples) | 213 s |
+| model | 5, and 5 more for the planted buffer fault | 134 s |
+| wake | 5 | 124 s |
+| pnr | 1 | 90 s |
+| reset | 5 | 65 s |
+| noise | 2 | 61 s |
+| stab | 5 | 50 s |
+| rx | 5, and 5 more for the planted receiver fault | 43 s |
+| fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 29 s |
+| pd | 1 | 22 s |
+| logic | 1, and 1 more for the planted logic fault | under 2 s |
+| core (tac_core.toml) | 5 | 152 s |
+
+Of the model bench's 134 s, the whole-chain run of three intervals takes 55 s, the shortest-interval search 23 s, the capture run 18 s, the stage run 14 s and the other block runs 15 s in all, and Icarus runs the model in a few seconds.
 
 ## Ports
 
@@ -81,7 +95,7 @@ The table gives the time of each run in that `.ci/run`, from its run folder's fi
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy (and matplotlib for `make plots`), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. On a fresh machine, install the rest with:
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog 13, Magic, KLayout, Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy (and matplotlib for `make plots`), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. On a fresh machine, install the rest with:
 
 ```
 make setup
@@ -113,7 +127,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make shortest` | Shortest converting interval at the five corners, from `sweeps/shortest.toml` (not in CI) |
 | `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, judged by the same rows (not in CI) |
 | `make pnr` | Places and routes the state machine with the OpenROAD flow in `build/pnr`, then prints its routed slack, route violations and leakage |
-| `make model` | Not built yet; says so and exits non-zero |
+| `make model CORNER=ff_3v6_m40` | Block runs at `CORNER`, the real-number model fitted to them and run in Icarus, and its gain against the whole chain; writes the model's parameters to `tac_model_parameters.svh` in the run folder |
+| `make plots` | Datasheet plots in `doc/plots` from the typical-corner runs of tb, inl, reset, wake and noise, simulating any that `make test` has not left |
 
 Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (process, vdda, temperature). Slow corners take the slow passives and HBT, fast corners the fast ones.
 

@@ -1,14 +1,29 @@
 # ginger-ramp datasheet
 
-ginger-ramp converts the interval between a start edge and a stop edge into a differential voltage of 60 mV/ns, 1.2 V at the 20 ns full scale, centred on the ADC's common mode. It is a hard macro on IHP SG13G2 with its analog circuit on 3.3 V sg13_hv MOS and npn13G2 and its state machine on 1.2 V logic. The conversion stage (tac_integrator) is drawn, and every bench simulates its extracted layout with capacitance only. The other five blocks are simulated as schematics with junction areas and estimated wire loads.
+ginger-ramp converts the interval between a start edge and a stop edge into a differential voltage of 60 mV/ns, 1.2 V at the 20 ns full scale, centred on the ADC's common mode. It is a hard macro on IHP SG13G2 with its analog circuit on 3.3 V sg13_hv MOS and npn13G2 and its state machine on 1.2 V logic. The conversion stage (tac_integrator) is drawn, and every bench simulates its extracted layout with capacitance only. The other five blocks are simulated as schematics with junction areas and estimated wire loads. A real-number model of the analog macro lets you simulate a whole frame of conversions in a logic simulator.
 
 ## Operation
 
-You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm and ready rise. A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps, and strobe rises 4 clocks after the synchronised stop is seen, at least 25 ns after the stop edge. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
+You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm and ready rise. A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps. The stopped flag passes a two-stage synchroniser, the state machine enters HOLD, and strobe rises on the fourth clock in HOLD, 31 to 37 ns after the stop edge, when the output has settled. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
 
-An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda (about 27 ns at the typical corner). The comparator forces the stop within about 2.5 ns, the state machine aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is.
+An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb). It forces the stop within about 2.5 ns, the state machine aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored.
 
-The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (table below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state.
+The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (see below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state, and rst_n does the same asynchronously.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vdda, vssa | supply | 3.0 to 3.6 V | Analog supply and ground |
+| vddd, vssd | supply | 1.08 to 1.32 V | Logic supply and ground. Without vddd the level shifters hold the macro cleared and powered down |
+| start_p, start_n, stop_p, stop_n | input | differential | Edges through 50 ohm, 100 ps 10-90%, common mode 1.2 V, 200 mV on each pin |
+| iref | input | analog | 20 uA sunk by the macro, clamped to vssa in power-down |
+| vcm | input | analog | The ADC's common mode, 0.6 V |
+| outp, outn | output | analog | -0.6 V (0 ns) to +0.6 V (20 ns) differential about vcm, into 2 pF per pin |
+| clk, rst_n | input | 1.2 V | 200 MHz clock, asynchronous active-low reset |
+| en | input | 1.2 V | Enable, low is power-down |
+| reset_tac | input | 1.2 V | The ADC has taken the sample |
+| strobe, ready, overrange | output | 1.2 V | Valid result in hold, armed, last conversion aborted |
 
 ## Timing
 
@@ -16,12 +31,134 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 |---|---|
 | Clock | 200 MHz |
 | Enable to IDLE | 800 ns (160 clocks), boost for the first 400 ns |
-| arm after clr falls | 1 clock |
-| strobe after the synchronised stop | 4 clocks |
+| arm and ready after clr falls | 1 clock |
+| strobe after the stop edge | 31 to 37 ns, on the fourth clock in HOLD |
 | RESET | 10 clocks (50 ns) |
 | CONVERSION timeout | 12 clocks |
 | Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
-| Dead time | about 120 ns plus the ADC's hold time |
+| Dead time, stop edge to ready with reset_tac one clock after strobe | 100 ns (model bench), plus the ADC's hold time |
+
+The logic testbench checks each of these clocks in every sequence it drives (see Logic below).
+
+## Performance
+
+Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other five blocks, which is what the Netlist column calls "extracted core". The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
+
+| Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
+|---|---|---|---|---|---|---|
+| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.46 mV/ns |  | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.46 mV/ns | 53.90 (ss_3v0_125) to 66.06 (ff_3v6_m40) | extracted core | met |
+| Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
+| Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
+| Active power | tb | 26 mW | 19.0 mW |  | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.43 mV/ns | 53.99 (ss_3v0_125) to 66.04 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.30 to 59.69 mV/ns |  | extracted core | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.029% FS | 0.045% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.033% FS |  | extracted core | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 5.64 ps | 6.72 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 5.64 ps |  | extracted core | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 25.8 ns | 31.8 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot | reset | 2 mV | 0.14 mV | 1.42 mV (ff_3v6_125) | extracted core | met |
+| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | extracted core | met |
+| Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
+| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
+| Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
+| Differential output per volt of vcm (project) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | extracted core | met |
+| No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
+| The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
+| Model gain against the transistors | model | 2% | 0.023% | 0.150% (ss_3v0_125) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.8% LSB (floor 22.5%) | 21.9 to 24.5% LSB | model | reported |
+| Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
+| Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.018 ns (1.08 V, 125 C) | routed | met |
+| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.124 ns (1.32 V, -40 C) | routed | met |
+| Routing violations | pnr | 0 | 0 |  | routed | met |
+| Logic leakage (reported) | pnr | none | 0.028 uW (1.2 V, 25 C) |  | routed | reported |
+
+At the typical corner the jitter estimate splits into 5.51 ps from the hold noise (328 uV rms at the output), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16% (6.72 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply.
+
+## Main curves
+
+The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake and noise in the same `.ci/run`.
+
+![Whole-circuit sequence](plots/tb_tt.png)
+
+![Transfer and linearity](plots/inl_tt.png)
+
+![Reset from full scale](plots/reset_tt.png)
+
+![Wake-up](plots/wake_tt.png)
+
+![Hold noise spectrum](plots/noise_tt.png)
+
+## Real-number model
+
+logic/tac_model.sv models the analog macro with the ports of tac_top. Supplies, input pins, vcm and the outputs are reals, and the 1.2 V interface is logic. It follows these rules, with each parameter's unit in its name:
+
+- The held result outp - outn is pedestal_mv + gain_mv_per_ns T + 4 inl_bow_mv s (1 - s), where T is the interval plus a seeded Gaussian timing error of jitter_ps rms and s = T / 20 ns. While a conversion runs, outp - outn follows the same line.
+- intp ramps at ramp_mv_per_ns, so the comparator trips trip_threshold_mv / ramp_mv_per_ns + trip_delay_ns after the start and forces the stop forced_stop_delay_ns later.
+- The start latch sets on a start edge only while arm is high, holds once set, and ignores a second start. The stop latch sets only when the start latch has been set for at least shortest_interval_ns, and clr dominates both.
+- On clr the result returns to the pedestal as exp(-t / reset_tau_ns).
+- A conversion that starts a time t after pd falls has a gain error of wake_error_pct exp(-t / wake_tau_ns).
+- started, stopped and ovr_lv follow the latches after flag_delay_ns. Without vddd the macro is cleared and powered down.
+
+`make model CORNER=NAME` runs the command bench model (benches/model.py) at one corner. It simulates the blocks in short runs through the sign-off netlist of that corner, fits the model's parameters to them, runs the model in Icarus, and compares it with a run of the whole transistor chain.
+
+| Parameter | Block run |
+|---|---|
+| gain_mv_per_ns | tac_buffer's DC transfer with its inputs moved along the integrator ramps of the stage run |
+| pedestal_mv | The stage run's held output after 18 ns, less the gain times 18 ns |
+| inl_bow_mv | The parabola through the whole chain's three results (2, 10 and 18 ns) |
+| jitter_ps | Hold noise of the stage in HOLD over the gain, and the mirror's current noise through a 19 ns gate |
+| ramp_mv_per_ns | Slope of intp in the stage run: tac_integrator, loaded by tac_buffer and tac_orcomp, under the mirror's currents as sources and with the switch drives recorded from tac_ctrl |
+| trip_threshold_mv, trip_delay_ns | tac_orcomp's static threshold, and its trip on the ramp |
+| shortest_interval_ns | Five halvings of the interval on tac_ctrl alone |
+| flag_delay_ns, forced_stop_delay_ns | tac_rx and tac_ctrl: start edge to started, and ovr to sp |
+| reset_tau_ns | Small-signal bandwidth of tac_buffer at mid-scale |
+| wake_error_pct, wake_tau_ns | Envelope of the mirror currents' error after pd falls, through its last 1% and 0.1% |
+
+The bench writes the parameters of its corner to `tac_model_parameters.svh` in its run folder (build/signoff/tac.sim.model/spec/model/NAME/ after `make model`), as a list that you can place in an instance:
+
+```
+tac_model #(
+`include "tac_model_parameters.svh"
+) macro (.vdda(vdda), .vssa(vssa), ... );
+```
+
+The model's own figures come from a run of the model with tac_fsm in Icarus: single conversions without the timing noise, because the transient of the chain has none, and 20,000 conversions of uniformly spread intervals with it for the code density. The DNL is that of an ideal 10-bit ADC over 1.2 V, counted only over the codes inside the span at the corner's gain. With 20,000 conversions the counting floor, sqrt(codes / N), is 21.5 to 23.7% LSB, and the reported DNL lies 0.4 to 1.3% LSB above it, so the figure measures the counting statistics far more than the model's shape.
+
+| Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| Gain error against the chain (2%) | 0.023% | 0.128% | 0.150% | 0.071% | 0.013% |
+| Model gain (mV/ns) | 59.43 | 54.12 | 53.92 | 66.00 | 66.02 |
+| Chain gain (mV/ns) | 59.45 | 54.05 | 54.00 | 66.05 | 66.01 |
+| Model pedestal (mV) | -590.8 | -640.4 | -645.4 | -532.1 | -540.9 |
+| Chain pedestal (mV) | -593.6 | -641.7 | -651.3 | -534.5 | -544.2 |
+| Chain INL bow at 10 ns (mV) | -0.16 | -0.13 | -0.22 | -0.23 | -0.27 |
+| Trip after the start, model (ns) | 32.0 | 31.9 | 32.5 | 31.1 | 31.7 |
+| Trip after the start, whole circuit in tb (ns) | 33.0 | 32.9 | 33.8 | 32.1 | 32.9 |
+| Dead time, stop edge to ready (ns) | 100 | 100 | 100 | 100 | 100 |
+| Wake-up gain error at 1 us, model | under 0.0001% | under 0.0001% | -0.20% | 0.0002% | 0.0001% |
+| Wake-up gain error at 1 us, whole circuit in wake (magnitude) | 0.0009% | 0.041% | 0.17% | 0.0091% | 0.0080% |
+| Wake-up time constant of the mirror (ns) | 71 | 58 | 427 | 94 | 78 |
+| Shortest converting interval (ns) | 0.44 | 0.44 | 0.62 | 0.31 | 0.44 |
+| Jitter, model (ps) | 5.63 | 5.49 | 6.73 | 4.80 | 5.81 |
+| DNL (% LSB, reported) | 23.8 | 22.0 | 21.9 | 24.5 | 24.5 |
+| Counting floor (% LSB) | 22.5 | 21.5 | 21.5 | 23.7 | 23.7 |
+| Codes in the span | 991 | 889 | 881 | 948 | 948 |
+
+The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
+
+A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch). The model's gain comes from the buffer's DC transfer and does not see it, while the whole chain samples a result that has not settled, and model_gain fails at every corner.
+
+## Logic
+
+tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks.
+
+`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 26 flip-flops on a 106.56 um square die.
 
 ## Blocks
 
@@ -40,27 +177,13 @@ tac_integrator is drawn by `make core`, which runs layout/tac_integrator.tcl in 
 
 The two OTAs sit side by side in mirror image, with their bias between them. Each differential pair, tail, folding source, cascode and mirror is split into halves placed in ABBA order. The steering switches and the dump follower sit below the OTAs, mirrored between the two sides. The twelve capacitor units of intp and intn form a 2 by 6 checkerboard with a ring of 20 dummy units whose plates are tied to vssa. Each side's reset switch and its dummies sit above the array's outer corner on that side, with the 1 pF dump capacitor between the two. Every MOS has its own guard ring, and every port is labelled on metal in the top cell. Top plates leave the array on TopMetal1 and TopMetal2, bottom plates on Metal5 and Metal4.
 
-The layout passes the kit's KLayout DRC deck with no error and matches the schematic in LVS (Magic and netgen), with 1,877 fF of extracted wiring capacitance (`signoff run signoff/tac_core.toml`). `make extract` writes the extraction to build/extracted/tac_integrator.spice. Magic lists every finger of a MOS as a device of its own, so `make extract` also writes a copy with the fingers of each device merged back into one device with ng fingers and summed junction areas, which is how the kit's model takes a multi-finger device. The benches simulate that copy. It takes about 40% less CPU time, and the reset bench at tt_3v3_27 gives figures within 0.01 ns and 0.004 mV of the finger-by-finger netlist (runs of 2026-12-20).
+The layout passes the kit's KLayout DRC deck with no error and matches the schematic in LVS (Magic and netgen), with 1,877 fF of extracted wiring capacitance (`signoff run signoff/tac_core.toml`). `make extract` writes the extraction to build/extracted/tac_integrator.spice. Magic lists every finger of a MOS as a device of its own, so `make extract` also writes a copy with the fingers of each device merged back into one device with ng fingers and summed junction areas, which is how the kit's model takes a multi-finger device. The benches simulate that copy. It takes about 40% less CPU time, and the reset bench at tt_3v3_27 gives figures within 0.01 ns and 0.004 mV of the finger-by-finger netlist (runs of 2026-12-20). A planted slip that joins one capacitor unit to the other side (tests/faults/core_cap_crossed.patch) fails LVS.
 
 ![Layout of tac_integrator](plots/tac_integrator_layout.png)
 
-## Changes from the 5 V reference
+## Mismatch
 
-The reference design integrates on a 5 V process around a 1.9 V bandgap level with 1 V per side. On 3.3 V sg13_hv MOS the headroom is halved, so the integrator swings 0.6 V per side around vdda/2 and the full scale is 1.2 V differential. The two buffer halves take complementary input pairs, because intp rises and intn falls and one pair type would clip at vdda 3.0 V. The npn13G2 stands only about 1.6 V from collector to emitter, so each receiver's collectors are cascoded by 3.3 V nMOS, whose gate bias follows Vbe and holds every Vce near 1 V in both input states and in power-down. The logic moves to 1.2 V standard cells behind level shifters, while the start and stop latches stay at 3.3 V, so that no logic supply noise enters the timing path. The macro has no bandgap of its own, so the over-range threshold is a ratio of vdda. The ratio is 0.25 and not the planned 0.227, because at vdda 3.0 V with the capacitors 10% low a full-scale conversion would otherwise abort. The co-integrated dithering DAC of the reference is left for later work.
-
-## Results
-
-The results at every corner, with the state of each row, are in the README's table, from the clean-clone `.ci/run` of commit cc22793 on 2026-12-20, and what is not met is listed in `signoff/pending`. Every bench simulates the extracted conversion stage and the schematics of the other blocks. The plots below were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl and reset in that run.
-
-![Whole-circuit sequence](plots/tb_tt.png)
-
-![Linearity](plots/inl_tt.png)
-
-![Reset from full scale](plots/reset_tt.png)
-
-### Mismatch
-
-The inl bench runs four fixed-seed mismatch samples at tt_3v3_27 in every sign-off. The pedestal is the best-fit line's value at 0 ns. These figures come from the same `.ci/run` of cc22793.
+The inl bench runs four fixed-seed mismatch samples at tt_3v3_27 in every sign-off. The pedestal is the best-fit line's value at 0 ns. These figures come from the `.ci/run` of bd0cb19, and they equal those of the run of cc22793.
 
 | Run | Gain (mV/ns) | INL (% FS) | Pedestal (mV) |
 |---|---|---|---|
@@ -72,9 +195,9 @@ The inl bench runs four fixed-seed mismatch samples at tt_3v3_27 in every sign-o
 
 The gain moves by 0.7% over the samples, while the pedestal moves by 21 mV, about 0.35 ns of full scale, so a system that needs an absolute time must calibrate the pedestal of each macro. In the 20 ns conversion at vdda 3.0 V on the fast corners no sample trips the over-range comparator, and intp stays 78.8 to 91.8 mV below vth (83.3 and 86.6 mV nominal at ff_3v6_125 and ff_3v6_m40).
 
-### Shortest converting interval
+## Shortest converting interval
 
-`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows, and its error is the held result's distance from the reference line. These runs were made with the deck of `make shortest` on the circuits of cc22793 on 2026-12-20.
+`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows, and its error is the held result's distance from the reference line. These runs were made with the deck of `make shortest` on the circuits of cc22793 on 2026-12-20. The cells, the layout and the sweeps have not changed since, so they hold for bd0cb19.
 
 | Corner | Shortest converting interval | Error there | Error 0.1 ns longer | Longest that aborts |
 |---|---|---|---|---|
@@ -86,9 +209,9 @@ The gain moves by 0.7% over the samples, while the pedestal moves by 21 mV, abou
 
 Every interval at or below the one listed as aborting, 0 ns included, ends as an over-range abort.
 
-### Crossed corners
+## Crossed corners
 
-`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing.
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, unchanged in bd0cb19, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing.
 
 | Crossing | Process | vdda | Temperature | Passives and HBT | vddd |
 |---|---|---|---|---|---|
@@ -115,3 +238,7 @@ Every interval at or below the one listed as aborting, 0 ns included, ends as an
 | Phase margin, common-mode loop (60 deg) | 70.5 | 70.9 | 70.7 | 70.2 | 71.8 |
 
 An earlier run of the same sweep, before the IDLE benches' node shunt was lowered from 1 TOhm to 10 GOhm, could not solve the IDLE operating point of inl, reset and fullscale at sf_3v3_27 (iref at nan). With the 10 GOhm shunt every crossing solves.
+
+## Changes from the 5 V reference
+
+The reference design integrates on a 5 V process around a 1.9 V bandgap level with 1 V per side. On 3.3 V sg13_hv MOS the headroom is halved, so the integrator swings 0.6 V per side around vdda/2 and the full scale is 1.2 V differential. The two buffer halves take complementary input pairs, because intp rises and intn falls and one pair type would clip at vdda 3.0 V. The npn13G2 stands only about 1.6 V from collector to emitter, so each receiver's collectors are cascoded by 3.3 V nMOS, whose gate bias follows Vbe and holds every Vce near 1 V in both input states and in power-down. The logic moves to 1.2 V standard cells behind level shifters, while the start and stop latches stay at 3.3 V, so that no logic supply noise enters the timing path. The macro has no bandgap of its own, so the over-range threshold is a ratio of vdda. The ratio is 0.25 and not the planned 0.227, because at vdda 3.0 V with the capacitors 10% low a full-scale conversion would otherwise abort. The co-integrated dithering DAC of the reference is left for later work.
