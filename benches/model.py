@@ -210,9 +210,11 @@ def chain_run(paths):
 
 def icarus(paths, name, parameters, conversions):
     """Compile the model bench with these parameters, run it in Icarus, and return what it printed."""
-    folder = paths["SIGNOFF_DIR"]
-    command = ["iverilog", "-g2012", "-o", os.path.join(folder, f"{name}.vvp")]
-    command += [f"-Ptb_model.{key}={value:.9g}" for key, value in parameters.items()]
+    folder = os.path.join(paths["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    write_model_parameters(folder, parameters)
+    command = ["iverilog", "-g2012", "-I", folder, "-o", os.path.join(folder, f"{name}.vvp")]
+    command += [f"-Ptb_model.{key}={parameters[key]:.9g}" for key in ("vdda_v", "vddd_v")]
     command += [f"-Ptb_model.conversions={conversions}"]
     command += [os.path.join(LOGIC, file) for file in ("tb_model.sv", "tac_model.sv", "tac_fsm.sv")]
     print(f"model: running the real-number model in Icarus ({name})", flush=True)
@@ -247,7 +249,7 @@ def model_density(paths, parameters):
     """Held results of uniformly spread intervals, from the model with its timing noise."""
     text = icarus(paths, "tb_model_density", parameters, CONVERSIONS)
     accepted = logged(text, ["density_conversions"], "model")["density_conversions"]
-    density = np.loadtxt(os.path.join(paths["SIGNOFF_DIR"], "density.txt"), ndmin=2)
+    density = np.loadtxt(os.path.join(paths["SIGNOFF_DIR"], "tb_model_density", "density.txt"), ndmin=2)
     if density.shape[0] != int(accepted) or accepted < CONVERSIONS / 2:
         raise tacmeas.MeasurementError(f"density.txt holds {density.shape[0]} of {accepted:.0f} results")
     return density[:, 1]
@@ -259,7 +261,7 @@ def write_model_parameters(folder, parameters):
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     with open(os.path.join(folder, "tac_model_parameters.svh"), "w") as target:
         target.write(f"// tac_model parameters at {corner}, written by benches/model.py from its block runs\n")
-        target.write(",\n".join(f".{name}({parameters[name]:.6g})" for name in names) + "\n")
+        target.write(",\n".join(f".{name}({parameters[name]:.9g})" for name in names) + "\n")
 
 
 def main():

@@ -2,23 +2,10 @@
 `timescale 1ns/1ps
 
 module tb_model #(
-    parameter real gain_mv_per_ns       = 60.0,
-    parameter real pedestal_mv          = -590.0,
-    parameter real inl_bow_mv           = 0.0,
-    parameter real jitter_ps            = 0.0,
-    parameter real ramp_mv_per_ns       = 30.0,
-    parameter real trip_threshold_mv    = 720.0,
-    parameter real trip_delay_ns        = 1.0,
-    parameter real forced_stop_delay_ns = 1.0,
-    parameter real shortest_interval_ns = 0.5,
-    parameter real flag_delay_ns        = 0.5,
-    parameter real reset_tau_ns         = 4.0,
-    parameter real wake_error_pct       = 0.0,
-    parameter real wake_tau_ns          = 100.0,
-    parameter real vdda_v               = 3.3,
-    parameter real vddd_v               = 1.2,
-    parameter int  conversions          = 20000,
-    parameter int  seed                 = 1
+    parameter real vdda_v      = 3.3,
+    parameter real vddd_v      = 1.2,
+    parameter int  conversions = 20000,
+    parameter int  seed        = 1
 );
 
     localparam real CLOCK_NS       = 5.0;
@@ -42,13 +29,11 @@ module tb_model #(
     int   density_file;
     real  t_enable;
 
+    // take the corner's parameters from the list that the model bench writes
     tac_model #(
-        .gain_mv_per_ns(gain_mv_per_ns), .pedestal_mv(pedestal_mv), .inl_bow_mv(inl_bow_mv),
-        .jitter_ps(jitter_ps), .ramp_mv_per_ns(ramp_mv_per_ns), .trip_threshold_mv(trip_threshold_mv),
-        .trip_delay_ns(trip_delay_ns), .forced_stop_delay_ns(forced_stop_delay_ns),
-        .shortest_interval_ns(shortest_interval_ns), .flag_delay_ns(flag_delay_ns),
-        .reset_tau_ns(reset_tau_ns), .wake_error_pct(wake_error_pct), .wake_tau_ns(wake_tau_ns),
-        .update_step_ns(1.0), .seed(seed)
+        .update_step_ns(1.0),
+        .seed(seed),
+`include "tac_model_parameters.svh"
     ) macro (
         .vdda(vdda), .vssa(0.0), .vddd(vddd), .vssd(0.0),
         .start_p(start_p), .start_n(start_n), .stop_p(stop_p), .stop_n(stop_n),
