@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
@@ -31,7 +30,6 @@ ADC_SPAN_MV = 1200.0
 FULL_SCALE_NS = 20.0
 CHAIN_NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "clr", "started", "stopped", "ovr_lv"]
 
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                          r"failed!|^\s*meas\w*\s.*failed", re.I)
 
@@ -75,15 +73,7 @@ def simulate(name, paths):
 
 def logged(text, names, run):
     """Figures that a run printed, each one required."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise tacmeas.MeasurementError(f"the {run} run printed no {', '.join(missing)}")
-    return found
+    return tacmeas.printed_figures(text, names, f"the {run} run")
 
 
 def write_params(folder, name, values):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 
 import tacmeas
 
@@ -10,8 +9,6 @@ GATE = 19e-9
 
 # C_F filters the shift currents above about 3 MHz, and nothing filters them below
 SPLIT_HZ = 1e6
-
-FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)")
 
 
 def spectrum(folder, name):
@@ -21,16 +18,8 @@ def spectrum(folder, name):
 
 def logged(folder, names):
     """Figures that the deck printed, from its log."""
-    found = {}
     with open(os.path.join(folder, "run.log")) as log:
-        for line in log:
-            match = FIGURE.match(line)
-            if match and match.group(1) in names:
-                found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise tacmeas.MeasurementError(f"run.log lacks {', '.join(missing)}")
-    return found
+        return tacmeas.printed_figures(log.read(), names, "run.log")
 
 
 def main():

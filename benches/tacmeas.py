@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,22 @@ import numpy as np
 
 class MeasurementError(Exception):
     pass
+
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+
+
+def printed_figures(text, names, source):
+    """Figures printed as 'name = number' lines in text, each of names required."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{source} printed no {', '.join(missing)}")
+    return found
 
 
 # over-range window of the plan, with the threshold at vref + 0.25 vdda
@@ -359,12 +376,12 @@ def settling_envelope(time, error, upper, lower):
         reached = np.nonzero(np.abs(error) >= level)[0]
         if reached.size == 0:
             raise MeasurementError(f"the error never reaches {level:g}")
-        points.append((float(time[reached[-1]]), float(abs(error[reached[-1]]))))
+        points.append((float(time[reached[-1]]), float(error[reached[-1]])))
     (t1, e1), (t2, e2) = points
     if t2 == t1:
         raise MeasurementError(f"the error stays above {lower:g} to the end of the run")
-    tau = (t2 - t1) / math.log(e1 / e2)
-    return math.copysign(e1 * math.exp(t1 / tau), error[reached[-1]]), tau
+    tau = (t2 - t1) / math.log(abs(e1) / abs(e2))
+    return math.copysign(abs(e1) * math.exp(t1 / tau), e2), tau
 
 
 def replayed_source(name, node, time, value, edge, place, window):

@@ -486,5 +486,16 @@ class Replay(unittest.TestCase):
             tacmeas.replayed_source("vst", "st", time, time, 10e-9, 0.1e-9, (-0.3e-9, 2.5e-9))
 
 
+class PrintedFigures(unittest.TestCase):
+    def test_figures_are_read_and_others_left(self):
+        text = "Circuit: deck\ntransfer_v_per_a = 3.95e4\nother = 1\n  trip_v              =  2.47e+00\n"
+        found = tacmeas.printed_figures(text, ["transfer_v_per_a", "trip_v"], "run.log")
+        self.assertEqual(found, {"transfer_v_per_a": 3.95e4, "trip_v": 2.47})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.printed_figures("trip_v = 1\n", ["trip_v", "trip_at_s"], "run.log")
+
+
 if __name__ == "__main__":
     unittest.main()
