@@ -54,7 +54,7 @@ The jitter estimate at the typical corner splits into 5.51 ps from the hold nois
 
 ## Run time
 
-The clean-clone `.ci/run` of commit bd0cb19 took 1,231 s (20.5 minutes) on 8 cores. signoff/tac.toml spent 802 s on its rows and then 402 s on its three planted faults, while signoff/tac_core.toml (extraction, LVS, DRC, the core bench and its fault) took about 200 s beside it. A second clean-clone `.ci/run`, of commit af458dc, in which the model bench's Icarus bench reads the parameter list that the model bench writes, took 1,194 s and gave the same figures to the last printed digit.
+The clean-clone `.ci/run` of commit bd0cb19 took 1,231 s (20.5 minutes) on 8 cores. signoff/tac.toml spent 802 s on its rows and then 402 s on its three planted faults, while signoff/tac_core.toml (extraction, LVS, DRC, the core bench and its fault) took about 200 s beside it. A second clean-clone `.ci/run`, of commit af458dc, in which the model bench's Icarus bench reads the parameter list that the model bench writes, took 1,194 s and gave the same figures to the last printed digit. The last clean-clone `.ci/run`, of commit 7a0fd71 (one parser of printed figures, and the stretch row on the pending list), took 1,098 s and again gave the same figures.
 
 Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, and the model bench compares the model with the whole chain on three intervals.
 

@@ -6,7 +6,7 @@ ginger-ramp converts the interval between a start edge and a stop edge into a di
 
 You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm and ready rise. A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps. The stopped flag passes a two-stage synchroniser, the state machine enters HOLD, and strobe rises on the fourth clock in HOLD, 31 to 37 ns after the stop edge, when the output has settled. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
 
-An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb). It forces the stop within about 2.5 ns, the state machine aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored.
+An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb in the `.ci/run` of bd0cb19). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench, same run). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored.
 
 The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (see below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state, and rst_n does the same asynchronously.
 
@@ -36,7 +36,7 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 | RESET | 10 clocks (50 ns) |
 | CONVERSION timeout | 12 clocks |
 | Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
-| Dead time, stop edge to ready with reset_tac one clock after strobe | 100 ns (model bench), plus the ADC's hold time |
+| Dead time, stop edge to ready with reset_tac one clock after strobe | 100 ns (model bench in the `.ci/run` of bd0cb19), plus the ADC's hold time |
 
 The logic testbench checks each of these clocks in every sequence it drives (see Logic below).
 
@@ -156,9 +156,9 @@ A slip in the rising buffer half's Miller capacitor, drawn ten times its area, i
 
 ## Logic
 
-tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks.
+tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks in the `.ci/run` of bd0cb19.
 
-`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 26 flip-flops on a 106.56 um square die.
+`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 26 flip-flops on a 106.56 um square die (the pnr bench in the clean-clone `.ci/run` of 7a0fd71).
 
 ## Blocks
 
@@ -177,7 +177,7 @@ tac_integrator is drawn by `make core`, which runs layout/tac_integrator.tcl in 
 
 The two OTAs sit side by side in mirror image, with their bias between them. Each differential pair, tail, folding source, cascode and mirror is split into halves placed in ABBA order. The steering switches and the dump follower sit below the OTAs, mirrored between the two sides. The twelve capacitor units of intp and intn form a 2 by 6 checkerboard with a ring of 20 dummy units whose plates are tied to vssa. Each side's reset switch and its dummies sit above the array's outer corner on that side, with the 1 pF dump capacitor between the two. Every MOS has its own guard ring, and every port is labelled on metal in the top cell. Top plates leave the array on TopMetal1 and TopMetal2, bottom plates on Metal5 and Metal4.
 
-The layout passes the kit's KLayout DRC deck with no error and matches the schematic in LVS (Magic and netgen), with 1,877 fF of extracted wiring capacitance (`signoff run signoff/tac_core.toml`). `make extract` writes the extraction to build/extracted/tac_integrator.spice. Magic lists every finger of a MOS as a device of its own, so `make extract` also writes a copy with the fingers of each device merged back into one device with ng fingers and summed junction areas, which is how the kit's model takes a multi-finger device. The benches simulate that copy. It takes about 40% less CPU time, and the reset bench at tt_3v3_27 gives figures within 0.01 ns and 0.004 mV of the finger-by-finger netlist (runs of 2026-12-20). A planted slip that joins one capacitor unit to the other side (tests/faults/core_cap_crossed.patch) fails LVS.
+The layout passes the kit's KLayout DRC deck with no error and matches the schematic in LVS (Magic and netgen), with 1,877 fF of extracted wiring capacitance in 243 capacitors (the extraction of `signoff run signoff/tac_core.toml` in the clean-clone `.ci/run` of 7a0fd71). `make extract` writes the extraction to build/extracted/tac_integrator.spice. Magic lists every finger of a MOS as a device of its own, so `make extract` also writes a copy with the fingers of each device merged back into one device with ng fingers and summed junction areas, which is how the kit's model takes a multi-finger device. The benches simulate that copy. It takes about 40% less CPU time, and the reset bench at tt_3v3_27 gives figures within 0.01 ns and 0.004 mV of the finger-by-finger netlist (runs of 2026-12-20). A planted slip that joins one capacitor unit to the other side (tests/faults/core_cap_crossed.patch) fails LVS.
 
 ![Layout of tac_integrator](plots/tac_integrator_layout.png)
 

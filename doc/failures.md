@@ -118,6 +118,8 @@ A ramped gate removes the overshoot, but it cannot return both sides together. T
 
 **The wake-up fit failed at the ff corners.** The mirror currents overshoot after boost, so the gain error crosses zero, and an exponential through two points of opposite sign has no time constant. The model now takes the exponential envelope through the last instants at which the error still reaches 1% and 0.1%, with the sign of the later one.
 
+**The planted buffer fault crashed the model bench at ff_3v6_m40.** With the ten-times Miller capacitor, the operating point of the hold-noise run failed there, so the fault run gave no figure at that corner, and sign-off counts a crash as no catch. The hold-noise run now carries the same 1 TOhm node shunt as the noise bench, and the fault reads 16.0% at ff_3v6_m40. Without the fault the shunt moves the model bench's jitter estimate at tt_3v3_27 from 5.640 to 5.633 ps and leaves its gain figures as they were.
+
 **Icarus Verilog 12 aborts the model bench.** It asserts on fork and join_none inside an automatic task (of_JOIN_DETACH). The model's trip watch is now a named block that a clear disables, and the set-up requires Icarus Verilog 13, which the model bench and the logic testbench need for their bounded waits.
 
 ## State machine flow
