@@ -145,56 +145,12 @@ proc group_height {items} {
     return $height
 }
 
-# mirror a group for the intn side
-# Devices with an odd finger count are flipped, so that drains and sources mirror too.
-proc mirror {items} {
-    set swap {f1p f1n f2p f2n xp xn tailp tailn y1p y1n y2p y2n intp intn vgp vgn vgp_amp vgn_amp}
-    set result {}
-    foreach item [lreverse $items] {
-        lassign $item name model w l nf drain gate source sdir flip
-        set name [string map {p_ n_} $name]
-        set drain [expr {[dict exists $swap $drain] ? [dict get $swap $drain] : $drain}]
-        set gate [expr {[dict exists $swap $gate] ? [dict get $swap $gate] : $gate}]
-        set source [expr {[dict exists $swap $source] ? [dict get $swap $source] : $source}]
-        if {$flip eq ""} {set flip 0}
-        set flip [expr {$nf % 2 ? !$flip : $flip}]
-        lappend result [list $name $model $w $l $nf $drain $gate $source $sdir $flip]
-    }
-    return $result
-}
-
 # Devices by row, R1 at the top and R8 on the array
-# Each OTA row is in ABBA order. Item fields: name model w l nf drain gate source source-side flip
+# Item fields: name model w l nf drain gate source source-side flip
 set P sg13_hv_pmos
 set N sg13_hv_nmos
 
-set ota_rows [dict create \
-    R1 [list \
-        [list p_m3a $P 7.8 1 10 f1p ib vdda up] [list p_m4a $P 7.8 1 10 f2p ib vdda up] \
-        [list p_m4b $P 7.8 1 10 f2p ib vdda up] [list p_m3b $P 7.8 1 10 f1p ib vdda up]] \
-    R2 [list \
-        [list p_m5a $P 8 0.5 4 xp vbpc f1p up] [list p_m6a $P 8 0.5 4 intp vbpc f2p up] \
-        [list p_m6b $P 8 0.5 4 intp vbpc f2p up] [list p_m5b $P 8 0.5 4 xp vbpc f1p up]] \
-    R3 [list \
-        [list p_m7a $N 7.2 1.2 5 xp vbnc y1p down] [list p_m8a $N 7.2 1.2 5 intp vbnc y2p down] \
-        [list p_m8b $N 7.2 1.2 5 intp vbnc y2p down 1] [list p_m7b $N 7.2 1.2 5 xp vbnc y1p down 1]] \
-    R4 [list \
-        [list p_m9a $N 7.2 0.6 5 y1p xp vssa down] [list p_m10a $N 7.2 0.6 5 y2p xp vssa down] \
-        [list p_m10b $N 7.2 0.6 5 y2p xp vssa down 1] [list p_m9b $N 7.2 0.6 5 y1p xp vssa down 1]] \
-    R5 [list \
-        [list p_m0a $N 7.5 1 6 tailp vbn vssa up] [list p_m1a $N 8 0.6 4 f1p vref tailp down] \
-        [list p_m2a $N 8 0.6 4 f2p vgp_amp tailp down] [list p_m2b $N 8 0.6 4 f2p vgp_amp tailp down] \
-        [list p_m1b $N 8 0.6 4 f1p vref tailp down] [list p_m0b $N 7.5 1 6 tailp vbn vssa up]]]
-
 set middle_rows [dict create \
-    R1 [list \
-        [list b_md1 $P 2 0.4 1 ib pdb vdda up] [list b_mb4 $P 6 1 2 vbn ib vdda up] \
-        [list b_mb1 $P 6 1 2 ib ib vdda up] [list b_mb6 $P 6 1 2 vbnc ib vdda up] \
-        [list b_md2 $P 2 0.4 1 vbpc pdb vdda up] [list b_mb2 $P 2.2 1 1 vbpc vbpc vdda up]] \
-    R3 [list \
-        [list b_mb5 $N 10 1 1 vbn vbn vssa down] [list b_mb3 $N 10 1 1 vbpc vbn vssa down] \
-        [list b_mb7 $N 1.8 2 1 vbnc vbnc vssa down] [list b_md3 $N 2 0.45 1 vbn pd vssa down] \
-        [list b_md4 $N 2 0.45 1 vbnc pd vssa down]] \
     R6 [list [list d_m3 $P 10 1 1 dmir dmir vdda up] [list d_m4 $P 10 1 1 dump dmir vdda up]] \
     R7 [list \
         [list d_mt $N 10 1 1 dtail vbn vssa down] [list d_m1 $N 10 1 1 dmir vref dtail down] \
@@ -220,11 +176,75 @@ set right_rows [dict create \
         [list r_nd2 $N 6.25 0.45 8 vgn st vgn down] [list r_n $N 7.14 0.45 14 intn stb vgn down] \
         [list r_nd1 $N 6.25 0.45 8 intn st intn down]]]
 
-foreach row [dict keys $ota_rows] {
-    dict set left_rows $row [dict get $ota_rows $row]
-    dict set right_rows $row [mirror [dict get $ota_rows $row]]
+# OTA devices, each drawn as two halves, with % for the side (p or n)
+set ota_devices [dict create \
+    m0 [list $N 7.5 1 6 tail% vbn vssa up] \
+    m1 [list $N 8 0.6 4 f1% vref tail% down] \
+    m2 [list $N 8 0.6 4 f2% vg%_amp tail% down] \
+    m3 [list $P 7.8 1 10 f1% ib vdda up] \
+    m4 [list $P 7.8 1 10 f2% ib vdda up] \
+    m5 [list $P 8 0.5 4 x% vbpc f1% up] \
+    m6 [list $P 8 0.5 4 int% vbpc f2% up] \
+    m7 [list $N 7.2 1.2 5 x% vbnc y1% down] \
+    m8 [list $N 7.2 1.2 5 int% vbnc y2% down] \
+    m9 [list $N 7.2 0.6 5 y1% x% vssa down] \
+    m10 [list $N 7.2 0.6 5 y2% x% vssa down]]
+
+# Left half of each OTA row, from the row's end to its centre. The right half
+# repeats it in reverse, so every device of both OTAs has its centroid on the
+# centre line. The OTA that takes the outer place alternates from row to row,
+# which evens out the wiring capacitance of the two sides' nets.
+set ota_order [dict create \
+    R1 {n_m3 p_m3 p_m4 n_m4} \
+    R2 {p_m5 n_m5 n_m6 p_m6} \
+    R3 {n_m7 p_m7 p_m8 n_m8} \
+    R4 {p_m9 n_m9 n_m10 p_m10} \
+    R5 {p_m0 n_m0 p_m1 n_m1 n_m2 p_m2}]
+
+# bias devices at the ends of R1 and R3
+set bias_ends [dict create \
+    R1 [list \
+        [list [list b_md1 $P 2 0.4 1 ib pdb vdda up] [list b_mb4 $P 6 1 2 vbn ib vdda up] \
+            [list b_mb1 $P 6 1 2 ib ib vdda up]] \
+        [list [list b_mb6 $P 6 1 2 vbnc ib vdda up] [list b_md2 $P 2 0.4 1 vbpc pdb vdda up] \
+            [list b_mb2 $P 2.2 1 1 vbpc vbpc vdda up]]] \
+    R3 [list \
+        [list [list b_mb5 $N 10 1 1 vbn vbn vssa down] [list b_mb3 $N 10 1 1 vbpc vbn vssa down]] \
+        [list [list b_mb7 $N 1.8 2 1 vbnc vbnc vssa down] [list b_md3 $N 2 0.45 1 vbn pd vssa down] \
+            [list b_md4 $N 2 0.45 1 vbnc pd vssa down]]]]
+
+# build one half of an OTA row
+# Odd-finger halves on the right are flipped, so that drains and sources mirror too.
+proc ota_half {keys half} {
+    set result {}
+    if {$half eq "b"} {set keys [lreverse $keys]}
+    foreach key $keys {
+        lassign [split $key _] side device
+        lassign [dict get $::ota_devices $device] model w l nf
+        set nets [string map [list % $side] [lrange [dict get $::ota_devices $device] 4 end]]
+        set flip [expr {$half eq "b" && $nf % 2}]
+        lappend result [list $key$half $model $w $l $nf {*}$nets $flip]
+    }
+    return $result
+}
+
+foreach row [dict keys $ota_order] {
+    lassign {{} {}} left_end right_end
+    if {[dict exists $bias_ends $row]} {lassign [dict get $bias_ends $row] left_end right_end}
+    dict set left_rows $row [concat $left_end [ota_half [dict get $ota_order $row] a]]
+    dict set right_rows $row [concat [ota_half [dict get $ota_order $row] b] $right_end]
 }
 set rows {R8 R7 R6 R5 R4 R3 R2 R1}
+
+# list each side's own nets
+foreach side {p n} {
+    set side_nets($side) [list int$side vg$side]
+    foreach fields [dict values $ota_devices] {
+        foreach net [lrange $fields 4 6] {
+            if {[string match *%* $net]} {lappend side_nets($side) [string map [list % $side] $net]}
+        }
+    }
+}
 
 # Conversion capacitor array
 # Two core rows of six units in a checkerboard, ringed by dummy units. The
@@ -359,7 +379,24 @@ proc row_nets {row dir} {
         }
     }
     if {$row eq "R8"} {lappend nets [expr {$dir eq "up" ? "dump" : "vssa"}]}
-    return [lsort -unique $nets]
+
+    # keep the two sides' bars apart, in mirror order about the shared nets
+    # The sides swap ends between up and down channels, so that where two
+    # channels meet, the bars on either side of the join are the same side's.
+    set sides [expr {$dir eq "up" ? {p n} : {n p}}]
+    set first {}
+    set shared {}
+    set last {}
+    foreach net [lsort -unique $nets] {
+        if {$net in $::side_nets([lindex $sides 0])} {
+            lappend first $net
+        } elseif {$net in $::side_nets([lindex $sides 1])} {
+            lappend last $net
+        } else {
+            lappend shared $net
+        }
+    }
+    return [concat $first $shared [lreverse $last]]
 }
 
 proc bar_width {net} {
@@ -401,15 +438,17 @@ foreach row $rows next [lrange $rows 1 end] {
 }
 
 # place the groups, the reset switches at the array's corners
-set side_gap 20.0
+# The two halves of an OTA row meet at the centre line, and the steering
+# switches keep 20 um from the dump follower between them.
 foreach row $rows {
     set yc [dict get $row_center $row]
+    set gap [expr {[dict exists $middle_rows $row] ? 20.0 : $ring_gap / 2.0}]
     if {[dict exists $left_rows $row]} {
         set items [dict get $left_rows $row]
         if {$row eq "R8"} {
             group $row [expr {$xa + 6.0}] $yc $items
         } else {
-            group $row [expr {-$side_gap - [group_width $items]}] $yc $items
+            group $row [expr {-$gap - [group_width $items]}] $yc $items
         }
     }
     if {[dict exists $middle_rows $row]} {
@@ -421,7 +460,7 @@ foreach row $rows {
         if {$row eq "R8"} {
             group $row [expr {-$xa - 6.0 - [group_width $items]}] $yc $items
         } else {
-            group $row $side_gap $yc $items
+            group $row $gap $yc $items
         }
     }
 }
