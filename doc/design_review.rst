@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, and findings 14 to 22 from a reading of the first whole circuit.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, findings 14 to 22 from a reading of the first whole circuit, and finding 26 from a reading of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Misleads the reader
      - Every state now names its run.
      - This table.
+   * - 26
+     - The specification asks for two interdigitated OTAs, and the drawn core placed the intp OTA on the left and a mirror image of it on the right, about 40 um apart. A gradient or a thermal step between the two moved the differential pedestal.
+     - Departure from the specification
+     - Each OTA row holds one group of devices of both OTAs (tail and input pair, folding sources, cascodes, mirror cascodes, mirror) in two halves, the left half of the row from its end to its centre and the right half in reverse, so every device of both OTAs has its centroid on the row's centre line. The bias devices sit at the row ends. Each routing channel keeps the two OTAs' bars apart, which holds the coupling between their internal nodes to at most 5.4 fF a pair.
+     - signoff run of signoff/tac_core.toml on 2026-12-21: SIGNOFF PASS, DRC without error, LVS match, core 14.5 to 17.9 ns (ss_3v0_125) over the five corners, and the crossed capacitor unit caught by LVS. On the extracted core, runs of 2026-12-21: reset 25.8 ns and 0.14 mV at tt_3v3_27, 27.2 ns and 1.41 mV at ff_3v6_125; inl 59.36 mV/ns and 0.031% FS at tt_3v3_27; pm_integrator 73.0 degrees at tt_3v3_27 and 71.9 at ss_3v0_m40. The layout plot in the datasheet. Met.

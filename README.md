@@ -50,7 +50,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 202
 | Routing violations | pnr | 0 | 0 |  | routed | met |
 | Logic leakage (reported) | pnr | none | 0.028 uW (1.2 V, 25 C) |  | routed | reported |
 
-The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%, and the 4 ps stretch row is missed. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core passes the kit's DRC deck with no error and matches its schematic in LVS. Each of the four planted faults is caught: the receiver's cascode gates on vdda (receiver_vce), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.0 to 16.0% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 9 failing checks) and one capacitor unit of the core joined to the other side (LVS). The datasheet gives the model's figures at each corner, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. signoff/pending lists only the missed jitter stretch row, which gates nothing.
+The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%, and the 4 ps stretch row is missed. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/tac_core.toml` on 2026-12-21, SIGNOFF PASS, core row 15.1 ns at tt_3v3_27 and 17.9 ns at ss_3v0_125). The rows above came from the earlier core with the OTAs side by side. On the interdigitated core, reset gives 25.8 ns and 0.14 mV at tt_3v3_27 and 1.41 mV of overshoot at ff_3v6_125, and inl gives 59.36 mV/ns and 0.031% FS at tt_3v3_27 (runs of 2026-12-21). Each of the four planted faults is caught: the receiver's cascode gates on vdda (receiver_vce), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.0 to 16.0% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 9 failing checks) and one capacitor unit of the core joined to the other side (LVS). The datasheet gives the model's figures at each corner, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. signoff/pending lists only the missed jitter stretch row, which gates nothing.
 
 ## Run time
 

@@ -175,9 +175,9 @@ tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (
 
 tac_integrator is drawn by `make core`, which runs layout/tac_integrator.tcl in Magic with the kit's device generators and straight metal, and writes build/core/tac_integrator.gds. The cell measures 287 by 377 um (108,220 um2).
 
-The two OTAs sit side by side in mirror image, with their bias between them. Each differential pair, tail, folding source, cascode and mirror is split into halves placed in ABBA order. The steering switches and the dump follower sit below the OTAs, mirrored between the two sides. The twelve capacitor units of intp and intn form a 2 by 6 checkerboard with a ring of 20 dummy units whose plates are tied to vssa. Each side's reset switch and its dummies sit above the array's outer corner on that side, with the 1 pF dump capacitor between the two. Every MOS has its own guard ring, and every port is labelled on metal in the top cell. Top plates leave the array on TopMetal1 and TopMetal2, bottom plates on Metal5 and Metal4.
+The two OTAs are interdigitated. Every OTA device (tail, input pair, folding sources, cascodes and mirror) is drawn in two halves, and each OTA row holds two or three of these devices of both OTAs in common-centroid order. The left half of a row runs from its end to its centre, and the right half repeats it in reverse (n_m3 p_m3 p_m4 n_m4, then n_m4 p_m4 p_m3 n_m3 in the folding-source row), so every device of both OTAs has its centroid on the row's centre line and a gradient or a thermal step moves both sides alike. The OTA that takes the outer places alternates from row to row, and the wiring bars of each routing channel keep the two OTAs' nets apart with the shared nets between them. The wiring capacitance of each internal OTA node is then within 4.4 fF of its twin's, and no two internal nodes of different OTAs couple by more than 5.4 fF. The bias devices sit at the ends of the folding-source and mirror-cascode rows. The steering switches and the dump follower sit below the OTAs, mirrored between the two sides. The twelve capacitor units of intp and intn form a 2 by 6 checkerboard with a ring of 20 dummy units whose plates are tied to vssa. Each side's reset switch and its dummies sit above the array's outer corner on that side, with the 1 pF dump capacitor between the two. Every MOS has its own guard ring, and every port is labelled on metal in the top cell. Top plates leave the array on TopMetal1 and TopMetal2, bottom plates on Metal5 and Metal4.
 
-The layout passes the kit's KLayout DRC deck with no error and matches the schematic in LVS (Magic and netgen), with 1,877 fF of extracted wiring capacitance in 243 capacitors (the extraction of `signoff run signoff/tac_core.toml` in the clean-clone `.ci/run` of 7a0fd71). `make extract` writes the extraction to build/extracted/tac_integrator.spice. Magic lists every finger of a MOS as a device of its own, so `make extract` also writes a copy with the fingers of each device merged back into one device with ng fingers and summed junction areas, which is how the kit's model takes a multi-finger device. The benches simulate that copy. It takes about 40% less CPU time, and the reset bench at tt_3v3_27 gives figures within 0.01 ns and 0.004 mV of the finger-by-finger netlist (runs of 2026-12-20). A planted slip that joins one capacitor unit to the other side (tests/faults/core_cap_crossed.patch) fails LVS.
+The layout passes the kit's KLayout DRC deck with no error and matches the schematic in LVS (Magic and netgen), with 2,015 fF of extracted wiring capacitance in 292 capacitors (the extraction of `signoff run signoff/tac_core.toml` on 2026-12-21, on the interdigitated layout). `make extract` writes the extraction to build/extracted/tac_integrator.spice. Magic lists every finger of a MOS as a device of its own, so `make extract` also writes a copy with the fingers of each device merged back into one device with ng fingers and summed junction areas, which is how the kit's model takes a multi-finger device. The benches simulate that copy. It takes about 40% less CPU time, and the reset bench at tt_3v3_27 gives figures within 0.01 ns and 0.004 mV of the finger-by-finger netlist (runs of 2026-12-20). A planted slip that joins one capacitor unit to the other side (tests/faults/core_cap_crossed.patch) fails LVS.
 
 ![Layout of tac_integrator](plots/tac_integrator_layout.png)
 

@@ -60,6 +60,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **Every bench ran 60% slower on the extracted core.** Magic extracts each finger of a multi-finger MOS as a device of its own, 343 devices where the schematic has 56, so the reset bench took 142 CPU-seconds in place of 87, and the clean-clone `.ci/run` took 1,761 s. The benches now simulate a copy of the extraction in which the fingers of each device are merged back into one device with ng fingers and summed junction areas (scripts/merge_fingers.py), which is how the kit's model takes a multi-finger device. The reset bench then takes 86 CPU-seconds, and its figures at tt_3v3_27 agree with the finger-by-finger netlist within 0.01 ns and 0.004 mV.
 
+**Interdigitating the OTAs coupled their internal nodes.** Each routing channel stacked its metal3 bars in alphabetical order of net, so once both OTAs shared every row, bars of the two OTAs ran side by side across the whole row. The extraction showed 105 fF more coupling between the two sides than the mirrored layout had, most of it between the two OTAs' internal nodes: 22 fF between the two f1 nodes, and 12 fF from f1 of the intp OTA to f2 of the intn OTA against 0.6 fF the other way. Each channel now stacks one side's bars first, the shared nets next and the other side's bars last in mirror order, and the OTA that takes the outer places alternates from row to row. The coupling between the sides is now 22 fF above the mirrored layout's, at most 5.4 fF between any two internal nodes of different OTAs, and the wiring capacitance of each node is within 4.4 fF of its twin's.
+
 ## tac_buffer
 
 **The outputs latched at vdda at the first operating point.** The folded cascode's inputs were swapped, which gave positive feedback. They are now the right way round.
