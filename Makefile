@@ -9,7 +9,7 @@ CORE_NETLIST := build/extracted/tac_integrator_merged.spice
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all setup cosim tb inl reset fullscale stab wake noise pd rx test signoff shortest crossed plots
+.PHONY: all setup cosim tb inl reset fullscale stab wake noise pd rx test signoff shortest armsetup crossed plots
 .PHONY: core core-plot extract model logic pnr clean
 
 all: cosim
@@ -42,13 +42,20 @@ test: $(COSIM) $(CORE_NETLIST)
 signoff: $(COSIM) $(CORE_NETLIST)
 	bash scripts/signoff_all.sh
 
-# shortest converting interval at each locked corner, outside CI, with every corner's run kept in build/shortest
-SHORTEST_CORNERS := tt_3v3_27,ss_3v0_m40,ss_3v0_125,ff_3v6_m40,ff_3v6_125
+# sweeps outside CI at the five locked corners
+LOCKED_CORNERS := tt_3v3_27,ss_3v0_m40,ss_3v0_125,ff_3v6_m40,ff_3v6_125
 
+# shortest converting interval at each locked corner, with every corner's run kept in build/shortest
 shortest: $(CORE_NETLIST)
 	@mkdir -p build
-	signoff sim sweeps/shortest.toml shortest --corner $(SHORTEST_CORNERS) -j $(JOBS) --out build/shortest 2>&1 \
+	signoff sim sweeps/shortest.toml shortest --corner $(LOCKED_CORNERS) -j $(JOBS) --out build/shortest 2>&1 \
 		| tee build/shortest.log; exit $${PIPESTATUS[0]}
+
+# setup of a start after arm rises at each locked corner, with every corner's run kept in build/armsetup
+armsetup: $(CORE_NETLIST)
+	@mkdir -p build
+	signoff sim sweeps/armsetup.toml armsetup --corner $(LOCKED_CORNERS) -j $(JOBS) --out build/armsetup 2>&1 \
+		| tee build/armsetup.log; exit $${PIPESTATUS[0]}
 
 # every block's shortest bench at the crossed corners, outside CI, two runs at a time
 crossed: $(CORE_NETLIST)

@@ -400,3 +400,32 @@ def replayed_source(name, node, time, value, edge, place, window):
     for index in range(0, len(points), 6):
         lines.append("+ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points[index:index + 6]))
     return "\n".join(lines) + ")"
+
+
+def delays_after(rises, edges):
+    """Time from the last rise before each edge to that edge."""
+    rises = sorted(rises)
+    delays = []
+    for edge in edges:
+        earlier = [t for t in rises if t <= edge]
+        if not earlier:
+            raise MeasurementError(f"no rise before the edge at {edge:g} s")
+        delays.append(edge - earlier[-1])
+    return delays
+
+
+def arm_setup(delays, converted, errors, tolerance):
+    """Shortest delay from which every longer one converts with its error within tolerance.
+
+    A delay that did not convert may carry any error, since it has no result to compare.
+    """
+    if len(delays) == 0 or not len(delays) == len(converted) == len(errors):
+        raise MeasurementError("a setup sweep needs one outcome and one error for each delay")
+    if not all(math.isfinite(delay) for delay in delays):
+        raise MeasurementError("a delay of the setup sweep is not finite")
+    good = []
+    for converts, error in zip(converted, errors):
+        if converts and not math.isfinite(error):
+            raise MeasurementError("a conversion of the setup sweep has no finite error")
+        good.append(bool(converts) and abs(error) <= tolerance)
+    return shortest_converting(delays, good)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -374,6 +375,79 @@ class Shortest(unittest.TestCase):
             tacmeas.shortest_converting([0.0, 0.5], [True, False])
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.shortest_converting([], [])
+
+
+class ArmSetup(unittest.TestCase):
+    delays = [0.0, 0.2, 0.5, 1.0, 2.0, 3.0, 5.0]
+    converted = [False, True, True, True, True, True, True]
+    errors = [math.nan, -0.72, -0.04, 0.08, 0.0, 0.02, -0.01]
+
+    def setup_of(self, order, errors=None, converted=None):
+        errors = self.errors if errors is None else errors
+        converted = self.converted if converted is None else converted
+        return tacmeas.arm_setup([self.delays[i] for i in order], [converted[i] for i in order],
+                                 [errors[i] for i in order], 0.1)
+
+    def test_known_setup(self):
+        self.assertAlmostEqual(self.setup_of(range(7)), 0.5)
+
+    def test_setup_in_either_order(self):
+        self.assertAlmostEqual(self.setup_of(range(6, -1, -1)), 0.5)
+        self.assertAlmostEqual(self.setup_of([3, 0, 6, 2, 5, 1, 4]), 0.5)
+
+    def test_error_of_either_sign_counts(self):
+        for sign in (1.0, -1.0):
+            errors = list(self.errors)
+            errors[2] = sign * 0.15
+            self.assertAlmostEqual(self.setup_of(range(7), errors), 1.0)
+
+    def test_missed_start_counts_from_above(self):
+        converted = list(self.converted)
+        converted[3] = False
+        self.assertAlmostEqual(self.setup_of(range(7), converted=converted), 2.0)
+
+    def test_longest_delay_missed_fails(self):
+        converted = list(self.converted)
+        converted[6] = False
+        with self.assertRaises(tacmeas.MeasurementError):
+            self.setup_of(range(7), converted=converted)
+
+    def test_missing_outcome_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.arm_setup([], [], [], 0.1)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.arm_setup(self.delays, self.converted[1:], self.errors, 0.1)
+
+    def test_garbled_values_fail(self):
+        errors = list(self.errors)
+        errors[4] = math.nan
+        with self.assertRaises(tacmeas.MeasurementError):
+            self.setup_of(range(7), errors)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.arm_setup([math.nan] + self.delays[1:], self.converted, self.errors, 0.1)
+
+    def test_delays_after_the_last_rise(self):
+        delays = tacmeas.delays_after([490e-9, 10e-9, 250e-9], [110e-9, 350e-9, 495e-9])
+        self.assertEqual(len(delays), 3)
+        for delay, known in zip(delays, [100e-9, 100e-9, 5e-9]):
+            self.assertAlmostEqual(delay, known, delta=1e-15)
+
+    def test_edge_before_any_rise_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.delays_after([10e-9], [5e-9, 110e-9])
+
+    def test_post_script_fails_on_a_missing_or_garbled_file(self):
+        script = os.path.join(os.path.dirname(__file__), "..", "sweeps", "armsetup_post.py")
+        with tempfile.TemporaryDirectory() as folder:
+            for source in (None, os.path.join(CASES, "garbled.dat")):
+                if source:
+                    with open(source) as case, open(os.path.join(folder, "armsetup.dat"), "w") as target:
+                        target.write(case.read())
+                done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=folder),
+                                      capture_output=True, text=True)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertIn("measurement failed", done.stderr)
+                self.assertNotIn("setup_ns", done.stdout)
 
 
 class Files(unittest.TestCase):
