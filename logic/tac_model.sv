@@ -15,6 +15,7 @@ module tac_model #(
     parameter real forced_stop_delay_ns = 1.0,
 
     // capture latches and their level shifters
+    parameter real arm_setup_ns         = 1.0,
     parameter real shortest_interval_ns = 0.5,
     parameter real flag_delay_ns        = 0.5,
 
@@ -61,6 +62,7 @@ module tac_model #(
     real  t_start = 0.0;
     real  t_stop = 0.0;
     real  t_clear = 0.0;
+    real  t_arm = 0.0;
     real  gain_now_mv_per_ns = 0.0;
     real  held_mv = 0.0;
     real  released_mv = 0.0;
@@ -95,6 +97,8 @@ module tac_model #(
 
     always @(posedge powered) t_powered = $realtime;
 
+    always @(posedge arm) t_arm = $realtime;
+
     // clear dominates set in both latches, and the integrators return to baseline
     always @(posedge clearing) begin
         released_mv = diff_mv;
@@ -105,8 +109,10 @@ module tac_model #(
     end
 
     // start latch: D is arm or its own output, so a second start leaves it set
+    // arm reaches D through a level shifter, so a start less than arm_setup_ns after arm rises is missed.
     always @(start_p or start_n) begin
-        if (start_p - start_n > 0.0 && start_last_v <= 0.0 && !clearing && !start_q && arm === 1'b1) begin
+        if (start_p - start_n > 0.0 && start_last_v <= 0.0 && !clearing && !start_q
+                && arm === 1'b1 && $realtime - t_arm >= arm_setup_ns) begin
             start_q = 1'b1;
             t_start = $realtime;
             gain_now_mv_per_ns = wake_gain_mv_per_ns(t_start - t_powered);
