@@ -124,11 +124,14 @@ module tac_fsm #(
     end
 
     // state and registered outputs
+    // ready follows arm by one clock and falls with it, because a start less than about 1 ns after
+    // arm rises can be missed or converted late by the start latch.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= OFF;
             count     <= '0;
             arm       <= 1'b0;
+            ready     <= 1'b0;
             released  <= 1'b0;
             powered   <= 1'b0;
             boost     <= 1'b0;
@@ -141,6 +144,7 @@ module tac_fsm #(
             released  <= (state_next == IDLE) || (state_next == CONVERSION) || (state_next == HOLD);
             boost     <= (state_next == WAKE) && (count_next < 8'(BOOST_CLOCKS));
             arm       <= (state_next == IDLE) && (state == IDLE);
+            ready     <= (state_next == IDLE) && (state == IDLE) && arm;
             strobe    <= (state_next == HOLD) && (count_next == 8'(STROBE_CLOCKS));
             overrange <= abort && en;
         end
@@ -149,6 +153,5 @@ module tac_fsm #(
     // pd and clr come from registers that reset to zero, so they start asserted
     assign pd    = !powered;
     assign clr   = !released;
-    assign ready = arm;
 
 endmodule

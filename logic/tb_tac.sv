@@ -84,17 +84,19 @@ module tb_tac;
     always @(posedge clk) cycle = cycle + 1;
 
     // edges of the main pair, each as the count of rising clock edges so far
-    int  arm_rise_edge, arm_fall_edge, clr_rise_edge, clr_fall_edge;
+    int  arm_rise_edge, arm_fall_edge, clr_rise_edge, clr_fall_edge, ready_rise_edge, ready_fall_edge;
     int  strobe_rise_edge, strobe_fall_edge, overrange_rise_edge, overrange_fall_edge;
     int  started_edge, stopped_edge, ovr_edge;
     int  strobe_rises, overrange_rises, clr_rises, ovr_rises;
     real strobe_rise_time, stopped_time, ovr_time;
-    real start_time, stop_time;
+    real start_time, stop_time, arm_rise_time;
 
-    always @(posedge arm)       arm_rise_edge = cycle;
+    always @(posedge arm)       begin arm_rise_edge = cycle; arm_rise_time = $realtime; end
     always @(negedge arm)       arm_fall_edge = cycle;
     always @(posedge clr)       begin clr_rise_edge = cycle; clr_rises++; end
     always @(negedge clr)       clr_fall_edge = cycle;
+    always @(posedge ready)     ready_rise_edge = cycle;
+    always @(negedge ready)     ready_fall_edge = cycle;
     always @(posedge strobe)    begin strobe_rise_edge = cycle; strobe_rise_time = $realtime; strobe_rises++; end
     always @(negedge strobe)    strobe_fall_edge = cycle;
     always @(posedge overrange) begin overrange_rise_edge = cycle; overrange_rises++; end
@@ -117,6 +119,28 @@ module tb_tac;
     always @(posedge dead_strobe)    dead_strobe_rises++;
     always @(posedge dead_ovr)       dead_ovr_rises++;
 
+    // arm of each pair as it was before the latest rising clock edge
+    logic arm_before = 1'b0;
+    logic dead_arm_before = 1'b0;
+
+    always @(posedge clk) begin
+        arm_before <= arm;
+        dead_arm_before <= dead_arm;
+    end
+
+    // ready must be high exactly when arm is and was at the clock before
+    int    ready_wrong = 0;
+    string ready_first_wrong = "";
+
+    always @(negedge clk) begin
+        if (ready !== (arm && arm_before) || dead_ready !== (dead_arm && dead_arm_before)) begin
+            if (ready_wrong == 0)
+                ready_first_wrong = $sformatf("at %.1f ns, arm %b, ready %b, dead_arm %b, dead_ready %b",
+                                              $realtime, arm, ready, dead_arm, dead_ready);
+            ready_wrong++;
+        end
+    end
+
     // failures counts failing checks over all cases
     int    failures = 0;
     int    case_failures = 0;
@@ -136,9 +160,12 @@ module tb_tac;
     task automatic begin_case(input string name);
         case_name = name;
         case_failures = 0;
+        ready_wrong = 0;
     endtask
 
     task automatic end_case();
+        check(ready_wrong == 0, $sformatf("ready rises one clock after arm and falls with it, %0d clocks wrong, first %s",
+                                          ready_wrong, ready_first_wrong));
         if (case_failures == 0) $display("case %s: pass", case_name);
         else $display("case %s: FAIL (%0d checks)", case_name, case_failures);
     endtask
@@ -159,6 +186,8 @@ module tb_tac;
         ovr_rises = 0;
         arm_rise_edge = -1;
         arm_fall_edge = -1;
+        ready_rise_edge = -1;
+        ready_fall_edge = -1;
         clr_rise_edge = -1;
         clr_fall_edge = -1;
         strobe_fall_edge = -1;
@@ -191,14 +220,15 @@ module tb_tac;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // list the outputs that differ from the expected levels, ready being arm
+    // list the outputs that differ from the expected levels, ready being arm from its second clock on
     function automatic string mismatch(input logic want_arm, input logic want_clr, input logic want_pd,
                                        input logic want_boost, input logic want_strobe,
                                        input logic want_overrange);
         string text;
         text = "";
         if (arm !== want_arm)             text = {text, $sformatf(" arm %b", arm)};
-        if (ready !== want_arm)           text = {text, $sformatf(" ready %b", ready)};
+        if (ready !== (want_arm && arm_before))
+                                          text = {text, $sformatf(" ready %b", ready)};
         if (clr !== want_clr)             text = {text, $sformatf(" clr %b", clr)};
         if (pd !== want_pd)               text = {text, $sformatf(" pd %b", pd)};
         if (boost !== want_boost)         text = {text, $sformatf(" boost %b", boost)};
@@ -348,6 +378,7 @@ module tb_tac;
         check(arm_fall_edge == started_edge + SYNC_CLOCKS + 1,
               $sformatf("arm falls on entering CONVERSION, %0d clocks after started (took %0d)",
                         SYNC_CLOCKS + 1, arm_fall_edge - started_edge));
+        check(ready_fall_edge == arm_fall_edge, "ready falls with arm");
         strobe_edge = stopped_edge + SYNC_CLOCKS + 1 + STROBE_CLOCKS + (started_edge == stopped_edge);
         check(strobe_rise_edge == strobe_edge,
               $sformatf("strobe %0d clocks after stopped (took %0d)",
@@ -393,9 +424,17 @@ module tb_tac;
               "clr and strobe switch on the reset_tac clock");
         check(clr_fall_edge - clr_rise_edge == RESET_CLOCKS,
               $sformatf("clr held %0d clocks in RESET (took %0d)", RESET_CLOCKS, clr_fall_edge - clr_rise_edge));
-        check(arm_rise_edge == clr_fall_edge + 1 && ready === 1'b1, "arm and ready one clock after clr falls");
+        check(arm_rise_edge == clr_fall_edge + 1, "arm one clock after clr falls");
         check(magnitude(diff_mv() - model.pedestal_mv) <= TOLERANCE_MV,
               $sformatf("output back at the pedestal when armed (%.2f mV)", diff_mv()));
+        expect_ready();
+    endtask
+
+    // Check that ready rises one clock after arm
+    task automatic expect_ready();
+        `WAIT_FOR(ready === 1'b1, 2)
+        check(ready === 1'b1 && ready_rise_edge == arm_rise_edge + 1,
+              $sformatf("ready one clock after arm (took %0d)", ready_rise_edge - arm_rise_edge));
     endtask
 
     // Check an abort: one-clock overrange with clr, no strobe, then RESET and IDLE
@@ -411,6 +450,7 @@ module tb_tac;
               $sformatf("clr held %0d clocks in RESET (took %0d)", RESET_CLOCKS, clr_fall_edge - clr_rise_edge));
         check(arm_rise_edge == clr_fall_edge + 1, "arm one clock after clr falls");
         check(strobe_rises == 0 && overrange_rises == 1, "no strobe, one overrange");
+        expect_ready();
     endtask
 
     // Check the comparator path of an unstopped start
@@ -605,6 +645,58 @@ module tb_tac;
         end_case();
     endtask
 
+    task automatic case_start_inside_arm_setup();
+        int step, bad;
+        begin_case("start_inside_arm_setup");
+        expect_armed();
+        convert(10.0);
+        expect_conversion(10.0);
+
+        // start just after arm rises, before the start latch takes a start
+        pulse_reset_tac();
+        `WAIT_FOR(clr === 1'b0, RESET_CLOCKS + 2)
+        check(clr === 1'b0 && arm === 1'b0, "IDLE entered, not yet armed");
+        mark();
+        @(posedge clk);
+        #(0.5 * model.arm_setup_ns);
+        check(arm === 1'b1 && ready === 1'b0, "armed, not yet ready");
+        pulse_start();
+        bad = 0;
+        for (step = 0; step < 10; step++) begin
+            @(negedge clk);
+            if (mismatch(1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0) != "" || started !== 1'b0) bad++;
+        end
+        check(bad == 0, $sformatf("start %.2f ns after arm ignored, %0d clocks wrong", 0.5 * model.arm_setup_ns, bad));
+        end_case();
+    endtask
+
+    task automatic case_start_on_ready();
+        begin_case("start_on_ready");
+        expect_armed();
+        convert(10.0);
+        expect_conversion(10.0);
+
+        // start on the rising edge of ready, and convert
+        pulse_reset_tac();
+        `WAIT_FOR(arm === 1'b1, RESET_CLOCKS + 3)
+        check(arm === 1'b1 && ready === 1'b0, "armed, not yet ready");
+        mark();
+        fork
+            @(posedge ready);
+            repeat (2) @(posedge clk);
+        join_any
+        disable fork;
+        check(ready === 1'b1, "ready rises");
+        pulse_start();
+        check(magnitude(start_time - arm_rise_time - CLOCK_NS) < 0.001,
+              $sformatf("start one clock after arm (took %.2f ns)", start_time - arm_rise_time));
+        #(10.0);
+        pulse_stop();
+        expect_conversion(10.0);
+        release_result();
+        end_case();
+    endtask
+
     task automatic case_reset_tac_before_strobe();
         int step, bad;
         begin_case("reset_tac_before_strobe");
@@ -749,6 +841,8 @@ module tb_tac;
         case_simultaneous_start_stop();
         case_shortest_interval();
         case_start_before_arm();
+        case_start_inside_arm_setup();
+        case_start_on_ready();
         case_reset_tac_before_strobe();
         case_en_low_in_off();
         case_en_fall_wake();
