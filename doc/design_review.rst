@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, and findings 14 to 22 from a reading of the first whole circuit.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, findings 14 to 22 from a reading of the first whole circuit, and finding 25 from the review of the model, logic and flow.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Misleads the reader
      - Every state now names its run.
      - This table.
+   * - 25
+     - ready rose with arm, while arm reaches the start latch's data through a level shifter. In the review of e5962d8 a start 0.2 ns after arm rose at the 1.2 V pin converted 0.72 mV (12 ps) low at tt_3v3_27, and at ss_3v0_125 starts 0.2 and 0.5 ns after arm were missed, so a system that fired on ready could land in that window. The arm-to-start sweep below reads 1.6 mV low at 0.2 ns at tt_3v3_27.
+     - A valid-flagged result off by 12 ps, or a lost start
+     - ready is a register of its own that rises one clock (5 ns) after arm and falls with it. arm keeps its timing. The real-number model misses a start less than arm_setup_ns (1.0 ns) after arm rises.
+     - The logic testbench checks at every clock that ready is high exactly when arm is high and was high at the clock before, checks ready's edges in each sequence, and converts a start sent on the rising edge of ready (failures 0 and reset_unknowns 0, make logic on 2026-12-21). `make armsetup`, outside CI, gives the setup per corner on the extracted core on 2026-12-21: 0.5 ns at tt_3v3_27, ss_3v0_m40 and ff_3v6_125, and 1.0 ns at ss_3v0_125 and ff_3v6_m40. A start 5 ns after arm reads within 0.05 mV of one 100 ns after arm at every corner, so one clock covers the setup. Through d_cosim in the tb deck, ready rises 5.0 ns after arm at the pins and falls with it, and tb's figures are unchanged (59.46 mV/ns, 3 strobes, 1 over-range abort), in tb at tt_3v3_27 and a copy of it that records arm and ready, on 2026-12-21.

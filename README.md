@@ -91,7 +91,7 @@ Of the model bench's 134 s, the whole-chain run of three intervals takes 55 s, t
 | clk, rst_n | input | 1.2 V | 200 MHz clock, asynchronous reset |
 | en | input | 1.2 V | Enable, low is power-down |
 | reset_tac | input | 1.2 V | The ADC has taken the sample |
-| strobe, ready, overrange | output | 1.2 V | Valid result in hold, armed, last conversion aborted |
+| strobe, ready, overrange | output | 1.2 V | Valid result in hold, ready for a start (one clock after the start latch is armed), last conversion aborted |
 
 ## Set-up
 
@@ -125,6 +125,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make extract` | Extracts the drawn conversion stage into `build/extracted/tac_integrator.spice` |
 | `make core-plot` | Draws `doc/plots/tac_integrator_layout.png` from the built GDS with KLayout |
 | `make shortest` | Shortest converting interval at the five corners, from `sweeps/shortest.toml` (not in CI) |
+| `make armsetup` | Shortest delay from arm to a start that converts correctly, at the five corners, from `sweeps/armsetup.toml` (not in CI) |
 | `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, judged by the same rows (not in CI) |
 | `make pnr` | Places and routes the state machine with the OpenROAD flow in `build/pnr`, then prints its routed slack, route violations and leakage |
 | `make model CORNER=ff_3v6_m40` | Block runs at `CORNER`, the real-number model fitted to them and run in Icarus, and its gain against the whole chain; writes the model's parameters to `tac_model_parameters.svh` in the run folder |

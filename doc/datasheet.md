@@ -4,9 +4,9 @@ ginger-ramp converts the interval between a start edge and a stop edge into a di
 
 ## Operation
 
-You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm and ready rise. A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps. The stopped flag passes a two-stage synchroniser, the state machine enters HOLD, and strobe rises on the fourth clock in HOLD, 31 to 37 ns after the stop edge, when the output has settled. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
+You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm rises and becomes the start latch's data, and ready follows one clock later, when the latch takes a start correctly at every corner (see Arm-to-start setup). A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps. The stopped flag passes a two-stage synchroniser, the state machine enters HOLD, and strobe rises on the fourth clock in HOLD, 31 to 37 ns after the stop edge, when the output has settled. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
 
-An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb in the `.ci/run` of bd0cb19). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench, same run). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored.
+An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb in the `.ci/run` of bd0cb19). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench, same run). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored. A start between arm and ready is still taken, but within about 1 ns of arm it can be missed or converted late, so you should start on or after the rising edge of ready.
 
 The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (see below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state, and rst_n does the same asynchronously.
 
@@ -23,7 +23,7 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 | clk, rst_n | input | 1.2 V | 200 MHz clock, asynchronous active-low reset |
 | en | input | 1.2 V | Enable, low is power-down |
 | reset_tac | input | 1.2 V | The ADC has taken the sample |
-| strobe, ready, overrange | output | 1.2 V | Valid result in hold, armed, last conversion aborted |
+| strobe, ready, overrange | output | 1.2 V | Valid result in hold, ready for a start (one clock after the start latch is armed), last conversion aborted |
 
 ## Timing
 
@@ -31,12 +31,14 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 |---|---|
 | Clock | 200 MHz |
 | Enable to IDLE | 800 ns (160 clocks), boost for the first 400 ns |
-| arm and ready after clr falls | 1 clock |
+| arm after clr falls | 1 clock |
+| ready after arm | 1 clock, and ready falls with arm |
+| Arm-to-start setup | 1.0 ns (ss_3v0_125 and ff_3v6_m40), 0.5 ns typical |
 | strobe after the stop edge | 31 to 37 ns, on the fourth clock in HOLD |
 | RESET | 10 clocks (50 ns) |
 | CONVERSION timeout | 12 clocks |
 | Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
-| Dead time, stop edge to ready with reset_tac one clock after strobe | 100 ns (model bench in the `.ci/run` of bd0cb19), plus the ADC's hold time |
+| Dead time, stop edge to ready with reset_tac one clock after strobe | 105 ns (model bench at tt_3v3_27 on 2026-12-21), plus the ADC's hold time |
 
 The logic testbench checks each of these clocks in every sequence it drives (see Logic below).
 
@@ -100,7 +102,7 @@ logic/tac_model.sv models the analog macro with the ports of tac_top. Supplies, 
 
 - The held result outp - outn is pedestal_mv + gain_mv_per_ns T + 4 inl_bow_mv s (1 - s), where T is the interval plus a seeded Gaussian timing error of jitter_ps rms and s = T / 20 ns. While a conversion runs, outp - outn follows the same line.
 - intp ramps at ramp_mv_per_ns, so the comparator trips trip_threshold_mv / ramp_mv_per_ns + trip_delay_ns after the start and forces the stop forced_stop_delay_ns later.
-- The start latch sets on a start edge only while arm is high, holds once set, and ignores a second start. The stop latch sets only when the start latch has been set for at least shortest_interval_ns, and clr dominates both.
+- The start latch sets on a start edge only while arm is high and has been for at least arm_setup_ns, holds once set, and ignores a second start. A start inside the setup is missed. The stop latch sets only when the start latch has been set for at least shortest_interval_ns, and clr dominates both.
 - On clr the result returns to the pedestal as exp(-t / reset_tau_ns).
 - A conversion that starts a time t after pd falls has a gain error of wake_error_pct exp(-t / wake_tau_ns).
 - started, stopped and ovr_lv follow the latches after flag_delay_ns. Without vddd the macro is cleared and powered down.
@@ -115,6 +117,7 @@ logic/tac_model.sv models the analog macro with the ports of tac_top. Supplies, 
 | jitter_ps | Hold noise of the stage in HOLD over the gain, and the mirror's current noise through a 19 ns gate |
 | ramp_mv_per_ns | Slope of intp in the stage run: tac_integrator, loaded by tac_buffer and tac_orcomp, under the mirror's currents as sources and with the switch drives recorded from tac_ctrl |
 | trip_threshold_mv, trip_delay_ns | tac_orcomp's static threshold, and its trip on the ramp |
+| arm_setup_ns | None. It keeps its default, 1.0 ns, the longest setup of the arm-to-start sweep (ss_3v0_125 and ff_3v6_m40). At ss_3v0_125 the circuit misses a shorter start, as the model does |
 | shortest_interval_ns | Five halvings of the interval on tac_ctrl alone |
 | flag_delay_ns, forced_stop_delay_ns | tac_rx and tac_ctrl: start edge to started, and ovr to sp |
 | reset_tau_ns | Small-signal bandwidth of tac_buffer at mid-scale |
@@ -140,7 +143,6 @@ The model's own figures come from a run of the model with tac_fsm in Icarus: sin
 | Chain INL bow at 10 ns (mV) | -0.16 | -0.13 | -0.22 | -0.23 | -0.27 |
 | Trip after the start, model (ns) | 32.0 | 31.9 | 32.5 | 31.1 | 31.7 |
 | Trip after the start, whole circuit in tb (ns) | 33.0 | 32.9 | 33.8 | 32.1 | 32.9 |
-| Dead time, stop edge to ready (ns) | 100 | 100 | 100 | 100 | 100 |
 | Wake-up gain error at 1 us, model | under 0.0001% | under 0.0001% | -0.20% | 0.0002% | 0.0001% |
 | Wake-up gain error at 1 us, whole circuit in wake (magnitude) | 0.0009% | 0.041% | 0.17% | 0.0091% | 0.0080% |
 | Wake-up time constant of the mirror (ns) | 71 | 58 | 427 | 94 | 78 |
@@ -150,15 +152,15 @@ The model's own figures come from a run of the model with tac_fsm in Icarus: sin
 | Counting floor (% LSB) | 22.5 | 21.5 | 21.5 | 23.7 | 23.7 |
 | Codes in the span | 991 | 889 | 881 | 948 | 948 |
 
-The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
+The table comes from the `.ci/run` of bd0cb19, in which the dead time from the stop edge to ready was 100 ns at every corner. With ready one clock after arm it is 105 ns, and the model bench's other figures at tt_3v3_27 are unchanged to the digits of the table (model bench at tt_3v3_27 on 2026-12-21). The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
 
 A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch). The model's gain comes from the buffer's DC transfer and does not see it, while the whole chain samples a result that has not settled, and model_gain fails at every corner.
 
 ## Logic
 
-tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks in the `.ci/run` of bd0cb19.
+tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks in the `.ci/run` of bd0cb19, and 12 with the present testbench, which also checks ready (the testbench run on a patched copy on 2026-12-21).
 
-`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 26 flip-flops on a 106.56 um square die (the pnr bench in the clean-clone `.ci/run` of 7a0fd71).
+`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 27 flip-flops on a 109.89 um square die, with 1.060 ns of setup slack at the slow corner, 0.122 ns of hold slack at the fast corner and no routing violation (`make pnr` on 2026-12-21, with ready as a register of its own). Before that change it held 26 flip-flops on a 106.56 um square die (the pnr bench in the clean-clone `.ci/run` of 7a0fd71).
 
 ## Blocks
 
@@ -208,6 +210,22 @@ The gain moves by 0.7% over the samples, while the pedestal moves by 21 mV, abou
 | ff_3v6_125 | 0.4 ns | -0.86 mV | +0.14 mV | 0.3 ns |
 
 Every interval at or below the one listed as aborting, 0 ns included, ends as an over-range abort.
+
+## Arm-to-start setup
+
+arm reaches the start latch's data through a level shifter and a gate, so a start edge that comes too soon after arm rises is missed, or the latch resolves late and the result reads low. ready therefore rises one clock (5 ns) after arm.
+
+`make armsetup` (sweeps/armsetup.toml, not in CI) starts from the IDLE operating point and drives clr and arm as the state machine does, with arm low during each 50 ns clr pulse and rising one clock after it. Each 5 ns conversion starts a set delay after arm crosses half of vddd at its pin, and its result 30 ns after the stop is compared with the same interval started 100 ns after arm. A delay converts when the stop edge ends the conversion with no over-range and the result lies within 0.1 mV of that reference. The setup is the shortest delay from which every longer delay of the sweep converts. These runs were made with the deck of `make armsetup` on the extracted core, with the circuits of e5962d8, on 2026-12-21.
+
+| Corner | 0 ns | 0.2 ns | 0.5 ns | 1 ns | 2 ns | 3 ns | 5 ns | Setup |
+|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27 | missed | -1.635 mV | -0.095 mV | -0.011 mV | -0.021 mV | -0.021 mV | -0.006 mV | 0.5 ns |
+| ss_3v0_m40 | missed | missed | -0.031 mV | -0.053 mV | -0.014 mV | -0.013 mV | -0.013 mV | 0.5 ns |
+| ss_3v0_125 | missed | missed | missed | -0.056 mV | -0.002 mV | +0.002 mV | -0.002 mV | 1.0 ns |
+| ff_3v6_m40 | -0.086 mV | -0.052 mV | -0.155 mV | -0.004 mV | +0.022 mV | -0.032 mV | +0.001 mV | 1.0 ns |
+| ff_3v6_125 | missed | missed | -0.045 mV | -0.047 mV | -0.035 mV | -0.026 mV | -0.046 mV | 0.5 ns |
+
+The two references of each run agree within 0.028 mV. At tt_3v3_27 the start 0.2 ns after arm sets the latch 27 ps later than the others, which is the 1.6 mV it reads low. At ff_3v6_m40 the latch takes even a start at 0 ns, but a start 0.5 ns after arm reads 0.16 mV low, so the setup there is 1.0 ns. The delays are sampled at the steps of the table, so the setup is known only to that resolution. One clock covers the longest setup, 1.0 ns, with 4 ns to spare, and a start 5 ns after arm, on the rising edge of ready, reads within 0.05 mV of the reference at every corner.
 
 ## Crossed corners
 

@@ -122,6 +122,10 @@ A ramped gate removes the overshoot, but it cannot return both sides together. T
 
 **Icarus Verilog 12 aborts the model bench.** It asserts on fork and join_none inside an automatic task (of_JOIN_DETACH). The model's trip watch is now a named block that a clear disables, and the set-up requires Icarus Verilog 13, which the model bench and the logic testbench need for their bounded waits.
 
+## State machine
+
+**ready rose with arm, before the start latch could take a start.** ready was a copy of arm, while arm reaches the start latch's data through a level shifter and a NAND. A start 0.2 ns after arm converted 1.6 mV low at tt_3v3_27, and at ss_3v0_125 starts 0.2 and 0.5 ns after arm were missed (`make armsetup` on the extracted core, 2026-12-21). ready is now a register of its own that rises one clock after arm and falls with it, which covers the longest setup of 1.0 ns.
+
 ## State machine flow
 
 **The asynchronous inputs were reported as unconstrained.** With only a maximum delay on rst_n, started, stopped and ovr, the timing check listed them as missing input delays and the first synchroniser stages as unconstrained. A zero input delay on those ports clears the report, and the maximum delay still bounds them.
