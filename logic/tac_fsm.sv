@@ -1,11 +1,12 @@
 // ginger-ramp phase controller
 
 module tac_fsm #(
-    parameter int WAKE_CLOCKS    = 160,
-    parameter int BOOST_CLOCKS   = 80,
-    parameter int TIMEOUT_CLOCKS = 12,
-    parameter int STROBE_CLOCKS  = 4,
-    parameter int RESET_CLOCKS   = 10
+    parameter int WAKE_CLOCKS        = 160,
+    parameter int BOOST_CLOCKS       = 80,
+    parameter int TIMEOUT_CLOCKS     = 12,
+    parameter int STROBE_CLOCKS      = 4,
+    parameter int RESET_CLOCKS       = 10,
+    parameter int ABORT_RESET_CLOCKS = 30
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -36,7 +37,8 @@ module tac_fsm #(
     logic [7:0] count, count_next;
     logic [1:0] started_sync, stopped_sync, ovr_sync;
     logic       started_seen, stopped_seen, ovr_seen;
-    logic       abort;
+    logic       abort, aborted;
+    logic [7:0] reset_last;
     logic       powered, released;
 
     // synchronise the 3.3 V latch flags
@@ -59,6 +61,11 @@ module tac_fsm #(
     // an over-range or a missing stop aborts the conversion
     assign abort = (state == CONVERSION && (ovr_seen || count == 8'(TIMEOUT_CLOCKS - 1)))
                 || (state == HOLD && !strobe && ovr_seen);
+
+    // An over-range drives intp past the integrator's linear range, and the bias lines of its OTAs
+    // and of the replica currents need about 150 ns to recover within 0.2 mV, so RESET lasts longer
+    // after an abort.
+    assign reset_last = aborted ? 8'(ABORT_RESET_CLOCKS - 1) : 8'(RESET_CLOCKS - 1);
 
     // next state
     always_comb begin
@@ -105,7 +112,7 @@ module tac_fsm #(
             end
 
             RESET: begin
-                if (count == 8'(RESET_CLOCKS - 1)) begin
+                if (count == reset_last) begin
                     state_next = IDLE;
                     count_next = '0;
                 end
@@ -132,6 +139,7 @@ module tac_fsm #(
             count     <= '0;
             arm       <= 1'b0;
             ready     <= 1'b0;
+            aborted   <= 1'b0;
             released  <= 1'b0;
             powered   <= 1'b0;
             boost     <= 1'b0;
@@ -147,6 +155,7 @@ module tac_fsm #(
             ready     <= (state_next == IDLE) && (state == IDLE) && arm;
             strobe    <= (state_next == HOLD) && (count_next == 8'(STROBE_CLOCKS));
             overrange <= abort && en;
+            aborted   <= (state_next == RESET) && (abort || (state == RESET && aborted));
         end
     end
 

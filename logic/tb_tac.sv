@@ -14,6 +14,7 @@ module tb_tac;
     localparam int  SYNC_CLOCKS     = 2;
     localparam int  STROBE_CLOCKS   = 4;
     localparam int  RESET_CLOCKS    = 10;
+    localparam int  ABORT_RESET_CLOCKS = 30;
     localparam int  TIMEOUT_CLOCKS  = 12;
     localparam real STROBE_AFTER_STOP_MIN_NS = 25.0;
 
@@ -444,10 +445,11 @@ module tb_tac;
         check(overrange_rise_edge == abort_edge,
               $sformatf("overrange on the expected clock (off by %0d)", overrange_rise_edge - abort_edge));
         check(clr_rise_edge == overrange_rise_edge, "clr rises with overrange");
-        `WAIT_FOR(arm === 1'b1, RESET_CLOCKS + 4)
+        `WAIT_FOR(arm === 1'b1, ABORT_RESET_CLOCKS + 4)
         check(overrange_fall_edge == overrange_rise_edge + 1, "overrange lasts one clock");
-        check(clr_fall_edge - clr_rise_edge == RESET_CLOCKS,
-              $sformatf("clr held %0d clocks in RESET (took %0d)", RESET_CLOCKS, clr_fall_edge - clr_rise_edge));
+        check(clr_fall_edge - clr_rise_edge == ABORT_RESET_CLOCKS,
+              $sformatf("clr held %0d clocks in RESET after an abort (took %0d)", ABORT_RESET_CLOCKS,
+                        clr_fall_edge - clr_rise_edge));
         check(arm_rise_edge == clr_fall_edge + 1, "arm one clock after clr falls");
         check(strobe_rises == 0 && overrange_rises == 1, "no strobe, one overrange");
         expect_ready();
@@ -571,9 +573,9 @@ module tb_tac;
               $sformatf("overrange %0d clocks after entering CONVERSION (took %0d)",
                         TIMEOUT_CLOCKS, dead_overrange_rise_edge - dead_arm_fall_edge));
         check(dead_clr_rise_edge == dead_overrange_rise_edge, "clr rises with overrange");
-        `WAIT_FOR(dead_arm === 1'b1, RESET_CLOCKS + 4)
+        `WAIT_FOR(dead_arm === 1'b1, ABORT_RESET_CLOCKS + 4)
         check(dead_overrange_fall_edge == dead_overrange_rise_edge + 1, "overrange lasts one clock");
-        check(dead_clr_fall_edge - dead_clr_rise_edge == RESET_CLOCKS, "clr held for RESET");
+        check(dead_clr_fall_edge - dead_clr_rise_edge == ABORT_RESET_CLOCKS, "clr held for RESET after an abort");
         check(dead_arm_rise_edge == dead_clr_fall_edge + 1, "arm one clock after clr falls");
         check(dead_strobe_rises == 0 && dead_overrange_rises == 1 && dead_ovr_rises == 0,
               "no strobe, no comparator trip, one overrange");
