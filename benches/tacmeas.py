@@ -429,3 +429,41 @@ def arm_setup(delays, converted, errors, tolerance):
             raise MeasurementError("a conversion of the setup sweep has no finite error")
         good.append(bool(converts) and abs(error) <= tolerance)
     return shortest_converting(delays, good)
+
+
+def abort_recovery_figures(data, vddd, sample_after):
+    """A conversion after an over-range abort against the same interval after a long idle.
+
+    The record holds three starts and two stops: a reference conversion, an unstopped start that the
+    comparator aborts, and the repeated conversion. Each result is sampled sample_after its stop.
+    """
+    time = data["time"]
+    start = crossings(time, data["start_p"] - data["start_n"], 0.0)
+    stop = crossings(time, data["stop_p"] - data["stop_n"], 0.0)
+    if len(start) != 3 or len(stop) != 2:
+        raise MeasurementError(f"{len(start)} starts and {len(stop)} stops, expected 3 and 2")
+    if not start[0] < stop[0] < start[1] < start[2] < stop[1]:
+        raise MeasurementError("edges out of order: reference, unstopped start, repeated conversion")
+    reference_ns = (stop[0] - start[0]) * 1e9
+    repeated_ns = (stop[1] - start[2]) * 1e9
+    if abs(repeated_ns - reference_ns) > 0.01:
+        raise MeasurementError(f"intervals differ: {reference_ns:.3f} and {repeated_ns:.3f} ns")
+    check_idle(data, start[0], vddd)
+
+    # the unstopped start must trip the comparator before its clr
+    level = 0.5 * vddd
+    clear_rise = [t for t in crossings(time, data["clr"], level) if start[1] < t < start[2]]
+    clear_fall = [t for t in crossings(time, data["clr"], level, "fall") if start[1] < t < start[2]]
+    if len(clear_rise) != 1 or len(clear_fall) != 1:
+        raise MeasurementError("expected one clr pulse between the unstopped start and the repeat")
+    trips = [t for t in crossings(time, data["ovr_lv"], level) if start[1] < t < clear_rise[0]]
+    if not trips:
+        raise MeasurementError("the unstopped start did not trip the comparator before clr")
+
+    out = data["outp"] - data["outn"]
+    reference = sample(time, out, stop[0] + sample_after)
+    repeated = sample(time, out, stop[1] + sample_after)
+    error = (repeated - reference) * 1e3
+    return {"error_mv": abs(error), "error_signed_mv": error, "trip_ns": (trips[0] - start[1]) * 1e9,
+            "reset_ns": (clear_fall[0] - clear_rise[0]) * 1e9, "dead_ns": (start[2] - clear_fall[0]) * 1e9,
+            "reference_v": reference}

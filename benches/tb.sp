@@ -5,17 +5,18 @@ ginger-ramp whole-circuit transient with the state machine in d_cosim
 .include benches/ramp.inc
 .include benches/harness.inc
 
-* a stray stop in IDLE, conversions of 5 and 15 ns, an unstopped start, then 10 ns
+* a stray stop in IDLE, conversions of 5 and 15 ns, an unstopped start, then 10 ns once ready rises
+* after the 150 ns RESET that follows an abort
 * A second start comes in the hold of the 15 ns conversion, before its strobe, and must leave the result.
 xstart1 startp0 startn0 startp1 startn1 bench_edge at=1000n
 xstart2 startp1 startn1 startp2 startn2 bench_edge at=1150n
 xrestart startp2 startn2 startpr startnr bench_edge at=1185n
 xstart3 startpr startnr startp3 startn3 bench_edge at=1300n
-xstart4 startp3 startn3 startp startn bench_edge at=1450n
+xstart4 startp3 startn3 startp startn bench_edge at=1515n
 xstop0 stopp0 stopn0 stopp1 stopn1 bench_edge at=950n
 xstop1 stopp1 stopn1 stopp2 stopn2 bench_edge at=1005n
 xstop2 stopp2 stopn2 stopp3 stopn3 bench_edge at=1165n
-xstop4 stopp3 stopn3 stopp stopn bench_edge at=1460n
+xstop4 stopp3 stopn3 stopp stopn bench_edge at=1525n
 
 * logic inputs at 1.2 V
 vclk clk 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
@@ -23,7 +24,7 @@ vrstn rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
 ven en 0 pwl(0 0 50n 0 50.1n {vddd})
 vrtac reset_tac 0 pwl(0 0 1060n 0 1060.1n {vddd} 1070n {vddd} 1070.1n 0
 + 1220n 0 1220.1n {vddd} 1230n {vddd} 1230.1n 0
-+ 1510n 0 1510.1n {vddd} 1520n {vddd} 1520.1n 0)
++ 1575n 0 1575.1n {vddd} 1585n {vddd} 1585.1n 0)
 
 * state machine in d_cosim
 .model fsm d_cosim simulation="$ROOT/build/cosim/tac_fsm_cosim.so" delay=100p
@@ -45,7 +46,7 @@ aboutb [dclr dpd] [clr pd_lv] toana_inverted
 .control
 save time v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn) v(strobe) v(overrange)
 + v(ovr_lv) v(xtac.ovr) v(xtac.intp) v(xtac.intn) v(xtac.vref) v(vdda) v(vddd) i(vvdda) i(vvddd)
-tran 0.5n 1560n uic
+tran 0.5n 1625n uic
 wrdata tb.dat v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn) v(strobe) v(overrange)
 + v(ovr_lv) v(xtac.ovr) v(xtac.intp) v(xtac.vref) v(vdda) v(vddd) i(vvdda) i(vvddd)
 .endc

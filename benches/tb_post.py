@@ -16,7 +16,7 @@ def main():
     figures = tacmeas.tb_figures(data, vdd, vddd)
 
     # take active power over the three conversions and the abort
-    figures["active_mw"] = tacmeas.average_power_mw(data, 990e-9, 1500e-9)
+    figures["active_mw"] = tacmeas.average_power_mw(data, 990e-9, 1565e-9)
     tacmeas.print_figures(figures)
 
 

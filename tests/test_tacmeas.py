@@ -573,3 +573,51 @@ class PrintedFigures(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class AbortRecovery(unittest.TestCase):
+    def record(self, error_v=-0.5e-3, trip=True, repeat_ns=1.0):
+        time = np.linspace(0, 400e-9, 40001)
+
+        def pulse(begin, width=3e-9, high=1.0):
+            return np.where((time >= begin) & (time < begin + width), high, 0.0)
+
+        start = pulse(20e-9) + pulse(113e-9) + pulse(313e-9)
+        stop = pulse(21e-9) + pulse((313 + repeat_ns) * 1e-9)
+        clr = (pulse(0.0, 5e-9, 1.2) + pulse(53e-9, 50e-9, 1.2) + pulse(153e-9, 150e-9, 1.2))
+        ovr_lv = pulse(136e-9, 167e-9, 1.2)
+        out = np.full_like(time, -0.6)
+        out[(time > 21e-9) & (time < 53e-9)] = -0.54
+        out[(time > 314e-9)] = -0.54 + error_v
+        zeros = np.zeros_like(time)
+        return {"time": time, "start_p": start - 0.5, "start_n": -start + 0.5, "stop_p": stop - 0.5,
+                "stop_n": -stop + 0.5, "outp": out / 2, "outn": -out / 2, "clr": clr, "started": zeros,
+                "stopped": zeros, "ovr_lv": ovr_lv if trip else zeros}
+
+    def test_known_error_and_timing(self):
+        figures = tacmeas.abort_recovery_figures(self.record(), 1.2, 30e-9)
+        self.assertAlmostEqual(figures["error_mv"], 0.5, places=6)
+        self.assertAlmostEqual(figures["error_signed_mv"], -0.5, places=6)
+        self.assertAlmostEqual(figures["trip_ns"], 23.0, delta=0.05)
+        self.assertAlmostEqual(figures["reset_ns"], 150.0, delta=0.05)
+        self.assertAlmostEqual(figures["dead_ns"], 10.0, delta=0.05)
+
+    def test_error_of_either_sign_is_its_size(self):
+        figures = tacmeas.abort_recovery_figures(self.record(error_v=0.3e-3), 1.2, 30e-9)
+        self.assertAlmostEqual(figures["error_mv"], 0.3, places=6)
+        self.assertAlmostEqual(figures["error_signed_mv"], 0.3, places=6)
+
+    def test_no_trip_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.abort_recovery_figures(self.record(trip=False), 1.2, 30e-9)
+
+    def test_unequal_intervals_fail(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.abort_recovery_figures(self.record(repeat_ns=2.0), 1.2, 30e-9)
+
+    def test_missing_stop_fails(self):
+        data = self.record()
+        data["stop_p"] = np.full_like(data["time"], -0.5)
+        data["stop_n"] = np.full_like(data["time"], 0.5)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.abort_recovery_figures(data, 1.2, 30e-9)
