@@ -122,6 +122,11 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Misleads the reader
      - Every state now names its run.
      - This table.
+   * - 24
+     - An unstopped start, the commonest event of a LiDAR frame, drives intp 0.25 to 0.45 V past the integrator's linear range and the falling output pin to within 10 mV of ground. After the 50 ns RESET, a 1 ns conversion started 7 ns after clr fell read 1.06 mV (tt_3v3_27), 0.67 mV (ss_3v0_125) and 1.46 mV (ff_3v6_m40) below the same interval after a long idle, in the review of e5962d8.
+     - Result error up to 24 ps after every empty frame
+     - The OTAs' cascode bias lines and the replicas' cascode line are pulled by the excursion and return with a time constant of about 60 ns. The state machine holds clr for 30 clocks (150 ns) after an abort or a timeout, in place of 10, and the datasheet gives the longer dead time. A normal RESET keeps 10 clocks.
+     - Project row abort_recovery (at most 0.6 mV, 0.05% FS, every corner): bench abort converts 1 ns after a long idle, then an unstopped start cleared as the state machine clears it, then 1 ns started as ready rises. With a 50 ns clr it read 0.81 mV at tt_3v3_27, with 100 ns 0.29 mV at ff_3v6_m40 (runs of 2026-12-21 on the extracted core). The logic testbench checks the 30-clock RESET after both kinds of abort and the 10-clock RESET of a normal conversion after them. tb converts 10 ns on ready after its abort.
    * - 25
      - ready rose with arm, while arm reaches the start latch's data through a level shifter. In the review of e5962d8 a start 0.2 ns after arm rose at the 1.2 V pin converted 0.72 mV (12 ps) low at tt_3v3_27, and at ss_3v0_125 starts 0.2 and 0.5 ns after arm were missed, so a system that fired on ready could land in that window. The arm-to-start sweep below reads 1.6 mV low at 0.2 ns at tt_3v3_27.
      - A valid-flagged result off by 12 ps, or a lost start

@@ -6,7 +6,7 @@ ginger-ramp converts the interval between a start edge and a stop edge into a di
 
 You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm rises and becomes the start latch's data, and ready follows one clock later, when the latch takes a start correctly at every corner (see Arm-to-start setup). A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps. The stopped flag passes a two-stage synchroniser, the state machine enters HOLD, and strobe rises on the fourth clock in HOLD, 31 to 37 ns after the stop edge, when the output has settled. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
 
-An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb in the `.ci/run` of bd0cb19). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench, same run). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored. A start between arm and ready is still taken, but within about 1 ns of arm it can be missed or converted late, so you should start on or after the rising edge of ready.
+An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb in the `.ci/run` of bd0cb19). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench, same run). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. After an abort, clr is held for 30 clocks (150 ns) in place of 10. The over-range peak drives intp 0.25 to 0.45 V past the integrator's linear range and the falling output pin to within a few mV of ground, and the bias lines of the integrator's OTAs and of the replica currents then need about 150 ns to return. With a 50 ns RESET, a 1 ns conversion started on ready after an abort read 0.81 mV (14 ps) below the same interval after a long idle at tt_3v3_27 (the abort bench's conversion with a 50 ns clr on the extracted core, 2026-12-21). A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored. A start between arm and ready is still taken, but within about 1 ns of arm it can be missed or converted late, so you should start on or after the rising edge of ready.
 
 The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (see below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state, and rst_n does the same asynchronously.
 
@@ -35,7 +35,7 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 | ready after arm | 1 clock, and ready falls with arm |
 | Arm-to-start setup | 1.0 ns (ss_3v0_125 and ff_3v6_m40), 0.5 ns typical |
 | strobe after the stop edge | 31 to 37 ns, on the fourth clock in HOLD |
-| RESET | 10 clocks (50 ns) |
+| RESET | 10 clocks (50 ns), 30 clocks (150 ns) after an over-range abort or a timeout |
 | CONVERSION timeout | 12 clocks |
 | Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
 | Dead time, stop edge to ready with reset_tac one clock after strobe | 105 ns (model bench at tt_3v3_27 on 2026-12-21), plus the ADC's hold time |

@@ -94,6 +94,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **A stop soon after start aborted at up to 0.8 ns at ss_3v0_125.** The first hold-once-set fix gave the stop flip-flop a D of qstart or qstop, a NAND of the complements, so the stop latch saw the start latch two gate delays later. The shortest interval that converts grew from 0.4 to 0.6 ns at tt_3v3_27, and at ss_3v0_125 no interval up to 0.8 ns converted. The OR was redundant, because qstart itself holds once set and only clr, which clears both latches, releases it. The stop flip-flop takes qstart directly again, and the shortest intervals are back at 0.3 to 0.6 ns.
 
+**A conversion after an over-range abort read up to 1.5 mV low.** An unstopped start drives intp to 2.6 V at tt_3v3_27 (2.84 V at ff_3v6_m40), past the integrator's linear range, and the falling output pin to within 10 mV of ground. The OTAs' weak cascode bias lines (vbpc, vbnc) and the replicas' cascode line (pcasb) are pulled by 5 to 13 mV, and they return with a time constant of about 60 ns, so 57 ns after the RESET began the virtual ground of the intp OTA still sat 3.4 mV high. A 1 ns conversion started on ready after a 50 ns RESET read 0.81 mV low at tt_3v3_27 (abort bench on the extracted core, 2026-12-21). The state machine now holds clr for 30 clocks (150 ns) after an abort, which brings the error to 0.17 mV at tt_3v3_27, 0.18 mV at ff_3v6_m40 and 0.17 mV at ss_3v0_125 (same bench and date). 100 ns left 0.29 mV at ff_3v6_m40, and 200 ns 0.13 mV. Only empty frames pay the longer dead time.
+
 ## Attempts on the reset overshoot
 
 Attempts 1 to 3 were run on the buffer alone with a full-scale step back to vref after a 300 ns hold, and attempts 4 and 5 on the whole chain with the reset bench, all on 2026-12-20. Before attempt 5 the whole chain gave 2.42 mV at ff_3v6_125, and 2.77 mV once the common-mode units were balanced.
