@@ -400,3 +400,39 @@ def replayed_source(name, node, time, value, edge, place, window):
     for index in range(0, len(points), 6):
         lines.append("+ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points[index:index + 6]))
     return "\n".join(lines) + ")"
+
+
+# ngspice's only sign that an operating point came from its transient fallback
+FALLBACK_NOTE = "Transient op started"
+
+
+def read_log(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path, errors="replace") as log:
+        return log.read()
+
+
+def check_operating_points(text, source):
+    """Fail if any operating point of a run came from ngspice's transient fallback.
+
+    When gmin and source stepping fail, ngspice takes the end of a short transient as the operating
+    point and still reports success, with latches left wherever that transient put them.
+    """
+    if FALLBACK_NOTE in text:
+        raise MeasurementError(f"{source}: an operating point fell back to a transient")
+
+
+def powerdown_figures(text):
+    """Larger vdda current of the two boost latch states without vddd, each from a converged operating
+    point, with the latch found in the state it was started in."""
+    check_operating_points(text, "pd_novddd")
+    names = ["supply_v", "idd_set_ua", "idd_clear_ua", "latch_set_v", "latch_clear_v"]
+    found = printed_figures(text, names, "pd_novddd")
+    half = 0.5 * found["supply_v"]
+    if found["latch_set_v"] < half:
+        raise MeasurementError("the boost shifter's latch did not stay set")
+    if found["latch_clear_v"] > half:
+        raise MeasurementError("the boost shifter's latch did not stay cleared")
+    return {"idd_ua": max(found["idd_set_ua"], found["idd_clear_ua"])}

@@ -89,14 +89,14 @@ xuclr clr clr_s clrb_s vdda vddd vssa tac_ctrl_up
 xupd pd_lv pd_s pdb_s vdda vddd vssa tac_ctrl_up
 xubst boost_lv boost_s boostb_s vdda vddd vssa tac_ctrl_up
 
-* force clear and power-down without vddd
+* force clear and power-down, and hold boost off, without vddd
 xnclr clrb_s nologb clr_h vdda vssa tac_ctrl_nand2
 xnpd pdb_s nologb pd_h vdda vssa tac_ctrl_nand2
 xinolog nolog nologb vdda vssa tac_ctrl_inv
 xiclr clr_h clrb_h vdda vssa tac_ctrl_inv
 xipd1 pd_h pdb vdda vssa tac_ctrl_inv wn=2u wp=4u
 xipd2 pdb pd vdda vssa tac_ctrl_inv wn=2u wp=4u
-xibst1 boost_s boostb vdda vssa tac_ctrl_inv wn=2u wp=4u
+xnbst boost_s nologb boostb vdda vssa tac_ctrl_nand2 wn=4u wp=4u ; series nMOS at twice the width, the drive of the inverter it replaced
 xibst2 boostb boost vdda vssa tac_ctrl_inv wn=2u wp=4u
 
 * start and stop latches

@@ -21,6 +21,11 @@ def write_wrdata(path, time, columns):
     np.savetxt(path, np.column_stack(table))
 
 
+def read_case(name):
+    with open(os.path.join(CASES, name)) as case:
+        return case.read()
+
+
 class Crossings(unittest.TestCase):
     def test_rise_and_fall_of_a_ramp(self):
         time = np.linspace(0, 4, 401)
@@ -495,6 +500,42 @@ class PrintedFigures(unittest.TestCase):
     def test_missing_figure_fails(self):
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.printed_figures("trip_v = 1\n", ["trip_v", "trip_at_s"], "run.log")
+
+
+def powerdown_log(set_ua, clear_ua, set_v=3.6, clear_v=0.0, supply=3.6):
+    return (f"supply_v = {supply}\nidd_set_ua = {set_ua}\nlatch_set_v = {set_v}\n"
+            f"idd_clear_ua = {clear_ua}\nlatch_clear_v = {clear_v}\n")
+
+
+class PowerDownWithoutLogic(unittest.TestCase):
+    def test_known_run_with_the_boost_fault(self):
+        figures = tacmeas.powerdown_figures(read_case("pd_novddd_boost_fault.log"))
+        self.assertAlmostEqual(figures["idd_ua"], 1329.61, places=2)
+
+    def test_larger_state_in_either_order(self):
+        self.assertEqual(tacmeas.powerdown_figures(powerdown_log(0.21, 0.4))["idd_ua"], 0.4)
+        self.assertEqual(tacmeas.powerdown_figures(powerdown_log(0.4, 0.21))["idd_ua"], 0.4)
+
+    def test_latch_that_fell_back_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_figures(powerdown_log(0.2, 0.2, set_v=0.1))
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_figures(powerdown_log(0.2, 0.2, clear_v=3.5))
+
+    def test_fallback_operating_point_fails(self):
+        text = "Note: Transient op started\n" + powerdown_log(0.2, 0.2)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_figures(text)
+
+    def test_missing_current_fails(self):
+        text = powerdown_log(0.2, 0.2).replace("idd_clear_ua = 0.2\n", "")
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_figures(text)
+
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.read_log(folder)
 
 
 if __name__ == "__main__":
