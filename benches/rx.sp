@@ -1,37 +1,95 @@
 ginger-ramp receiver collector-emitter voltages
 .include cells/tac_top.sp
-.include benches/ramp.inc
-.include benches/harness.inc
 
-* power-down until 600 ns, then on with the latches held clear
-vpd pd_lv 0 pwl(0 0 20n {vddd} 600n {vddd} 600.1n 0)
-vboost boost_lv 0 pwl(0 0 600n 0 600.1n {vddd} 1000n {vddd} 1000.1n 0)
-vclr clr 0 pwl(0 0 20n {vddd})
+* supplies and reference
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vrefsup refsup 0 {vdd}
+iiref refsup iref 20u
+
+* state machine outputs: clr asserted, no arm or boost, pd set for each state
+* clr dominates both capture latches, so each operating point has one solution.
+vpd pd_lv 0 0
+vboost boost_lv 0 0
+vclr clr 0 {vddd}
 varm arm 0 0
 
-* inputs high from 0 to 300 ns and from 600 to 1500 ns, low otherwise
-xs0 startp0 startn0 startp1 startn1 bench_edge at=0 width=300n
-xs1 startp1 startn1 startp startn bench_edge at=600n width=900n
-xp0 stopp0 stopn0 stopp1 stopn1 bench_edge at=0 width=300n
-xp1 stopp1 stopn1 stopp stopn bench_edge at=600n width=900n
+* inputs through 50 ohm, at 1.1 and 1.3 V, set for each state
+vstartp startp 0 1.1
+vstartn startn 0 1.3
+vstopp stopp 0 1.1
+vstopn stopn 0 1.3
+rstartp startp start_p 50
+rstartn startn start_n 50
+rstopp stopp stop_p 50
+rstopn stopn stop_n 50
+
+* receivers, capture and mirror, joined as in tac_top
+* The integrator, comparator and buffer play no part in the receivers' bias. The mirror's other
+* outputs end on sources at their working levels, and ovr stays low.
+xrxstart vdda 0 start_p start_n ib_rxa pd pdb start tac_rx
+xrxstop vdda 0 stop_p stop_n ib_rxb pd pdb stop tac_rx
+xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
++ started stopped ovr_lv tac_ctrl
+xmirror vdda 0 iref pd pdb boost boostb vg vg vg vg ibias ibias ibias ib_rxa ib_rxb vref vth
++ tac_mirror
+vvg vg 0 {vdd/2}
+vibias ibias 0 {vdd-0.9}
+vovr ovr 0 0
+
+* a weak shunt on every node lets the cold receivers' operating point converge
+.option rshunt=1e10
+.csparam logic_v={vddd}
 
 .control
-tran 1n 2000n uic
-
-* read every npn13G2 at the end of each static state
-let vce1 = v(xtac.xrxstart.c1) - v(xtac.xrxstart.e)
-let vce2 = v(xtac.xrxstart.c2) - v(xtac.xrxstart.e)
-let vce3 = v(xtac.xrxstop.c1) - v(xtac.xrxstop.e)
-let vce4 = v(xtac.xrxstop.c2) - v(xtac.xrxstop.e)
-let vce_max_v = 0
-foreach device vce1 vce2 vce3 vce4
-  foreach at 290n 590n 1490n 1990n
-    meas tran point find $device at=$at
-    if point > vce_max_v
-      let vce_max_v = point
+echo "logic_supply_v = $&logic_v"
+foreach power down idle
+  strcmp idle $power idle
+  if $idle = 0
+    alter vpd dc = 0
+  else
+    alter vpd dc = $&logic_v
+  end
+  foreach input high low
+    strcmp high $input high
+    if $high = 0
+      let positive = 1.3
+    else
+      let positive = 1.1
     end
+    let negative = 2.4 - positive
+    alter vstartp dc = $&positive
+    alter vstartn dc = $&negative
+    alter vstopp dc = $&positive
+    alter vstopn dc = $&negative
+    op
+
+    * every npn13G2: the pair and the bias stack's diode of each receiver
+    let vce = v(xrxstart.c1) - v(xrxstart.e)
+    foreach device xrxstart xrxstop
+      foreach collector c1 c2
+        let each = v({$device}.{$collector}) - v({$device}.e)
+        if each > vce
+          let vce = each
+        end
+      end
+      let each = v({$device}.vcm) - v({$device}.vcq)
+      if each > vce
+        let vce = each
+      end
+    end
+    echo "vce_{$power}_{$input}_v = $&vce"
+
+    * capture flags, which must stay low
+    let flags = v(started)
+    if v(stopped) > flags
+      let flags = v(stopped)
+    end
+    if v(ovr_lv) > flags
+      let flags = v(ovr_lv)
+    end
+    echo "flags_{$power}_{$input}_v = $&flags"
   end
 end
-echo "vce_max_v = $&vce_max_v"
 .endc
 .end

@@ -424,6 +424,23 @@ def check_operating_points(text, source):
         raise MeasurementError(f"{source}: an operating point fell back to a transient")
 
 
+RECEIVER_STATES = ["down_high", "down_low", "idle_high", "idle_low"]
+
+
+def receiver_figures(text):
+    """Largest npn13G2 Vce over the receiver bench's four static states, each solved as a converged
+    operating point with every capture flag low."""
+    check_operating_points(text, "rx")
+    names = ["logic_supply_v"]
+    names += [f"vce_{state}_v" for state in RECEIVER_STATES]
+    names += [f"flags_{state}_v" for state in RECEIVER_STATES]
+    found = printed_figures(text, names, "rx")
+    for state in RECEIVER_STATES:
+        if found[f"flags_{state}_v"] > 0.5 * found["logic_supply_v"]:
+            raise MeasurementError(f"a capture flag is high in state {state}")
+    return {"vce_max_v": max(found[f"vce_{state}_v"] for state in RECEIVER_STATES)}
+
+
 def powerdown_figures(text):
     """Larger vdda current of the two boost latch states without vddd, each from a converged operating
     point, with the latch found in the state it was started in."""

@@ -502,6 +502,49 @@ class PrintedFigures(unittest.TestCase):
             tacmeas.printed_figures("trip_v = 1\n", ["trip_v", "trip_at_s"], "run.log")
 
 
+def receiver_log(vce, flags=None, supply=1.2):
+    lines = [f"logic_supply_v = {supply}"]
+    for state, value in zip(tacmeas.RECEIVER_STATES, vce):
+        lines.append(f"vce_{state}_v = {value}")
+        lines.append(f"flags_{state}_v = {0.0 if flags is None else flags}")
+    return "\n".join(lines) + "\n"
+
+
+class Receiver(unittest.TestCase):
+    def test_known_run(self):
+        figures = tacmeas.receiver_figures(read_case("rx_tt.log"))
+        self.assertAlmostEqual(figures["vce_max_v"], 0.882535, places=6)
+
+    def test_largest_state_in_either_order(self):
+        values = [0.4, 1.2, -0.06, 0.9]
+        forward = tacmeas.receiver_figures(receiver_log(values))["vce_max_v"]
+        backward = tacmeas.receiver_figures(receiver_log(values[::-1]))["vce_max_v"]
+        self.assertEqual((forward, backward), (1.2, 1.2))
+
+    def test_negative_vce_is_not_taken_by_its_size(self):
+        figures = tacmeas.receiver_figures(receiver_log([-0.9, 0.004, -0.06, 0.3]))
+        self.assertEqual(figures["vce_max_v"], 0.3)
+
+    def test_fallback_operating_point_fails(self):
+        self.assertTrue(os.path.exists(os.path.join(CASES, "rx_fallback.log")))
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.receiver_figures(read_case("rx_fallback.log"))
+
+    def test_missing_state_fails(self):
+        text = receiver_log([0.4, 1.2, 0.3, 0.9]).replace("vce_idle_low_v", "vce_idle_lo_v")
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.receiver_figures(text)
+
+    def test_empty_value_fails(self):
+        text = receiver_log([0.4, 1.2, 0.3, 0.9]).replace("vce_down_low_v = 1.2", "vce_down_low_v = ")
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.receiver_figures(text)
+
+    def test_set_flag_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.receiver_figures(receiver_log([0.4, 1.2, 0.3, 0.9], flags=1.1))
+
+
 def powerdown_log(set_ua, clear_ua, set_v=3.6, clear_v=0.0, supply=3.6):
     return (f"supply_v = {supply}\nidd_set_ua = {set_ua}\nlatch_set_v = {set_v}\n"
             f"idd_clear_ua = {clear_ua}\nlatch_clear_v = {clear_v}\n")
