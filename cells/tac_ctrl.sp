@@ -96,7 +96,7 @@ xinolog nolog nologb vdda vssa tac_ctrl_inv
 xiclr clr_h clrb_h vdda vssa tac_ctrl_inv
 xipd1 pd_h pdb vdda vssa tac_ctrl_inv wn=2u wp=4u
 xipd2 pdb pd vdda vssa tac_ctrl_inv wn=2u wp=4u
-xnbst boost_s nologb boostb vdda vssa tac_ctrl_nand2 wn=4u wp=4u ; series nMOS at twice the width, the drive of the inverter it replaced
+xnbst boost_s nologb boostb vdda vssa tac_ctrl_nand2 wn=4u wp=4u ; series nMOS twice as wide, the drive of a 2u/4u inverter
 xibst2 boostb boost vdda vssa tac_ctrl_inv wn=2u wp=4u
 
 * start and stop latches
