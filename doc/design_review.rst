@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, and findings 14 to 22 from a reading of the first whole circuit.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, findings 14 to 22 from a reading of the first whole circuit, and finding 23 from a reading of the model, logic and flow landing.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - An npn cascode cannot hold every Vce at 1.5 V at 3.6 V, and its base falls to 0 V in power-down.
      - Blocks receiver_vce
      - sg13_hv nMOS cascodes with their gate at Vgs + Vbe + 0.5 V hold the collectors near Vbe + 0.5 V.
-     - rx (vce_max_v), at most 1.01 V over the corners, and a planted fault with the cascode gates on vdda that the row catches, in the clean-clone .ci/run of cc22793.
+     - rx (vce_max_v), at most 1.01 V over the corners, and a planted fault with the cascode gates on vdda that the row catches, in the clean-clone .ci/run of cc22793. The bench now solves the four static states as operating points, and gives at most 1.006 V (ss_3v0_m40), within 0.6 mV of the transient bench at every corner, in signoff sim runs of 22de9eb on 2026-12-21. The fault reads over 1.5 V at tt_3v3_27 and both ff corners and 1.42 to 1.48 V at the ss corners, with either bench.
    * - 9
      - The 3.3 V latches were cleared only in RESET, so after power-up or en falling a powered-down result was strobed, and ovr could set the stop latch with no start.
      - Blocks tb strobes, overrange and wake
@@ -122,3 +122,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Misleads the reader
      - Every state now names its run.
      - This table.
+   * - 23
+     - With vdda up and vddd at 0 V, each level shifter's latch comes up either way. The missing-supply detector forced pd and clr but not boost, so with the boost latch set the start-up injector on iref fought the power-down clamp, and the macro drew 1.33 mA from vdda at ff_3v6_125 with pd asserted.
+     - Power-down row broken in a legal supply sequence
+     - The detector holds boost off as it forces pd and clr: the inverter after the boost shifter is a NAND with the detector's output, sized for the same drive. arm needs no gate, because its only load is the start flip-flop's data input and clr holds both capture latches cleared. The datasheet states the supply sequencing.
+     - Row powerdown_novddd of the project (pd_novddd, vddd at 0 V, the boost latch set and cleared, at most 5 uA at ff_3v6_125): 1,329.6 uA with the latch set on the circuits of e5962d8, and 0.210 uA on those of feb7260, in signoff sim runs of 2026-12-21. The pd bench stays at 0.39 uA (ff_3v6_125) and the wake bench at 0.0003% (tt_3v3_27, 0.0009% before), in runs of the same day. Met. The current that the level shifters draw for tens of microseconds after vdda rises without vddd is still open (Design failures, tac_ctrl).

@@ -14,7 +14,7 @@ ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
+Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification. The receiver row and the row of power-down without vddd come from `signoff sim` runs of commit 22de9eb on 2026-12-21, because their benches are newer than that run (see Run time).
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,8 @@ Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 202
 | Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
-| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | extracted core | met |
+| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.21 uA (ff_3v6_125) | extracted core | met |
+| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
 | Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | extracted core | met |
 | Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
 | Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
@@ -78,6 +79,8 @@ The table gives the time of each run in that `.ci/run`, from its run folder's fi
 
 Of the model bench's 134 s, the whole-chain run of three intervals takes 55 s, the shortest-interval search 23 s, the capture run 18 s, the stage run 14 s and the other block runs 15 s in all, and Icarus runs the model in a few seconds.
 
+Since that run, the receiver bench solves its four static states (each input state, powered down and powered with the latches cleared) as operating points of tac_rx, tac_ctrl and tac_mirror, in place of 2 us of transient on the whole macro. One run at tt_3v3_27 takes 7.6 CPU-seconds of ngspice in place of 65, measured one after the other on one machine on 2026-12-21, and vce_max_v agrees with the transient bench within 0.6 mV at each corner (0.883, 1.006, 0.791, 0.917 and 0.683 V at tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125). The planted receiver fault reads 1.79, 2.14 and 2.06 V at tt_3v3_27, ff_3v6_m40 and ff_3v6_125, and 1.48 and 1.42 V at ss_3v0_m40 and ss_3v0_125, the same to 0.1 mV as with the transient bench, so the row catches it at three of the five corners as before. The bench pd_novddd adds one run of 24 CPU-seconds at ff_3v6_125, against 22 for pd.
+
 ## Ports
 
 | Port | Direction | Domain | Description |
@@ -118,7 +121,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make setup` | Installs the system and Python packages that the build and benches use |
 | `make cosim` | Builds the state machine into a Verilator library for d_cosim |
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
-| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `fullscale`, `pd`, `rx`) at `CORNER` |
+| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `fullscale`, `pd`, `pd_novddd`, `rx`) at `CORNER` |
 | `make test` | Unit tests and sign-off of every configuration |
 | `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model) and the reset test in Icarus, and fails on any failing check or unknown output |
 | `make core` | Draws the conversion stage with Magic into `build/core/tac_integrator.gds` |

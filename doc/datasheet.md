@@ -15,7 +15,7 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 | Port | Direction | Domain | Description |
 |---|---|---|---|
 | vdda, vssa | supply | 3.0 to 3.6 V | Analog supply and ground |
-| vddd, vssd | supply | 1.08 to 1.32 V | Logic supply and ground. Without vddd the level shifters hold the macro cleared and powered down |
+| vddd, vssd | supply | 1.08 to 1.32 V | Logic supply and ground. Without vddd the macro holds itself cleared and powered down (see Supply sequencing) |
 | start_p, start_n, stop_p, stop_n | input | differential | Edges through 50 ohm, 100 ps 10-90%, common mode 1.2 V, 200 mV on each pin |
 | iref | input | analog | 20 uA sunk by the macro, clamped to vssa in power-down |
 | vcm | input | analog | The ADC's common mode, 0.6 V |
@@ -40,9 +40,17 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 
 The logic testbench checks each of these clocks in every sequence it drives (see Logic below).
 
+## Supply sequencing
+
+Bring up vddd no later than vdda, and hold rst_n low until both supplies are within their ranges. The state machine then starts in OFF with pd and clr asserted, and you enable the macro with en as described above.
+
+If vdda is up while vddd is absent, the level shifters from the state machine have no input, and each of their latches can come up in either state. A detector in tac_ctrl sees that vddd is missing and asserts pd and clr and holds boost off, whatever the latches hold, so the macro stays powered down with both capture latches cleared. Once its nodes have settled, the macro draws 0.21 uA from vdda at ff_3v6_125 with the boost latch set or cleared (row powerdown_novddd, at most 5 uA, in a signoff sim run of 22de9eb on 2026-12-21). With vddd absent the shifters' latches also settle through leakage alone, so right after vdda rises they sit between the rails and tac_ctrl draws current. After a 20 ns ramp at ff_3v6_125 it drew 0.23 mA at first and 0.43 mA 20 us later (a transient on the circuits of feb7260, 2026-12-21), and because leakage falls steeply with temperature, the cold corners take longer still. If your system can raise vdda before vddd, you must budget for that current.
+
+If vddd fails while the macro is enabled, the macro powers down and the conversion in progress is lost. When vddd returns, reset the state machine with rst_n and enable the macro again, which repeats the wake-up.
+
 ## Performance
 
-Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other five blocks, which is what the Netlist column calls "extracted core". The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
+Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other five blocks, which is what the Netlist column calls "extracted core". The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project). The receiver row and the row of power-down without vddd come from `signoff sim` runs of commit 22de9eb on 2026-12-21, because their benches are newer than that run. The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone.
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -62,7 +70,8 @@ Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 202
 | Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
-| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | extracted core | met |
+| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.21 uA (ff_3v6_125) | extracted core | met |
+| Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
 | Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | extracted core | met |
 | Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
 | Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
@@ -165,7 +174,7 @@ tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (
 | Cell | Circuit |
 |---|---|
 | tac_rx | npn13G2 pair on a 400 uA nMOS tail, collectors cascoded by sg13_hv nMOS whose gate sits at Vgs + Vbe + 0.5 V, folded by pMOS diodes into a push-pull CMOS output |
-| tac_ctrl | Rising-edge flip-flops with dominant clear for start and stop (the start flip-flop holds once set, the stop flip-flop takes its data from the start flip-flop), over-range gating after start, matched switch drivers, 1.2 to 3.3 V level shifters and back, and a leakage detector that asserts pd and clr while vddd is absent |
+| tac_ctrl | Rising-edge flip-flops with dominant clear for start and stop (the start flip-flop holds once set, the stop flip-flop takes its data from the start flip-flop), over-range gating after start, matched switch drivers, 1.2 to 3.3 V level shifters and back, and a leakage detector that asserts pd and clr and holds boost off while vddd is absent |
 | tac_mirror | Cascoded 12:1 mirror from the 20 uA reference for i_p and i_n, switched replicas, five 20 uA bias sinks, filtered gate lines (24 pF in all) with boost precharge, and one gated rppd divider for vref = vdda/2 and vth = 0.75 vdda |
 | tac_integrator | Two identical nMOS-input folded-cascode OTAs, each with 8 pF of cap_cmim (six 29.8 um units) and an nMOS reset switch with half-size dummies, and the steering of all four currents between the virtual grounds, the outputs and the dumps. Drawn, see below |
 | tac_orcomp | nMOS-input comparator with cross-coupled loads for 13 mV of hysteresis, intp against vth |

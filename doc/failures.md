@@ -10,6 +10,10 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **A second start destroyed a held result.** The start flip-flop loaded arm, which falls as soon as the state machine leaves IDLE. A start edge in HOLD then cleared the start latch, the reset switches closed, and strobe still rose on a result near zero. In CONVERSION the same edge raised a false over-range. Each capture flip-flop now holds once set: the start flip-flop loads arm or qstart and the stop flip-flop loads qstart or qstop, each through a NAND of the complements. A dummy NAND input on qbstop keeps the start and stop paths' loads equal. The tb bench now sends a second start in the hold of its 15 ns conversion.
 
+**Boost stayed on without vddd.** With vdda up and vddd at 0 V, each level shifter's latch keeps whichever state it reaches. The missing-supply detector forced pd and clr, but boost came straight from its shifter, so with that latch set the start-up injector on iref fought the power-down clamp. The pd_novddd bench read 1,329.6 uA from vdda at ff_3v6_125. The inverter after the boost shifter is now a NAND with nologb, sized for the same drive, and the bench reads 0.210 uA with the latch set and 0.209 uA with it cleared. arm needs no such gate, because its only load is the start flip-flop's data input and clr holds both capture latches cleared.
+
+**The level shifters draw current for tens of microseconds after vdda rises without vddd.** With vddd at 0 V both pull-downs of each 1.2 to 3.3 V shifter are off, so after a 20 ns vdda ramp from 0 V each latch came up with both nodes high, and its output side decays only through leakage. Its output inverter conducts meanwhile. At ff_3v6_125 tac_ctrl drew 0.23 mA after the ramp and 0.43 mA after 20 us, when the output sides were still near 2.0 V, with pd asserted and boost held off throughout (a transient of the receivers, tac_ctrl and the mirror on the circuits of feb7260, 2026-12-21). Leakage falls steeply with temperature, so the cold corners settle more slowly. Bringing up vddd no later than vdda avoids it. Still open.
+
 ## tac_rx
 
 **The CML-to-CMOS stage never switched.** Its nMOS pair took the collector levels near vdda, so its tail sat at 2.2 V and the output could not fall below the inverter threshold. The collector currents are now folded by pMOS diodes into a push-pull output, which swings rail to rail.
@@ -91,6 +95,12 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 **The IDLE operating point failed at sf_3v3_27 with iref at nan.** A 1 TOhm shunt on every node was too weak there. The shunt is now 10 GOhm, which moved the reset and inl figures at the locked corners by under 0.02 ns and 0.01 mV/ns.
 
 **A stop soon after start aborted at up to 0.8 ns at ss_3v0_125.** The first hold-once-set fix gave the stop flip-flop a D of qstart or qstop, a NAND of the complements, so the stop latch saw the start latch two gate delays later. The shortest interval that converts grew from 0.4 to 0.6 ns at tt_3v3_27, and at ss_3v0_125 no interval up to 0.8 ns converted. The OR was redundant, because qstart itself holds once set and only clr, which clears both latches, releases it. The stop flip-flop takes qstart directly again, and the shortest intervals are back at 0.3 to 0.6 ns.
+
+**The first operating-point receiver deck read one state four times.** Its control section chose each state's inputs and pd with `if $name eq 'high'`, which ngspice does not evaluate as a string comparison, so every state took the same branch. The deck now compares the names with strcmp.
+
+**A 10 GOhm node shunt pulled the missing-supply detector's node down.** With the shunt of the IDLE decks, the detector's node of the pd_novddd bench settled at 3.04 V in place of 3.60 V at ff_3v6_125, and the macro read 3.26 uA in place of 0.21 uA, because the leakage that holds the node up is about 0.3 nA, which the shunt matches at 3.04 V. The bench has no shunt and holds the node at vdda while the operating point is solved.
+
+**The powered-down macro's operating point needs source stepping without vddd.** With nothing but leakage on the detector's node, gmin stepping failed and source stepping took 47 CPU-seconds for one macro at ff_3v6_125. Held at vdda while the point is solved, the node lets gmin stepping converge in about 14 s, and the pd_novddd figure moves by 5 nA.
 
 ## Attempts on the reset overshoot
 
