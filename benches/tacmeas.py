@@ -467,3 +467,56 @@ def abort_recovery_figures(data, vddd, sample_after):
     return {"error_mv": abs(error), "error_signed_mv": error, "trip_ns": (trips[0] - start[1]) * 1e9,
             "reset_ns": (clear_fall[0] - clear_rise[0]) * 1e9, "dead_ns": (start[2] - clear_fall[0]) * 1e9,
             "reference_v": reference}
+
+
+# ngspice's only sign that an operating point came from its transient fallback
+FALLBACK_NOTE = "Transient op started"
+
+
+def read_log(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path, errors="replace") as log:
+        return log.read()
+
+
+def check_operating_points(text, source):
+    """Fail if any operating point of a run came from ngspice's transient fallback.
+
+    When gmin and source stepping fail, ngspice takes the end of a short transient as the operating
+    point and still reports success, with latches left wherever that transient put them.
+    """
+    if FALLBACK_NOTE in text:
+        raise MeasurementError(f"{source}: an operating point fell back to a transient")
+
+
+RECEIVER_STATES = ["down_high", "down_low", "idle_high", "idle_low"]
+
+
+def receiver_figures(text):
+    """Largest npn13G2 Vce over the receiver bench's four static states, each solved as a converged
+    operating point with every capture flag low."""
+    check_operating_points(text, "rx")
+    names = ["logic_supply_v"]
+    names += [f"vce_{state}_v" for state in RECEIVER_STATES]
+    names += [f"flags_{state}_v" for state in RECEIVER_STATES]
+    found = printed_figures(text, names, "rx")
+    for state in RECEIVER_STATES:
+        if found[f"flags_{state}_v"] > 0.5 * found["logic_supply_v"]:
+            raise MeasurementError(f"a capture flag is high in state {state}")
+    return {"vce_max_v": max(found[f"vce_{state}_v"] for state in RECEIVER_STATES)}
+
+
+def powerdown_figures(text):
+    """Larger vdda current of the two boost latch states without vddd, each from a converged operating
+    point, with the latch found in the state it was started in."""
+    check_operating_points(text, "pd_novddd")
+    names = ["supply_v", "idd_set_ua", "idd_clear_ua", "latch_set_v", "latch_clear_v"]
+    found = printed_figures(text, names, "pd_novddd")
+    half = 0.5 * found["supply_v"]
+    if found["latch_set_v"] < half:
+        raise MeasurementError("the boost shifter's latch did not stay set")
+    if found["latch_clear_v"] > half:
+        raise MeasurementError("the boost shifter's latch did not stay cleared")
+    return {"idd_ua": max(found["idd_set_ua"], found["idd_clear_ua"])}
