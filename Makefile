@@ -9,7 +9,7 @@ CORE_NETLIST := build/extracted/tac_integrator_merged.spice
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all setup cosim tb inl reset fullscale stab wake noise pd pd_novddd rx test signoff shortest armsetup crossed plots
+.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx test signoff shortest armsetup crossed plots
 .PHONY: core core-plot extract model logic pnr clean
 
 all: cosim
@@ -31,7 +31,7 @@ $(COSIM): logic/tac_fsm.sv logic/tac_fsm_cosim.v
 tb: $(COSIM) $(CORE_NETLIST)
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
-inl reset fullscale stab wake noise pd pd_novddd rx: $(CORE_NETLIST)
+inl reset abort fullscale stab wake noise pd pd_novddd rx: $(CORE_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # unit tests of the measurements, then sign-off
