@@ -625,50 +625,48 @@ module tb_tac;
         end_case();
     endtask
 
-    task automatic case_start_before_arm();
-        int step, bad;
-        begin_case("start_before_arm");
+    // Convert 10 ns, release it and wait in IDLE until clr falls, before arm rises
+    task automatic enter_idle_unarmed();
         expect_armed();
         convert(10.0);
         expect_conversion(10.0);
-
-        // start in the clock between clr falling and arm rising
         pulse_reset_tac();
         `WAIT_FOR(clr === 1'b0, RESET_CLOCKS + 2)
         check(clr === 1'b0 && arm === 1'b0, "IDLE entered, not yet armed");
         mark();
-        pulse_start();
+    endtask
+
+    // Check for ten clocks that the start just sent left the block armed in IDLE
+    task automatic expect_start_ignored(input string what);
+        int step, bad;
         bad = 0;
         for (step = 0; step < 10; step++) begin
             @(negedge clk);
             if (mismatch(1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0) != "" || started !== 1'b0) bad++;
         end
-        check(bad == 0, $sformatf("start before arm ignored, %0d clocks wrong", bad));
+        check(bad == 0, $sformatf("%s ignored, %0d clocks wrong", what, bad));
+    endtask
+
+    task automatic case_start_before_arm();
+        begin_case("start_before_arm");
+        enter_idle_unarmed();
+
+        // start in the clock between clr falling and arm rising
+        pulse_start();
+        expect_start_ignored("start before arm");
         end_case();
     endtask
 
     task automatic case_start_inside_arm_setup();
-        int step, bad;
         begin_case("start_inside_arm_setup");
-        expect_armed();
-        convert(10.0);
-        expect_conversion(10.0);
+        enter_idle_unarmed();
 
         // start just after arm rises, before the start latch takes a start
-        pulse_reset_tac();
-        `WAIT_FOR(clr === 1'b0, RESET_CLOCKS + 2)
-        check(clr === 1'b0 && arm === 1'b0, "IDLE entered, not yet armed");
-        mark();
         @(posedge clk);
         #(0.5 * model.arm_setup_ns);
         check(arm === 1'b1 && ready === 1'b0, "armed, not yet ready");
         pulse_start();
-        bad = 0;
-        for (step = 0; step < 10; step++) begin
-            @(negedge clk);
-            if (mismatch(1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0) != "" || started !== 1'b0) bad++;
-        end
-        check(bad == 0, $sformatf("start %.2f ns after arm ignored, %0d clocks wrong", 0.5 * model.arm_setup_ns, bad));
+        expect_start_ignored($sformatf("start %.2f ns after arm", 0.5 * model.arm_setup_ns));
         end_case();
     endtask
 
