@@ -167,7 +167,7 @@ A slip in the rising buffer half's Miller capacitor, drawn ten times its area, i
 
 ## Logic
 
-tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks in the `.ci/run` of bd0cb19, and 12 with the present testbench, which also checks ready (the testbench run on a patched copy on 2026-12-21).
+tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. After each abort it checks that clr is held for 30 clocks, and after each normal conversion for 10. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks in the `.ci/run` of bd0cb19, and 12 with the present testbench, which also checks ready (the testbench run on a patched copy on 2026-12-21).
 
 `make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 27 flip-flops on a 109.89 um square die, with 1.060 ns of setup slack at the slow corner, 0.122 ns of hold slack at the fast corner and no routing violation (`make pnr` on 2026-12-21, with ready as a register of its own). Before that change it held 26 flip-flops on a 106.56 um square die (the pnr bench in the clean-clone `.ci/run` of 7a0fd71).
 
