@@ -91,7 +91,7 @@ core:
 extract: $(CORE_NETLIST)
 
 $(CORE_NETLIST): $(CORE_GDS) scripts/merge_fingers.py
-	signoff extract signoff/tac_core.toml tac_integrator
+	signoff extract -D merged= signoff/tac_core.toml tac_integrator
 	$(PYTHON) scripts/merge_fingers.py build/extracted/tac_integrator.spice $(CORE_NETLIST)
 	@echo "make extract: build/extracted/tac_integrator.spice, merged in $(CORE_NETLIST)"
 
