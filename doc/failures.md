@@ -106,6 +106,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The powered-down macro's operating point needs source stepping without vddd.** With nothing but leakage on the detector's node, gmin stepping failed and source stepping took 47 CPU-seconds for one macro at ff_3v6_125. Held at vdda while the point is solved, the node lets gmin stepping converge in about 14 s, and the pd_novddd figure moves by 5 nA.
 
+**The power-down bench without vddd solves only at 125 C.** At tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 its operating point fails even with the detector's node held, because the detector's node and the shifters' inputs rest on sub-pA leakage there. It solves at ss_3v0_125 (0.035 uA) and ff_3v6_125 (0.21 uA), and its row sits at ff_3v6_125, where the specification sets power-down, so `make pd_novddd` runs there unless you name a corner. Still open.
+
 ## Attempts on the reset overshoot
 
 Attempts 1 to 3 were run on the buffer alone with a full-scale step back to vref after a 300 ns hold, and attempts 4 and 5 on the whole chain with the reset bench, all on 2026-12-20. Before attempt 5 the whole chain gave 2.42 mV at ff_3v6_125, and 2.77 mV once the common-mode units were balanced.
