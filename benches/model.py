@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 
 import numpy as np
@@ -43,8 +42,8 @@ def environment():
     return needed
 
 
-def simulate(name, paths):
-    """Write one block deck into the run folder, run ngspice on it, and return its log."""
+def start(name, paths):
+    """Write one block deck into the run folder and start ngspice on it."""
     folder = paths["SIGNOFF_DIR"]
     with open(os.path.join(DECKS, f"{name}.sp")) as source:
         deck = source.read()
@@ -56,19 +55,30 @@ def simulate(name, paths):
 
     print(f"model: simulating the {name} run", flush=True)
     log_path = os.path.join(folder, f"model_{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"model_{name}.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model: the {name} run took {after.ru_utime - before.ru_utime:.1f} CPU-s", flush=True)
+        process = subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+    return name, process, log_path
+
+
+def finish(run):
+    """Wait for a started run, and return its log once it has ended without an error."""
+    name, process, log_path = run
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"model: the {name} run took {usage.ru_utime:.1f} CPU-s", flush=True)
     with open(log_path) as log:
         text = log.read()
     errors = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        reason = errors[0] if errors else f"ngspice exited with {done.returncode}"
+    if process.returncode != 0 or errors:
+        reason = errors[0] if errors else f"ngspice exited with {process.returncode}"
         raise tacmeas.MeasurementError(f"the {name} run failed: {reason} (see {log_path})")
     return text
+
+
+def simulate(name, paths):
+    """Run one block deck in the run folder, and return its log."""
+    return finish(start(name, paths))
 
 
 def logged(text, names, run):
@@ -178,8 +188,8 @@ def hold_run(paths):
     return math.sqrt(tacmeas.band_variance(noise["time"], noise["density"] ** 2))
 
 
-def chain_run(paths):
-    """Held results of the whole transistor chain at three intervals."""
+def start_chain(paths):
+    """Start the whole transistor chain at three intervals."""
     folder = paths["SIGNOFF_DIR"]
     with open(os.path.join(ROOT, "cells", "tac_top.sp")) as source:
         top = re.search(r"(?ms)^\.subckt tac_top\b.*?^\.ends tac_top\b", source.read())
@@ -187,9 +197,13 @@ def chain_run(paths):
         raise tacmeas.MeasurementError("cells/tac_top.sp holds no tac_top")
     with open(os.path.join(folder, "tac_top.sp"), "w") as target:
         target.write(top.group(0) + "\n")
+    return start("chain", paths)
 
-    simulate("chain", paths)
-    data = tacmeas.read_wrdata(os.path.join(folder, "chain.dat"), CHAIN_NAMES)
+
+def chain_results(paths, run):
+    """Held results of the whole chain's three intervals."""
+    finish(run)
+    data = tacmeas.read_wrdata(os.path.join(paths["SIGNOFF_DIR"], "chain.dat"), CHAIN_NAMES)
     start, stop = tacmeas.edges(data, len(CHAIN_INTERVALS_NS))
     tacmeas.check_idle(data, start[0], float(max(data["clr"])))
     out = data["outp"] - data["outn"]
@@ -261,20 +275,27 @@ def main():
     if not (math.isfinite(vdd) and math.isfinite(vddd)):
         raise tacmeas.MeasurementError("SIGNOFF_VDD or SIGNOFF_VDDD is not set")
 
-    # block runs
-    bias, current_jitter_s = mirror_run(paths)
-    wake_error_pct, wake_tau_ns = wake_run(paths, bias["i_p_a"] + bias["i_n_a"])
-    capture = capture_run(paths)
-    ramps, stage_held_mv = stage_run(paths)
-    gain, reset_tau_ns = buffer_run(paths)
-    ramp, threshold, trip_delay = comparator_run(paths, ramps)
+    # The whole chain needs no block result, so it runs beside the block runs, and a failed block run
+    # stops it.
+    chain = start_chain(paths)
+    try:
+        bias, current_jitter_s = mirror_run(paths)
+        wake_error_pct, wake_tau_ns = wake_run(paths, bias["i_p_a"] + bias["i_n_a"])
+        capture = capture_run(paths)
+        ramps, stage_held_mv = stage_run(paths)
+        gain, reset_tau_ns = buffer_run(paths)
+        ramp, threshold, trip_delay = comparator_run(paths, ramps)
+        hold_v = hold_run(paths)
+    except BaseException:
+        chain[1].kill()
+        chain[1].wait()
+        raise
     pedestal = stage_held_mv - gain * (STAGE_STOP_AT_S - START_AT_S) * 1e9
-    hold_v = hold_run(paths)
     hold_jitter_s = hold_v / (gain * 1e6)
     jitter_ps = math.hypot(hold_jitter_s, current_jitter_s) * 1e12
 
     # whole chain and its bow
-    intervals, chain_held = chain_run(paths)
+    intervals, chain_held = chain_results(paths, chain)
     chain_gain, chain_pedestal, _ = tacmeas.fit_line(intervals, chain_held)
     bow = tacmeas.parabolic_bow(intervals, chain_held, FULL_SCALE_NS)
 
