@@ -15,7 +15,9 @@ xp1 stopp1 stopn1 stopp stopn bench_edge at=4069n
 
 .control
 save time v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn)
-tran 0.5n 4110n uic
+* Take steps of up to 2 ns, because from 1.2 to 4 us only the bias settles, and the edges and ramps
+* set their own steps. Steps of 0.5 ns moved the gain error by under 0.0008% and took 70% longer.
+tran 2n 4110n uic
 wrdata wake.dat v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn)
 .endc
 .end
