@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, findings 14 to 22 from a reading of the first whole circuit, and findings 23 to 26 from the review of the model, logic and flow and of the drawn core.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it by hand. Every finding below changed the plan, and each names the bench or row that now covers it. Each state names the run that gave its figure. Findings 11 to 13 came from a second reading of the plan, findings 14 to 22 from a reading of the first whole circuit, and findings 23 to 27 from the review of the model, logic and flow and of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -126,19 +126,24 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - With vdda up and vddd at 0 V, each level shifter's latch comes up either way. The missing-supply detector forced pd and clr but not boost, so with the boost latch set the start-up injector on iref fought the power-down clamp, and the macro drew 1.33 mA from vdda at ff_3v6_125 with pd asserted.
      - Power-down row broken in a legal supply sequence
      - The detector holds boost off as it forces pd and clr: the inverter after the boost shifter is a NAND with the detector's output, sized for the same drive. arm needs no gate, because its only load is the start flip-flop's data input and clr holds both capture latches cleared. The datasheet states the supply sequencing.
-     - Row powerdown_novddd of the project (pd_novddd, vddd at 0 V, the boost latch set and cleared, at most 5 uA at ff_3v6_125): 1,329.6 uA with the latch set on the circuits of e5962d8, and 0.210 uA on those of feb7260, in signoff sim runs of 2026-12-21. The pd bench stays at 0.39 uA (ff_3v6_125) and the wake bench at 0.0003% (tt_3v3_27, 0.0009% before), in runs of the same day. Met. The current that the level shifters draw for tens of microseconds after vdda rises without vddd is still open (Design failures, tac_ctrl).
+     - Row powerdown_novddd of the project (pd_novddd, vddd at 0 V, the boost latch set and cleared, at most 5 uA at ff_3v6_125): 1,329.6 uA with the latch set on the circuits of e5962d8, and 0.210 uA on those of feb7260, in signoff sim runs of 2026-12-21. The pd bench stays at 0.39 uA (ff_3v6_125) and the wake bench at 0.0003% (tt_3v3_27, 0.0009% before), in runs of the same day. The row reads 0.21 uA in the clean-clone .ci/run of 44d7303. Met. The current that the level shifters draw for tens of microseconds after vdda rises without vddd is still open (Design failures, tac_ctrl).
    * - 24
      - An unstopped start, the commonest event of a LiDAR frame, drives intp 0.25 to 0.45 V past the integrator's linear range and the falling output pin to within 10 mV of ground. After the 50 ns RESET, a 1 ns conversion started 7 ns after clr fell read 1.06 mV (tt_3v3_27), 0.67 mV (ss_3v0_125) and 1.46 mV (ff_3v6_m40) below the same interval after a long idle, in the review of e5962d8.
      - Result error up to 24 ps after every empty frame
      - The OTAs' cascode bias lines and the replicas' cascode line are pulled by the excursion and return with a time constant of about 60 ns. The state machine holds clr for 30 clocks (150 ns) after an abort or a timeout, in place of 10, and the datasheet gives the longer dead time. A normal RESET keeps 10 clocks.
-     - Project row abort_recovery (at most 0.6 mV, 0.05% FS, every corner): bench abort converts 1 ns after a long idle, then an unstopped start cleared as the state machine clears it, then 1 ns started as ready rises. With a 50 ns clr it read 0.81 mV at tt_3v3_27, with 100 ns 0.29 mV at ff_3v6_m40 (runs of 2026-12-21 on the extracted core). The logic testbench checks the 30-clock RESET after both kinds of abort and the 10-clock RESET of a normal conversion after them. tb converts 10 ns on ready after its abort.
+     - Project row abort_recovery (at most 0.6 mV, 0.05% FS, every corner): bench abort converts 1 ns after a long idle, then an unstopped start cleared as the state machine clears it, then 1 ns started as ready rises. With a 50 ns clr it read 0.81 mV at tt_3v3_27, with 100 ns 0.29 mV at ff_3v6_m40 (runs of 2026-12-21 on the extracted core). The logic testbench checks the 30-clock RESET after both kinds of abort and the 10-clock RESET of a normal conversion after them. tb converts 10 ns after its abort. In the clean-clone .ci/run of 44d7303 the row reads 0.16 to 0.22 mV (ss_3v0_m40) over the five corners, and tb flags 3 conversions and 1 abort at every corner. Met.
    * - 25
      - ready rose with arm, while arm reaches the start latch's data through a level shifter. In the review of e5962d8 a start 0.2 ns after arm rose at the 1.2 V pin converted 0.72 mV (12 ps) low at tt_3v3_27, and at ss_3v0_125 starts 0.2 and 0.5 ns after arm were missed, so a system that fired on ready could land in that window. The arm-to-start sweep below reads 1.6 mV low at 0.2 ns at tt_3v3_27.
      - A valid-flagged result off by 12 ps, or a lost start
      - ready is a register of its own that rises one clock (5 ns) after arm and falls with it. arm keeps its timing. The real-number model misses a start less than arm_setup_ns (1.0 ns) after arm rises.
-     - The logic testbench checks at every clock that ready is high exactly when arm is high and was high at the clock before, checks ready's edges in each sequence, and converts a start sent on the rising edge of ready (failures 0 and reset_unknowns 0, make logic on 2026-12-21). `make armsetup`, outside CI, gives the setup per corner on the extracted core on 2026-12-21: 0.5 ns at tt_3v3_27, ss_3v0_m40 and ff_3v6_125, and 1.0 ns at ss_3v0_125 and ff_3v6_m40. A start 5 ns after arm reads within 0.05 mV of one 100 ns after arm at every corner, so one clock covers the setup. Through d_cosim in the tb deck, ready rises 5.0 ns after arm at the pins and falls with it, and tb's figures are unchanged (59.46 mV/ns, 3 strobes, 1 over-range abort), in tb at tt_3v3_27 and a copy of it that records arm and ready, on 2026-12-21.
+     - The logic testbench checks at every clock that ready is high exactly when arm is high and was high at the clock before, checks ready's edges in each sequence, and converts a start sent on the rising edge of ready (failures 0 and reset_unknowns 0 in the clean-clone .ci/run of 44d7303). `make armsetup`, outside CI, gives the setup per corner on the extracted core on 2026-12-21: 0.5 ns at tt_3v3_27, ss_3v0_m40 and ff_3v6_125, and 1.0 ns at ss_3v0_125 and ff_3v6_m40. A start 5 ns after arm reads within 0.05 mV of one 100 ns after arm at every corner, so one clock covers the setup. Through d_cosim in the tb deck, ready rises 5.0 ns after arm at the pins and falls with it, and tb's figures are unchanged (59.46 mV/ns, 3 strobes, 1 over-range abort), in tb at tt_3v3_27 and a copy of it that records arm and ready, on 2026-12-21.
    * - 26
      - The specification asks for two interdigitated OTAs, and the drawn core placed the intp OTA on the left and a mirror image of it on the right, about 40 um apart. A gradient or a thermal step between the two moved the differential pedestal.
      - Departure from the specification
      - Each OTA row holds one group of devices of both OTAs (tail and input pair, folding sources, cascodes, mirror cascodes, mirror) in two halves, the left half of the row from its end to its centre and the right half in reverse, so every device of both OTAs has its centroid on the row's centre line. The bias devices sit at the row ends. Each routing channel keeps the two OTAs' bars apart, which holds the coupling between their internal nodes to at most 5.4 fF a pair.
-     - signoff run of signoff/tac_core.toml on 2026-12-21: SIGNOFF PASS, DRC without error, LVS match, core 14.5 to 17.9 ns (ss_3v0_125) over the five corners, and the crossed capacitor unit caught by LVS. On the extracted core, runs of 2026-12-21: reset 25.8 ns and 0.14 mV at tt_3v3_27, 27.2 ns and 1.41 mV at ff_3v6_125; inl 59.36 mV/ns and 0.031% FS at tt_3v3_27; pm_integrator 73.0 degrees at tt_3v3_27 and 71.9 at ss_3v0_m40. The layout plot in the datasheet. Met.
+     - signoff run of signoff/tac_core.toml on 2026-12-21: SIGNOFF PASS, DRC without error, LVS match, core 14.5 to 17.9 ns (ss_3v0_125) over the five corners, and the crossed capacitor unit caught by LVS. On the extracted core, runs of 2026-12-21: reset 25.8 ns and 0.14 mV at tt_3v3_27, 27.2 ns and 1.41 mV at ff_3v6_125; inl 59.36 mV/ns and 0.031% FS at tt_3v3_27; pm_integrator 73.0 degrees at tt_3v3_27 and 71.9 at ss_3v0_m40. The layout plot in the datasheet. In the clean-clone .ci/run of 44d7303, core 14.6 to 17.9 ns (ss_3v0_125), reset 25.6 to 31.3 ns (ss_3v0_125) with at most 1.41 mV of overshoot (ff_3v6_125), and inl 0.031% FS at tt_3v3_27. Met.
+   * - 27
+     - The clean-clone .ci/run of e5962d8 took 31.5 minutes of wall time and 10,864 CPU-seconds on the review's 8-core machine, 641 s of it in the planted faults, where the buffer fault's five model runs went two at a time. A machine with 2 cores would need about 90 of the 120 minutes at which CI stops, and every later block adds to it.
+     - CI growth blocks every later block
+     - The receiver bench, which the receiver fault reruns at five corners, solves operating points of three blocks in place of 2 us of transient on the whole macro (65 to 8 CPU-s a run). The core configuration simulates the extraction with merged fingers (141 to 86 CPU-s a core run). The wake bench takes steps of up to 2 ns (237 to 139 CPU-s). The model bench runs its whole-chain run beside its block runs, a third less wall time a run. The README reports the clean-clone run's CPU time and wall time and each bench's CPU time.
+     - The clean-clone .ci/run of 44d7303 took 32.8 minutes and 12,664 CPU-seconds alone on an 8-core machine on 2026-12-21, with the new benches abort and pd_novddd. Run side by side on one machine the same day, 44d7303 took 11,489 CPU-seconds and e5962d8 12,001. The 30 minutes that CI aims at are missed by 2.8 minutes, most of it in the buffer fault's model runs. Open as an aim.

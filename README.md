@@ -14,72 +14,79 @@ ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification. The receiver row and the row of power-down without vddd come from `signoff sim` runs of commit 22de9eb on 2026-12-21, because their benches are newer than that run (see Run time).
+Every figure below comes from the clean-clone `.ci/run` of commit 44d7303 on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
-| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.46 mV/ns |  | extracted core | met |
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.46 mV/ns | 53.90 (ss_3v0_125) to 66.06 (ff_3v6_m40) | extracted core | met |
+| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.39 mV/ns |  | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.84 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
 | Active power | tb | 26 mW | 19.0 mW |  | extracted core | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.43 mV/ns | 53.99 (ss_3v0_125) to 66.04 (ff_3v6_m40) | extracted core | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.30 to 59.69 mV/ns |  | extracted core | met |
-| Integral nonlinearity | inl | 0.1% FS | 0.029% FS | 0.045% FS (ff_3v6_125) | extracted core | met |
-| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.033% FS |  | extracted core | met |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.64 ps | 6.72 ps (ss_3v0_125) | extracted core | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.64 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 25.8 ns | 31.8 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot | reset | 2 mV | 0.14 mV | 1.42 mV (ff_3v6_125) | extracted core | met |
-| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | extracted core | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.93 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.01 to 59.83 mV/ns |  | extracted core | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.046% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.031% FS |  | extracted core | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 5.65 ps | 6.74 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 5.65 ps |  | extracted core | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 25.6 ns | 31.3 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot | reset | 2 mV | 0.14 mV | 1.41 mV (ff_3v6_125) | extracted core | met |
+| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.2 ns | 17.9 ns (ss_3v0_125) | extracted core | met |
+| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.18 mV | 0.22 mV (ss_3v0_m40) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.0014% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
 | Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.21 uA (ff_3v6_125) | extracted core | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
-| Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 73.0 deg | 71.9 deg (ss_3v0_m40) | extracted core | met |
 | Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
 | Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
 | Differential output per volt of vcm (project) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | extracted core | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
 | The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
-| Model gain against the transistors | model | 2% | 0.023% | 0.150% (ss_3v0_125) | model against extracted core | met |
-| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.8% LSB (floor 22.5%) | 21.9 to 24.5% LSB | model | reported |
+| Model gain against the transistors | model | 2% | 0.016% | 0.131% (ss_3v0_m40) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.6% LSB (floor 22.5%) | 21.8 to 24.9% LSB | model | reported |
 | Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
-| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.018 ns (1.08 V, 125 C) | routed | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.222 ns (1.08 V, 125 C) | routed | met |
 | Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.124 ns (1.32 V, -40 C) | routed | met |
 | Routing violations | pnr | 0 | 0 |  | routed | met |
-| Logic leakage (reported) | pnr | none | 0.028 uW (1.2 V, 25 C) |  | routed | reported |
+| Logic leakage (reported) | pnr | none | 0.032 uW (1.2 V, 25 C) |  | routed | reported |
 
-The jitter estimate at the typical corner splits into 5.51 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%, and the 4 ps stretch row is missed. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/tac_core.toml` on 2026-12-21, SIGNOFF PASS, core row 15.1 ns at tt_3v3_27 and 17.9 ns at ss_3v0_125). The rows above came from the earlier core with the OTAs side by side. On the interdigitated core, reset gives 25.8 ns and 0.14 mV at tt_3v3_27 and 1.41 mV of overshoot at ff_3v6_125, and inl gives 59.36 mV/ns and 0.031% FS at tt_3v3_27 (runs of 2026-12-21). Each of the four planted faults is caught: the receiver's cascode gates on vdda (receiver_vce), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.0 to 16.0% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 9 failing checks) and one capacitor unit of the core joined to the other side (LVS). The datasheet gives the model's figures at each corner, the mismatch spread of the pedestal, the shortest interval that converts and the crossed corners. signoff/pending lists only the missed jitter stretch row, which gates nothing.
+The jitter estimate at the typical corner splits into 5.53 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%, and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
+
+After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines, and a 1 ns conversion on ready then reads within 0.22 mV of one after a long idle (0.81 mV at tt_3v3_27 with the 50 ns RESET, in a run of the abort bench with a 50 ns clr on 2026-12-21). ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr, and vdda then draws 0.21 uA at ff_3v6_125 with the boost shifter's latch in either state.
+
+Each of the four planted faults is caught: the receiver's cascode gates on vdda (receiver_vce, 1.79, 2.14 and 2.06 V at tt_3v3_27, ff_3v6_m40 and ff_3v6_125, while the ss corners read 1.48 and 1.42 V, inside the row), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.1 to 16.1% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 12 failing checks) and one capacitor unit of the core joined to the other side (LVS). The datasheet gives the model's figures at each corner, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. signoff/pending lists the missed jitter stretch row, which gates nothing, and the dithering DAC, which is not built yet.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit bd0cb19 took 1,231 s (20.5 minutes) on 8 cores. signoff/tac.toml spent 802 s on its rows and then 402 s on its three planted faults, while signoff/tac_core.toml (extraction, LVS, DRC, the core bench and its fault) took about 200 s beside it. A second clean-clone `.ci/run`, of commit af458dc, in which the model bench's Icarus bench reads the parameter list that the model bench writes, took 1,194 s and gave the same figures to the last printed digit. The last clean-clone `.ci/run`, of commit 7a0fd71 (one parser of printed figures, and the stretch row on the pending list), took 1,098 s and again gave the same figures.
+The clean-clone `.ci/run` of commit 44d7303 on 2026-12-21 took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. signoff/tac.toml spent 1,450 s on its rows and then 479 s on its three planted faults, while signoff/tac_core.toml (extraction, LVS, DRC, the core bench and its fault) ran beside it. That is 2.8 minutes over the 30 minutes that CI aims at. Most of the excess is the planted buffer fault, whose five model runs the sign-off command runs two at a time, because it shares the cores among the faults.
 
-Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, and the model bench compares the model with the whole chain on three intervals.
+The same machine gives CPU times that move by about 10% from run to run, so the CPU time of this work was compared side by side. The clean-clone `.ci/run` of 44d7303 and that of e5962d8, the commit before the abort bench, the power-down bench without vddd, the longer RESET, ready after arm and the interdigitated core, ran at the same time on one 8-core machine on 2026-12-21 and took 11,489 and 12,001 user CPU-seconds, both ending in SIGNOFF PASS. The new benches abort (five runs) and pd_novddd (one run) cost about 600 CPU-seconds, and four changes save more than that: the receiver bench solves operating points of three blocks in place of 2 us of transient on the whole macro, the core configuration simulates the extraction with merged fingers, the wake bench takes steps of up to 2 ns, and the model bench runs its whole-chain run beside its block runs, which shortens its wall time by a third. On a machine with 2 cores the run needs about 12,700 / 2 s, some 106 minutes, inside the 120 minutes at which CI stops.
 
-The table gives the time of each run in that `.ci/run`, from its run folder's first and last file. Every ngspice run is single-threaded and up to eight ran at once, so these times are close to CPU time on a loaded machine. The flow runs on two threads.
+Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, the model bench compares the model with the whole chain on three intervals, and the abort bench converts twice around one abort. tb simulates the wake-up because the state machine in d_cosim starts from reset.
 
-| Bench | Runs in a sign-off | Mean time of one run |
+The table gives the user CPU time of one run of each bench, measured with /usr/bin/time around `signoff sim` at the corner named, four benches at a time, on commit 44d7303 on 2026-12-21. Every ngspice run is single-threaded. The model bench runs two at once for part of its run, and the flow runs on two threads.
+
+| Bench | Runs in a sign-off | CPU time of one run |
 |---|---|---|
-| tb | 5 | 360 s |
-| inl | 9 (five corners, four mismatch samples) | 213 s |
-| model | 5, and 5 more for the planted buffer fault | 134 s |
-| wake | 5 | 124 s |
-| pnr | 1 | 90 s |
-| reset | 5 | 65 s |
-| noise | 2 | 61 s |
-| stab | 5 | 50 s |
-| rx | 5, and 5 more for the planted receiver fault | 43 s |
-| fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 29 s |
-| pd | 1 | 22 s |
-| logic | 1, and 1 more for the planted logic fault | under 2 s |
-| core (tac_core.toml) | 5 | 152 s |
+| tb | 5 | 412 s (tt_3v3_27) |
+| inl | 9 (five corners, four mismatch samples) | 270 s (tt_3v3_27) |
+| model | 5, and 5 more for the planted buffer fault | 203 s, 123 s of wall time (tt_3v3_27) |
+| pnr | 1 | 172 s |
+| abort | 5 | 113 s (tt_3v3_27) |
+| wake | 5 | 108 s (tt_3v3_27) |
+| reset | 5 | 95 s (tt_3v3_27) |
+| noise | 2 | 93 s (tt_3v3_27) |
+| stab | 5 | 87 s (tt_3v3_27) |
+| core (tac_core.toml) | 5 | 77 s (tt_3v3_27) |
+| fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 52 s (ff_3v6_m40) |
+| pd_novddd | 1 | 31 s (ff_3v6_125) |
+| pd | 1 | 25 s (ff_3v6_125) |
+| rx | 5, and 5 more for the planted receiver fault | 10 s (tt_3v3_27) |
+| logic | 1, and 1 more for the planted logic fault | 2 s |
 
-Of the model bench's 134 s, the whole-chain run of three intervals takes 55 s, the shortest-interval search 23 s, the capture run 18 s, the stage run 14 s and the other block runs 15 s in all, and Icarus runs the model in a few seconds.
-
-Since that run, the receiver bench solves its four static states (each input state, powered down and powered with the latches cleared) as operating points of tac_rx, tac_ctrl and tac_mirror, in place of 2 us of transient on the whole macro. One run at tt_3v3_27 takes 7.6 CPU-seconds of ngspice in place of 65, measured one after the other on one machine on 2026-12-21, and vce_max_v agrees with the transient bench within 0.6 mV at each corner (0.883, 1.006, 0.791, 0.917 and 0.683 V at tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125). The planted receiver fault reads 1.79, 2.14 and 2.06 V at tt_3v3_27, ff_3v6_m40 and ff_3v6_125, and 1.48 and 1.42 V at ss_3v0_m40 and ss_3v0_125, the same to 0.1 mV as with the transient bench, so the row catches it at three of the five corners as before. The bench pd_novddd adds one run of 24 CPU-seconds at ff_3v6_125, against 22 for pd.
+In the model bench at tt_3v3_27 of the `.ci/run` of 44d7303, the whole-chain run of three intervals took 109 CPU-s, and beside it the capture run 37, the window run 51, the stage run 33 and the other block runs 34 CPU-s in all. Icarus runs the model in a few seconds.
 
 ## Ports
 
@@ -121,7 +128,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make setup` | Installs the system and Python packages that the build and benches use |
 | `make cosim` | Builds the state machine into a Verilator library for d_cosim |
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
-| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `fullscale`, `pd`, `pd_novddd`, `rx`) at `CORNER` |
+| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `pd`, `pd_novddd`, `rx`) at `CORNER`, and `pd_novddd` at ff_3v6_125 unless `CORNER` is given |
 | `make test` | Unit tests and sign-off of every configuration |
 | `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model) and the reset test in Icarus, and fails on any failing check or unknown output |
 | `make core` | Draws the conversion stage with Magic into `build/core/tac_integrator.gds` |

@@ -6,7 +6,7 @@ ginger-ramp converts the interval between a start edge and a stop edge into a di
 
 You enable the macro with en. The state machine leaves OFF for WAKE, where the mirror's gate lines are precharged by the boost replica for 400 ns and every latch is held clear, and reaches IDLE 800 ns after en. One clock after clr falls, arm rises and becomes the start latch's data, and ready follows one clock later, when the latch takes a start correctly at every corner (see Arm-to-start setup). A start edge then opens the reset switches of both integrators through the 3.3 V start latch, so integration begins on the analog edge, not on a clock. A stop edge steers both conversion currents and their replicas into the dumps. The stopped flag passes a two-stage synchroniser, the state machine enters HOLD, and strobe rises on the fourth clock in HOLD, 31 to 37 ns after the stop edge, when the output has settled. strobe stays high until you assert reset_tac, after which clr is held for 10 clocks (50 ns) and IDLE follows.
 
-An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.1 to 33.8 ns (33.0 ns at tt_3v3_27) after the start (tb in the `.ci/run` of bd0cb19). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench, same run). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. After an abort, clr is held for 30 clocks (150 ns) in place of 10. The over-range peak drives intp 0.25 to 0.45 V past the integrator's linear range and the falling output pin to within a few mV of ground, and the bias lines of the integrator's OTAs and of the replica currents then need about 150 ns to return. With a 50 ns RESET, a 1 ns conversion started on ready after an abort read 0.81 mV (14 ps) below the same interval after a long idle at tt_3v3_27 (the abort bench's conversion with a 50 ns clr on the extracted core, 2026-12-21). A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored. A start between arm and ready is still taken, but within about 1 ns of arm it can be missed or converted late, so you should start on or after the rising edge of ready.
+An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, and the comparator trips 32.2 to 33.9 ns (33.1 ns at tt_3v3_27) after the start (tb in the `.ci/run` of 44d7303). At tt_3v3_27 the comparator trips 2.4 ns after intp crosses its threshold and forces the stop 0.5 ns later (model bench in the `.ci/run` of bd0cb19). The state machine then aborts to RESET and overrange pulses for one clock, with no strobe. If the comparator never trips, the state machine aborts after 12 clocks in CONVERSION. After an abort, clr is held for 30 clocks (150 ns) in place of 10. The over-range peak drives intp 0.25 to 0.45 V past the integrator's linear range and the falling output pin to within a few mV of ground, and the bias lines of the integrator's OTAs and of the replica currents then need about 150 ns to return. With a 50 ns RESET, a 1 ns conversion started on ready after an abort read 0.81 mV (14 ps) below the same interval after a long idle at tt_3v3_27 (the abort bench's conversion with a 50 ns clr on the extracted core, 2026-12-21). A stop before a start, a second start and any edge outside IDLE and CONVERSION are ignored. The start latch holds once set and only clr clears it, and the stop latch takes the start latch's output as its data, so a second start or stop edge in CONVERSION or HOLD leaves the result as it is. reset_tac before strobe is ignored. A start between arm and ready is still taken, but within about 1 ns of arm it can be missed or converted late, so you should start on or after the rising edge of ready.
 
 The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (see below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state, and rst_n does the same asynchronously.
 
@@ -52,44 +52,45 @@ If vddd fails while the macro is enabled, the macro powers down and the conversi
 
 ## Performance
 
-Every figure below comes from the clean-clone `.ci/run` of commit bd0cb19 on 2026-12-20 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other five blocks, which is what the Netlist column calls "extracted core". The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project). The receiver row and the row of power-down without vddd come from `signoff sim` runs of commit 22de9eb on 2026-12-21, because their benches are newer than that run. The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone.
+Every figure below comes from the clean-clone `.ci/run` of commit 44d7303 on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other five blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
-| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.46 mV/ns |  | extracted core | met |
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.46 mV/ns | 53.90 (ss_3v0_125) to 66.06 (ff_3v6_m40) | extracted core | met |
+| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.39 mV/ns |  | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.84 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
 | Active power | tb | 26 mW | 19.0 mW |  | extracted core | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.43 mV/ns | 53.99 (ss_3v0_125) to 66.04 (ff_3v6_m40) | extracted core | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.30 to 59.69 mV/ns |  | extracted core | met |
-| Integral nonlinearity | inl | 0.1% FS | 0.029% FS | 0.045% FS (ff_3v6_125) | extracted core | met |
-| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.033% FS |  | extracted core | met |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.64 ps | 6.72 ps (ss_3v0_125) | extracted core | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.64 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 25.8 ns | 31.8 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot | reset | 2 mV | 0.14 mV | 1.42 mV (ff_3v6_125) | extracted core | met |
-| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.1 ns | 17.7 ns (ss_3v0_125) | extracted core | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.001% | 0.17% (ss_3v0_125) | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.93 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.01 to 59.83 mV/ns |  | extracted core | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.046% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.031% FS |  | extracted core | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 5.65 ps | 6.74 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 5.65 ps |  | extracted core | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 25.6 ns | 31.3 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot | reset | 2 mV | 0.14 mV | 1.41 mV (ff_3v6_125) | extracted core | met |
+| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.2 ns | 17.9 ns (ss_3v0_125) | extracted core | met |
+| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.18 mV | 0.22 mV (ss_3v0_m40) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.0014% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
 | Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.21 uA (ff_3v6_125) | extracted core | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
-| Phase margin, integrator | stab | 60 deg | 74.1 deg | 73.1 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 73.0 deg | 71.9 deg (ss_3v0_m40) | extracted core | met |
 | Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
 | Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
 | Differential output per volt of vcm (project) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | extracted core | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
 | The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
-| Model gain against the transistors | model | 2% | 0.023% | 0.150% (ss_3v0_125) | model against extracted core | met |
-| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.8% LSB (floor 22.5%) | 21.9 to 24.5% LSB | model | reported |
+| Model gain against the transistors | model | 2% | 0.016% | 0.131% (ss_3v0_m40) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.6% LSB (floor 22.5%) | 21.8 to 24.9% LSB | model | reported |
 | Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
-| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.018 ns (1.08 V, 125 C) | routed | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.222 ns (1.08 V, 125 C) | routed | met |
 | Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.124 ns (1.32 V, -40 C) | routed | met |
 | Routing violations | pnr | 0 | 0 |  | routed | met |
-| Logic leakage (reported) | pnr | none | 0.028 uW (1.2 V, 25 C) |  | routed | reported |
+| Logic leakage (reported) | pnr | none | 0.032 uW (1.2 V, 25 C) |  | routed | reported |
 
-At the typical corner the jitter estimate splits into 5.51 ps from the hold noise (328 uV rms at the output), 1.16 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16% (6.72 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply.
+At the typical corner the jitter estimate splits into 5.53 ps from the hold noise (328 uV rms at the output), 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16% (6.74 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply.
 
 ## Main curves
 
@@ -144,32 +145,33 @@ The model's own figures come from a run of the model with tac_fsm in Icarus: sin
 
 | Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| Gain error against the chain (2%) | 0.023% | 0.128% | 0.150% | 0.071% | 0.013% |
-| Model gain (mV/ns) | 59.43 | 54.12 | 53.92 | 66.00 | 66.02 |
-| Chain gain (mV/ns) | 59.45 | 54.05 | 54.00 | 66.05 | 66.01 |
-| Model pedestal (mV) | -590.8 | -640.4 | -645.4 | -532.1 | -540.9 |
-| Chain pedestal (mV) | -593.6 | -641.7 | -651.3 | -534.5 | -544.2 |
-| Chain INL bow at 10 ns (mV) | -0.16 | -0.13 | -0.22 | -0.23 | -0.27 |
-| Trip after the start, model (ns) | 32.0 | 31.9 | 32.5 | 31.1 | 31.7 |
-| Trip after the start, whole circuit in tb (ns) | 33.0 | 32.9 | 33.8 | 32.1 | 32.9 |
+| Gain error against the chain (2%) | 0.016% | 0.131% | 0.128% | 0.068% | 0.027% |
+| Model gain (mV/ns) | 59.37 | 54.06 | 53.87 | 65.92 | 65.94 |
+| Chain gain (mV/ns) | 59.38 | 53.99 | 53.94 | 65.96 | 65.92 |
+| Model pedestal (mV) | -591.3 | -640.8 | -645.9 | -532.7 | -541.6 |
+| Chain pedestal (mV) | -594.1 | -642.1 | -651.7 | -535.1 | -544.8 |
+| Chain INL bow at 10 ns (mV) | -0.17 | -0.15 | -0.20 | -0.22 | -0.29 |
+| Trip after the start, model (ns) | 32.1 | 31.9 | 32.6 | 31.2 | 31.8 |
+| Trip after the start, whole circuit in tb (ns) | 33.1 | 32.9 | 33.9 | 32.2 | 33.0 |
+| Dead time, stop edge to ready (ns) | 105 | 105 | 105 | 105 | 105 |
 | Wake-up gain error at 1 us, model | under 0.0001% | under 0.0001% | -0.20% | 0.0002% | 0.0001% |
-| Wake-up gain error at 1 us, whole circuit in wake (magnitude) | 0.0009% | 0.041% | 0.17% | 0.0091% | 0.0080% |
+| Wake-up gain error at 1 us, whole circuit in wake (magnitude) | 0.0014% | 0.041% | 0.17% | 0.0083% | 0.0083% |
 | Wake-up time constant of the mirror (ns) | 71 | 58 | 427 | 94 | 78 |
 | Shortest converting interval (ns) | 0.44 | 0.44 | 0.62 | 0.31 | 0.44 |
-| Jitter, model (ps) | 5.63 | 5.49 | 6.73 | 4.80 | 5.81 |
-| DNL (% LSB, reported) | 23.8 | 22.0 | 21.9 | 24.5 | 24.5 |
+| Jitter, model (ps) | 5.65 | 5.50 | 6.75 | 4.81 | 5.82 |
+| DNL (% LSB, reported) | 23.6 | 22.4 | 21.8 | 24.9 | 24.2 |
 | Counting floor (% LSB) | 22.5 | 21.5 | 21.5 | 23.7 | 23.7 |
-| Codes in the span | 991 | 889 | 881 | 948 | 948 |
+| Codes in the span | 990 | 887 | 880 | 948 | 949 |
 
-The table comes from the `.ci/run` of bd0cb19, in which the dead time from the stop edge to ready was 100 ns at every corner. With ready one clock after arm it is 105 ns, and the model bench's other figures at tt_3v3_27 are unchanged to the digits of the table (model bench at tt_3v3_27 on 2026-12-21). The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
+The table comes from the `.ci/run` of 44d7303. The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
 
 A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch). The model's gain comes from the buffer's DC transfer and does not see it, while the whole chain samples a result that has not settled, and model_gain fails at every corner.
 
 ## Logic
 
-tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. After each abort it checks that clr is held for 30 clocks, and after each normal conversion for 10. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 9 checks in the `.ci/run` of bd0cb19, and 12 with the present testbench, which also checks ready (the testbench run on a patched copy on 2026-12-21).
+tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. After each abort it checks that clr is held for 30 clocks, and after each normal conversion for 10. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 12 checks in the `.ci/run` of 44d7303.
 
-`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 27 flip-flops on a 109.89 um square die, with 1.060 ns of setup slack at the slow corner, 0.122 ns of hold slack at the fast corner and no routing violation (`make pnr` on 2026-12-21, with ready as a register of its own). Before that change it held 26 flip-flops on a 106.56 um square die (the pnr bench in the clean-clone `.ci/run` of 7a0fd71).
+`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 28 flip-flops on a 113.08 um square die, with 1.222 ns of setup slack at the slow corner, 0.124 ns of hold slack at the fast corner and no routing violation (the pnr bench in the clean-clone `.ci/run` of 44d7303).
 
 ## Blocks
 
@@ -194,21 +196,21 @@ The layout passes the kit's KLayout DRC deck with no error and matches the schem
 
 ## Mismatch
 
-The inl bench runs four fixed-seed mismatch samples at tt_3v3_27 in every sign-off. The pedestal is the best-fit line's value at 0 ns. These figures come from the `.ci/run` of bd0cb19, and they equal those of the run of cc22793.
+The inl bench runs four fixed-seed mismatch samples at tt_3v3_27 in every sign-off. The pedestal is the best-fit line's value at 0 ns. These figures come from the `.ci/run` of 44d7303. The samples draw other values than in earlier runs, because the interdigitated core splits each OTA device into halves of its own.
 
 | Run | Gain (mV/ns) | INL (% FS) | Pedestal (mV) |
 |---|---|---|---|
-| Nominal | 59.43 | 0.029 | -593.4 |
-| Sample 1 | 59.69 | 0.028 | -612.0 |
-| Sample 2 | 59.45 | 0.028 | -602.0 |
-| Sample 3 | 59.65 | 0.033 | -598.4 |
-| Sample 4 | 59.30 | 0.028 | -591.1 |
+| Nominal | 59.36 | 0.031 | -593.9 |
+| Sample 1 | 59.83 | 0.028 | -580.2 |
+| Sample 2 | 59.49 | 0.031 | -609.6 |
+| Sample 3 | 59.62 | 0.030 | -580.6 |
+| Sample 4 | 59.01 | 0.030 | -568.2 |
 
-The gain moves by 0.7% over the samples, while the pedestal moves by 21 mV, about 0.35 ns of full scale, so a system that needs an absolute time must calibrate the pedestal of each macro. In the 20 ns conversion at vdda 3.0 V on the fast corners no sample trips the over-range comparator, and intp stays 78.8 to 91.8 mV below vth (83.3 and 86.6 mV nominal at ff_3v6_125 and ff_3v6_m40).
+The gain moves by 1.4% over the samples, while the pedestal moves by 41 mV, about 0.7 ns of full scale, so a system that needs an absolute time must calibrate the pedestal of each macro. In the 20 ns conversion at vdda 3.0 V on the fast corners no sample trips the over-range comparator, and intp stays 68.7 to 87.6 mV below vth (82.6 and 85.4 mV nominal at ff_3v6_125 and ff_3v6_m40).
 
 ## Shortest converting interval
 
-`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows, and its error is the held result's distance from the reference line. These runs were made with the deck of `make shortest` on the circuits of cc22793 on 2026-12-20. The cells, the layout and the sweeps have not changed since, so they hold for bd0cb19.
+`make shortest` converts 1 and 3 ns for a reference line, then intervals from 0 to 0.8 ns, at each corner. An interval converts when its stop edge sets the stop latch within 5 ns and no over-range follows, and its error is the held result's distance from the reference line. These runs were made with the deck of `make shortest` on the circuits of cc22793 on 2026-12-20, and they were not repeated on 44d7303. The capture latches and their drivers have not changed since, and the model bench's search on tac_ctrl alone gives the same shortest intervals (0.31 to 0.62 ns) in the `.ci/run` of 44d7303.
 
 | Corner | Shortest converting interval | Error there | Error 0.1 ns longer | Longest that aborts |
 |---|---|---|---|---|
@@ -238,7 +240,7 @@ The two references of each run agree within 0.028 mV. At tt_3v3_27 the start 0.2
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, unchanged in bd0cb19, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing.
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing. It has not been repeated since the interdigitated core, the boost gate without vddd, the longer RESET after an abort and the benches abort, pd_novddd and rx from operating points, so the table covers none of these.
 
 | Crossing | Process | vdda | Temperature | Passives and HBT | vddd |
 |---|---|---|---|---|---|

@@ -98,13 +98,15 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **A stop soon after start aborted at up to 0.8 ns at ss_3v0_125.** The first hold-once-set fix gave the stop flip-flop a D of qstart or qstop, a NAND of the complements, so the stop latch saw the start latch two gate delays later. The shortest interval that converts grew from 0.4 to 0.6 ns at tt_3v3_27, and at ss_3v0_125 no interval up to 0.8 ns converted. The OR was redundant, because qstart itself holds once set and only clr, which clears both latches, releases it. The stop flip-flop takes qstart directly again, and the shortest intervals are back at 0.3 to 0.6 ns.
 
-**A conversion after an over-range abort read up to 1.5 mV low.** An unstopped start drives intp to 2.6 V at tt_3v3_27 (2.84 V at ff_3v6_m40), past the integrator's linear range, and the falling output pin to within 10 mV of ground. The OTAs' weak cascode bias lines (vbpc, vbnc) and the replicas' cascode line (pcasb) are pulled by 5 to 13 mV, and they return with a time constant of about 60 ns, so 57 ns after the RESET began the virtual ground of the intp OTA still sat 3.4 mV high. A 1 ns conversion started on ready after a 50 ns RESET read 0.81 mV low at tt_3v3_27 (abort bench on the extracted core, 2026-12-21). The state machine now holds clr for 30 clocks (150 ns) after an abort, which brings the error to 0.17 mV at tt_3v3_27, 0.18 mV at ff_3v6_m40 and 0.17 mV at ss_3v0_125 (same bench and date). 100 ns left 0.29 mV at ff_3v6_m40, and 200 ns 0.13 mV. Only empty frames pay the longer dead time.
+**A conversion after an over-range abort read up to 1.5 mV low.** An unstopped start drives intp to 2.6 V at tt_3v3_27 (2.84 V at ff_3v6_m40), past the integrator's linear range, and the falling output pin to within 10 mV of ground. The OTAs' weak cascode bias lines (vbpc, vbnc) and the replicas' cascode line (pcasb) are pulled by 5 to 13 mV, and they return with a time constant of about 60 ns, so 57 ns after the RESET began the virtual ground of the intp OTA still sat 3.4 mV high. A 1 ns conversion started on ready after a 50 ns RESET read 0.81 mV low at tt_3v3_27 (abort bench on the extracted core, 2026-12-21). The state machine now holds clr for 30 clocks (150 ns) after an abort, which brings the error to 0.18 mV at tt_3v3_27 and at most 0.22 mV (ss_3v0_m40) over the five corners (abort bench in the clean-clone `.ci/run` of 44d7303). In earlier runs of the bench, which cleared 40 ns after the start in place of 45, 100 ns left 0.29 mV at ff_3v6_m40, and 200 ns 0.13 mV (2026-12-21). Only empty frames pay the longer dead time.
 
 **The first operating-point receiver deck read one state four times.** Its control section chose each state's inputs and pd with `if $name eq 'high'`, which ngspice does not evaluate as a string comparison, so every state took the same branch. The deck now compares the names with strcmp.
 
 **A 10 GOhm node shunt pulled the missing-supply detector's node down.** With the shunt of the IDLE decks, the detector's node of the pd_novddd bench settled at 3.04 V in place of 3.60 V at ff_3v6_125, and the macro read 3.26 uA in place of 0.21 uA, because the leakage that holds the node up is about 0.3 nA, which the shunt matches at 3.04 V. The bench has no shunt and holds the node at vdda while the operating point is solved.
 
 **The powered-down macro's operating point needs source stepping without vddd.** With nothing but leakage on the detector's node, gmin stepping failed and source stepping took 47 CPU-seconds for one macro at ff_3v6_125. Held at vdda while the point is solved, the node lets gmin stepping converge in about 14 s, and the pd_novddd figure moves by 5 nA.
+
+**make extract failed in a clean clone once the core configuration named the merged netlist.** signoff/tac_core.toml simulates the copy with merged fingers, and `signoff extract` refuses a configuration whose extracted netlist is missing, which it is before the first extraction. The configuration names the copy through a variable, merged, and `make extract` sets it empty.
 
 **The power-down bench without vddd solves only at 125 C.** At tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 its operating point fails even with the detector's node held, because the detector's node and the shifters' inputs rest on sub-pA leakage there. It solves at ss_3v0_125 (0.035 uA) and ff_3v6_125 (0.21 uA), and its row sits at ff_3v6_125, where the specification sets power-down, so `make pd_novddd` runs there unless you name a corner. Still open.
 
