@@ -46,7 +46,7 @@ The logic testbench checks each of these clocks in every sequence it drives (see
 
 Bring up vddd no later than vdda, and hold rst_n low until both supplies are within their ranges. The state machine then starts in OFF with pd and clr asserted, and you enable the macro with en as described above.
 
-If vdda is up while vddd is absent, the level shifters from the state machine have no input, and each of their latches can come up in either state. A detector in tac_ctrl sees that vddd is missing and asserts pd and clr and holds boost off, whatever the latches hold, so the macro stays powered down with both capture latches cleared. Once its nodes have settled, the macro draws 0.21 uA from vdda at ff_3v6_125 with the boost latch set or cleared (row powerdown_novddd, at most 5 uA, in a signoff sim run of 22de9eb on 2026-12-21). With vddd absent the shifters' latches also settle through leakage alone, so right after vdda rises they sit between the rails and tac_ctrl draws current. After a 20 ns ramp at ff_3v6_125 it drew 0.23 mA at first and 0.43 mA 20 us later (a transient on the circuits of feb7260, 2026-12-21), and because leakage falls steeply with temperature, the cold corners take longer still. If your system can raise vdda before vddd, you must budget for that current.
+If vdda is up while vddd is absent, the level shifters from the state machine have no input, and each of their latches can come up in either state. A detector in tac_ctrl sees that vddd is missing and asserts pd and clr and holds boost off, whatever the latches hold, so the macro stays powered down with both capture latches cleared. Once its nodes have settled, the macro draws 0.21 uA from vdda at ff_3v6_125 with the boost latch set or cleared (row powerdown_novddd, at most 5 uA, in the clean-clone `.ci/run` of 44d7303). With vddd absent the shifters' latches also settle through leakage alone, so right after vdda rises they sit between the rails and tac_ctrl draws current. After a 20 ns ramp at ff_3v6_125 it drew 0.23 mA at first and 0.43 mA 20 us later (a transient on the circuits of feb7260, 2026-12-21), and because leakage falls steeply with temperature, the cold corners take longer still. If your system can raise vdda before vddd, you must budget for that current.
 
 If vddd fails while the macro is enabled, the macro powers down and the conversion in progress is lost. When vddd returns, reset the state machine with rst_n and enable the macro again, which repeats the wake-up.
 
