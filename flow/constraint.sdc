@@ -15,12 +15,13 @@ set_load 0.01 [all_outputs]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# en and reset_tac come from 1.2 V logic on the same clock
-set synchronous [get_ports {en reset_tac}]
+# en, reset_tac, dith_en and cal come from 1.2 V logic on the same clock
+set synchronous [get_ports {en reset_tac dith_en cal}]
 set_input_delay {*}$outside -max 2.0 $synchronous
 set_input_delay {*}$outside -min 0.1 $synchronous
 
-# arm, clr, pd, boost, strobe, ready and overrange drive level shifters and pins
+# arm, clr, pd, boost, shift_off and the DAC lines drive level shifters, and strobe, ready,
+# overrange and dither drive pins
 set_output_delay {*}$outside -max 1.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 

@@ -6,40 +6,68 @@ module tac_fsm #(
     parameter int TIMEOUT_CLOCKS     = 12,
     parameter int STROBE_CLOCKS      = 4,
     parameter int RESET_CLOCKS       = 10,
-    parameter int ABORT_RESET_CLOCKS = 30
+    parameter int ABORT_RESET_CLOCKS = 30,
+    parameter int CAL_SETTLE_CLOCKS  = 120,
+    parameter int CAL_STEP_CLOCKS    = 10
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic en,
-    input  logic reset_tac,
-    input  logic started,
-    input  logic stopped,
-    input  logic ovr,
-    output logic arm,
-    output logic clr,
-    output logic pd,
-    output logic boost,
-    output logic strobe,
-    output logic ready,
-    output logic overrange
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       reset_tac,
+    input  logic       dith_en,
+    input  logic       cal,
+    input  logic       started,
+    input  logic       stopped,
+    input  logic       ovr,
+    output logic       arm,
+    output logic       clr,
+    output logic       pd,
+    output logic       boost,
+    output logic       strobe,
+    output logic       ready,
+    output logic       overrange,
+    output logic [7:0] dither,
+    output logic [6:0] dac_therm,
+    output logic [4:0] dac_bin,
+    output logic       shift_off
 );
 
-    typedef enum logic [2:0] {
-        OFF        = 3'd0,
-        WAKE       = 3'd1,
-        IDLE       = 3'd2,
-        CONVERSION = 3'd3,
-        HOLD       = 3'd4,
-        RESET      = 3'd5
+    typedef enum logic [3:0] {
+        OFF        = 4'd0,
+        WAKE       = 4'd1,
+        IDLE       = 4'd2,
+        CONVERSION = 4'd3,
+        HOLD       = 4'd4,
+        RESET      = 4'd5,
+        CAL_SETTLE = 4'd6,
+        CAL_STEP   = 4'd7,
+        CAL_DONE   = 4'd8,
+        CAL_EXIT   = 4'd9
     } state_t;
 
+    // count wide enough for the longest phase
+    function automatic int larger(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
+
+    localparam int COUNT_TOP = larger(larger(larger(WAKE_CLOCKS, BOOST_CLOCKS), larger(RESET_CLOCKS, ABORT_RESET_CLOCKS)),
+                                      larger(larger(TIMEOUT_CLOCKS, STROBE_CLOCKS + 1),
+                                             larger(CAL_SETTLE_CLOCKS, CAL_STEP_CLOCKS + 1)));
+    localparam int COUNT_BITS = $clog2(COUNT_TOP + 1);
+    typedef logic [COUNT_BITS-1:0] count_t;
+
+    localparam logic [7:0] MID_SCALE = 8'd128;
+    localparam logic [7:0] LAST_CODE = 8'd255;
+
     state_t     state, state_next;
-    logic [7:0] count, count_next;
+    count_t     count, count_next;
     logic [1:0] started_sync, stopped_sync, ovr_sync;
     logic       started_seen, stopped_seen, ovr_seen;
     logic       abort, aborted;
-    logic [7:0] reset_last;
+    count_t     reset_last;
     logic       powered, released;
+    logic       calibrating, cal_advance;
+    logic [7:0] dither_code, cal_code, dac_code;
 
     // synchronise the 3.3 V latch flags
     always_ff @(posedge clk or negedge rst_n) begin
@@ -59,18 +87,21 @@ module tac_fsm #(
     assign ovr_seen     = ovr_sync[1];
 
     // an over-range or a missing stop aborts the conversion
-    assign abort = (state == CONVERSION && (ovr_seen || count == 8'(TIMEOUT_CLOCKS - 1)))
+    assign abort = (state == CONVERSION && (ovr_seen || count == count_t'(TIMEOUT_CLOCKS - 1)))
                 || (state == HOLD && !strobe && ovr_seen);
 
     // An over-range drives intp past the integrator's linear range, and the bias lines of its OTAs
     // and of the replica currents need about 150 ns to recover within 0.2 mV, so RESET lasts longer
     // after an abort.
-    assign reset_last = aborted ? 8'(ABORT_RESET_CLOCKS - 1) : 8'(RESET_CLOCKS - 1);
+    assign reset_last = aborted ? count_t'(ABORT_RESET_CLOCKS - 1) : count_t'(RESET_CLOCKS - 1);
+
+    // the ADC has taken one calibration code
+    assign cal_advance = (state == CAL_STEP) && strobe && reset_tac;
 
     // next state
     always_comb begin
         state_next = state;
-        count_next = count + 8'd1;
+        count_next = count + 1'b1;
 
         case (state)
             OFF: begin
@@ -79,18 +110,17 @@ module tac_fsm #(
             end
 
             WAKE: begin
-                if (count == 8'(WAKE_CLOCKS - 1)) begin
+                if (count == count_t'(WAKE_CLOCKS - 1)) begin
                     state_next = IDLE;
                     count_next = '0;
                 end
             end
 
+            // a start already taken goes first, and cal waits for its conversion
             IDLE: begin
                 count_next = '0;
-                if (arm && started_seen) begin
-                    state_next = CONVERSION;
-                    count_next = '0;
-                end
+                if (arm && started_seen) state_next = CONVERSION;
+                else if (cal) state_next = CAL_SETTLE;
             end
 
             CONVERSION: begin
@@ -104,7 +134,7 @@ module tac_fsm #(
             end
 
             HOLD: begin
-                if (count == 8'(STROBE_CLOCKS)) count_next = count;
+                if (count == count_t'(STROBE_CLOCKS)) count_next = count;
                 if (abort || (strobe && reset_tac)) begin
                     state_next = RESET;
                     count_next = '0;
@@ -113,6 +143,39 @@ module tac_fsm #(
 
             RESET: begin
                 if (count == reset_last) begin
+                    state_next = IDLE;
+                    count_next = '0;
+                end
+            end
+
+            CAL_SETTLE: begin
+                if (!cal) begin
+                    state_next = CAL_EXIT;
+                    count_next = '0;
+                end else if (count == count_t'(CAL_SETTLE_CLOCKS - 1)) begin
+                    state_next = CAL_STEP;
+                    count_next = '0;
+                end
+            end
+
+            CAL_STEP: begin
+                if (count == count_t'(CAL_STEP_CLOCKS)) count_next = count;
+                if (!cal) begin
+                    state_next = CAL_EXIT;
+                    count_next = '0;
+                end else if (cal_advance) begin
+                    if (cal_code == LAST_CODE) state_next = CAL_DONE;
+                    count_next = '0;
+                end
+            end
+
+            CAL_DONE: begin
+                count_next = '0;
+                if (!cal) state_next = CAL_EXIT;
+            end
+
+            CAL_EXIT: begin
+                if (count == count_t'(CAL_SETTLE_CLOCKS - 1)) begin
                     state_next = IDLE;
                     count_next = '0;
                 end
@@ -130,9 +193,13 @@ module tac_fsm #(
         end
     end
 
+    assign calibrating = (state_next == CAL_SETTLE) || (state_next == CAL_STEP) || (state_next == CAL_DONE);
+
     // state and registered outputs
     // ready follows arm by one clock and falls with it, because a start less than about 1 ns after
     // arm rises can be missed or converted late by the start latch.
+    // IDLE keeps clr high while cal is high, to avoid a one-clock release of the integrators on the
+    // way into calibration, and arm then waits for clr to fall.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= OFF;
@@ -145,19 +212,55 @@ module tac_fsm #(
             boost     <= 1'b0;
             strobe    <= 1'b0;
             overrange <= 1'b0;
+            shift_off <= 1'b0;
         end else begin
             state     <= state_next;
             count     <= count_next;
             powered   <= (state_next != OFF);
-            released  <= (state_next == IDLE) || (state_next == CONVERSION) || (state_next == HOLD);
-            boost     <= (state_next == WAKE) && (count_next < 8'(BOOST_CLOCKS));
-            arm       <= (state_next == IDLE) && (state == IDLE);
+            released  <= (state_next == IDLE && !cal) || (state_next == CONVERSION) || (state_next == HOLD);
+            boost     <= (state_next == WAKE) && (count_next < count_t'(BOOST_CLOCKS));
+            arm       <= (state_next == IDLE) && released;
             ready     <= (state_next == IDLE) && (state == IDLE) && arm;
-            strobe    <= (state_next == HOLD) && (count_next == 8'(STROBE_CLOCKS));
+            strobe    <= ((state_next == HOLD) && (count_next == count_t'(STROBE_CLOCKS)))
+                      || ((state_next == CAL_STEP) && (count_next == count_t'(CAL_STEP_CLOCKS)));
             overrange <= abort && en;
             aborted   <= (state_next == RESET) && (abort || (state == RESET && aborted));
+            shift_off <= calibrating;
         end
     end
+
+    // Step the dither code once per conversion, on the first clock of RESET while clr is high.
+    // The code follows an 8-bit maximal-length LFSR with the zero state inserted, so every code comes
+    // once in 256 conversions. The new bit enters at the top, so a short run of conversions of one
+    // interval spreads over the whole dither range, where a count would step through adjacent codes
+    // a quarter of an ADC LSB apart.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dither_code <= MID_SCALE;
+        end else if (state == RESET && count == '0) begin
+            if (dith_en)
+                dither_code <= {dither_code[0] ^ dither_code[2] ^ dither_code[3] ^ dither_code[4]
+                                    ^ (dither_code[7:1] == 7'd0),
+                                dither_code[7:1]};
+            else
+                dither_code <= MID_SCALE;
+        end
+    end
+
+    // step the calibration code from 0 to 255, one code for each strobe taken
+    // The code clears on the registered shift_off, not on the next state, to keep reset_tac's path short.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) cal_code <= '0;
+        else if (!shift_off) cal_code <= '0;
+        else if (cal_advance && cal_code != LAST_CODE) cal_code <= cal_code + 1'b1;
+    end
+
+    // code on the DAC, split into thermometer MSBs and binary LSBs
+    assign dac_code  = shift_off ? cal_code : dither_code;
+    assign dither    = dac_code;
+    assign dac_bin   = dac_code[4:0];
+    assign dac_therm = {dac_code[7:5] > 3'd6, dac_code[7:5] > 3'd5, dac_code[7:5] > 3'd4, dac_code[7:5] > 3'd3,
+                        dac_code[7:5] > 3'd2, dac_code[7:5] > 3'd1, dac_code[7:5] > 3'd0};
 
     // pd and clr come from registers that reset to zero, so they start asserted
     assign pd    = !powered;
