@@ -24,6 +24,15 @@ module tac_model #(
     parameter real wake_error_pct       = 0.0,
     parameter real wake_tau_ns          = 100.0,
 
+    // dithering DAC: each code's value from a table of "code value_mv" lines, or the nominal line
+    parameter string dac_table          = "",
+    parameter real dither_span_mv       = 75.0,
+    parameter real dac_tau_ns           = 8.0,
+
+    // calibration: shift_off moves the buffer from the pedestal to cal_centre_mv
+    parameter real cal_centre_mv        = 0.0,
+    parameter real shift_tau_ns         = 52.0,
+
     // output refresh while the result moves
     parameter real update_step_ns       = 0.1,
     parameter int  seed                 = 1
@@ -44,6 +53,9 @@ module tac_model #(
     input  logic clr,
     input  logic pd_lv,
     input  logic boost_lv,
+    input  logic [6:0] dac_therm,
+    input  logic [4:0] dac_bin,
+    input  logic shift_off,
     output logic started,
     output logic stopped,
     output logic ovr_lv
@@ -53,23 +65,35 @@ module tac_model #(
     localparam real VDDA_MIN_V      = 2.5;
     localparam real VDDD_MIN_V      = 0.6;
     localparam real SETTLED_TAUS    = 12.0;
+    localparam int  CODES           = 256;
 
     logic analog_on, logic_on, powered, clearing;
     logic start_q = 1'b0;
     logic stop_q = 1'b0;
     logic ovr = 1'b0;
+    logic table_loaded = 1'b0;
     real  t_powered = 0.0;
     real  t_start = 0.0;
     real  t_stop = 0.0;
     real  t_clear = 0.0;
     real  t_arm = 0.0;
+    real  t_shift = 0.0;
+    real  t_code = 0.0;
     real  gain_now_mv_per_ns = 0.0;
     real  held_mv = 0.0;
     real  released_mv = 0.0;
+    real  level_from_mv = pedestal_mv;
+    real  level_to_mv = pedestal_mv;
+    real  dither_from_mv = 0.0;
+    real  dither_to_mv = 0.0;
     real  diff_mv = 0.0;
     real  start_last_v = 0.0;
     real  stop_last_v = 0.0;
+    real  dither_table_mv [CODES];
+    int   code = -1;
+    int   code_errors = 0;
     int   noise_seed = seed;
+    event disturbed;
 
     // supplies, enable and clear
     // The level shifters assert pd and clr whenever the logic supply is absent.
@@ -78,11 +102,11 @@ module tac_model #(
     assign powered   = analog_on && logic_on && (pd_lv === 1'b0);
     assign clearing  = !logic_on || (clr !== 1'b0) || !powered;
 
-    // transfer of an interval to the differential result
-    function automatic real transfer_mv(input real interval_ns);
+    // integrators' share of the result after an interval, with the bow zero at 0 and 20 ns
+    function automatic real integrated_mv(input real interval_ns);
         real share;
         share = interval_ns / FULL_SCALE_NS;
-        return pedestal_mv + gain_now_mv_per_ns * interval_ns + 4.0 * inl_bow_mv * share * (1.0 - share);
+        return gain_now_mv_per_ns * interval_ns + 4.0 * inl_bow_mv * share * (1.0 - share);
     endfunction
 
     // gain error of the bias lines after power-up, an exponential settling
@@ -95,13 +119,116 @@ module tac_model #(
         return 1.0e-3 * jitter_ps * $itor($dist_normal(noise_seed, 0, 1000000)) / 1.0e6;
     endfunction
 
+    // first order settling from one level to the next
+    function automatic real settled_mv(input real from_mv, input real to_mv, input real since_ns, input real tau_ns);
+        return to_mv + (from_mv - to_mv) * $exp(-since_ns / tau_ns);
+    endfunction
+
+    // buffer level: the pedestal with the fixed shift, cal_centre_mv with shift_off
+    function automatic real level_mv();
+        return settled_mv(level_from_mv, level_to_mv, $realtime - t_shift, shift_tau_ns);
+    endfunction
+
+    // dither of the code on the DAC lines
+    function automatic real dither_mv();
+        return settled_mv(dither_from_mv, dither_to_mv, $realtime - t_code, dac_tau_ns);
+    endfunction
+
+    // integrators: the ramp while converting, the held value, or the decay on clr
+    function automatic real integrators_mv();
+        if (start_q && !stop_q) return integrated_mv($realtime - t_start);
+        if (start_q) return held_mv;
+        return released_mv * $exp(-($realtime - t_clear) / reset_tau_ns);
+    endfunction
+
+    // result at the buffer output
+    function automatic real result_mv();
+        return level_mv() + integrators_mv() + dither_mv();
+    endfunction
+
+    // blank and comment lines of the table
+    function automatic bit blank_or_comment(input string line);
+        for (int index = 0; index < line.len(); index++) begin
+            if (line[index] == "#") return 1'b1;
+            if (line[index] != " " && line[index] != "\t" && line[index] != "\r" && line[index] != "\n") return 1'b0;
+        end
+        return 1'b1;
+    endfunction
+
+    // load each code's dither, from the table or the nominal line
+    initial begin : load_table
+        int    file, line_number, entry, read;
+        real   value_mv;
+        string line, extra;
+        bit    given [CODES];
+
+        if (dac_table == "") begin
+            for (entry = 0; entry < CODES; entry++)
+                dither_table_mv[entry] = ($itor(entry) - 0.5 * (CODES - 1)) * dither_span_mv / (CODES - 1);
+        end else begin
+            file = $fopen(dac_table, "r");
+            if (file == 0) $fatal(1, "tac_model: cannot open the DAC table %s", dac_table);
+            for (entry = 0; entry < CODES; entry++) given[entry] = 1'b0;
+            line_number = 0;
+            while ($fgets(line, file) > 0) begin
+                line_number++;
+                if (!blank_or_comment(line)) begin
+                    read = $sscanf(line, "%d %f %s", entry, value_mv, extra);
+                    if (read != 2 || entry < 0 || entry >= CODES)
+                        $fatal(1, "tac_model: %s line %0d is not \"code value_mv\": %s", dac_table, line_number, line);
+                    if (given[entry])
+                        $fatal(1, "tac_model: %s line %0d gives code %0d again", dac_table, line_number, entry);
+                    given[entry] = 1'b1;
+                    dither_table_mv[entry] = value_mv;
+                end
+            end
+            $fclose(file);
+            for (entry = 0; entry < CODES; entry++)
+                if (!given[entry]) $fatal(1, "tac_model: %s gives no value for code %0d", dac_table, entry);
+        end
+        table_loaded = 1'b1;
+    end
+
+    // decode the DAC lines, which must be a thermometer code over the binary LSBs
+    function automatic int decoded_code(input logic [6:0] therm, input logic [4:0] bin);
+        if ($isunknown(bin)) return -1;
+        for (int units = 0; units <= 7; units++)
+            if (therm === 7'((1 << units) - 1)) return 32 * units + int'(bin);
+        return -1;
+    endfunction
+
+    always @(dac_therm or dac_bin or powered or table_loaded) begin
+        if (table_loaded) begin
+            code = decoded_code(dac_therm, dac_bin);
+            if (code < 0) begin
+                if (powered) begin
+                    code_errors++;
+                    $error("tac_model: DAC lines therm %b bin %b are no thermometer and binary code", dac_therm, dac_bin);
+                end
+            end else if (dither_to_mv != dither_table_mv[code]) begin
+                dither_from_mv = dither_mv();
+                dither_to_mv = dither_table_mv[code];
+                t_code = $realtime;
+                -> disturbed;
+            end
+        end
+    end
+
+    // shift_off removes the buffer's fixed shift
+    always @(shift_off) begin
+        level_from_mv = level_mv();
+        level_to_mv = (shift_off === 1'b1) ? cal_centre_mv : pedestal_mv;
+        t_shift = $realtime;
+        -> disturbed;
+    end
+
     always @(posedge powered) t_powered = $realtime;
 
     always @(posedge arm) t_arm = $realtime;
 
     // clear dominates set in both latches, and the integrators return to baseline
     always @(posedge clearing) begin
-        released_mv = diff_mv;
+        released_mv = integrators_mv();
         t_clear = $realtime;
         start_q = 1'b0;
         stop_q = 1'b0;
@@ -131,7 +258,7 @@ module tac_model #(
     task automatic capture(input real at_ns);
         stop_q = 1'b1;
         t_stop = at_ns;
-        held_mv = transfer_mv(t_stop - t_start + jitter_ns());
+        held_mv = integrated_mv(t_stop - t_start + jitter_ns());
     endtask
 
     // comparator trip and the forced stop that follows it, both cancelled by a clear
@@ -146,16 +273,11 @@ module tac_model #(
 
     always @(posedge clearing) disable trip_watch;
 
-    // result at the buffer output
-    function automatic real result_mv();
-        if (start_q && !stop_q) return transfer_mv($realtime - t_start);
-        if (start_q) return held_mv;
-        return pedestal_mv + (released_mv - pedestal_mv) * $exp(-($realtime - t_clear) / reset_tau_ns);
-    endfunction
-
     function automatic logic moving();
         return powered && ((start_q && !stop_q)
-            || (!start_q && $realtime - t_clear < SETTLED_TAUS * reset_tau_ns));
+            || (!start_q && $realtime - t_clear < SETTLED_TAUS * reset_tau_ns)
+            || $realtime - t_shift < SETTLED_TAUS * shift_tau_ns
+            || $realtime - t_code < SETTLED_TAUS * dac_tau_ns);
     endfunction
 
     task automatic refresh();
@@ -170,10 +292,10 @@ module tac_model #(
     endtask
 
     // refresh on every change of state, and in steps while the result moves
-    always @(powered or start_q or stop_q or clearing or vcm) refresh();
+    always @(powered or start_q or stop_q or clearing or vcm or disturbed) refresh();
 
     always begin
-        @(start_q or stop_q or clearing or powered);
+        @(start_q or stop_q or clearing or powered or disturbed);
         #0;
         while (moving()) begin
             #(update_step_ns);

@@ -22,8 +22,11 @@ module tb_model #(
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic reset_tac = 1'b0;
-    logic arm, clr, pd, boost, strobe, ready, overrange;
+    logic arm, clr, pd, boost, strobe, ready, overrange, shift_off;
     logic started, stopped, ovr_lv;
+    logic [7:0] dither;
+    logic [6:0] dac_therm;
+    logic [4:0] dac_bin;
     int   random_state = seed;
     int   failures = 0;
     int   density_file;
@@ -39,14 +42,17 @@ module tb_model #(
         .start_p(start_p), .start_n(start_n), .stop_p(stop_p), .stop_n(stop_n),
         .iref(0.0), .vcm(vcm), .outp(outp), .outn(outn),
         .arm(arm), .clr(clr), .pd_lv(pd), .boost_lv(boost),
+        .dac_therm(dac_therm), .dac_bin(dac_bin), .shift_off(shift_off),
         .started(started), .stopped(stopped), .ovr_lv(ovr_lv)
     );
 
+    // dithering off, so the DAC lines sit at mid-scale, and no calibration
     tac_fsm fsm (
-        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac),
+        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac), .dith_en(1'b0), .cal(1'b0),
         .started(started), .stopped(stopped), .ovr(ovr_lv),
         .arm(arm), .clr(clr), .pd(pd), .boost(boost),
-        .strobe(strobe), .ready(ready), .overrange(overrange)
+        .strobe(strobe), .ready(ready), .overrange(overrange),
+        .dither(dither), .dac_therm(dac_therm), .dac_bin(dac_bin), .shift_off(shift_off)
     );
 
     always #(CLOCK_NS / 2) clk = !clk;
