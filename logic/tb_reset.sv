@@ -6,6 +6,7 @@ module tb_reset;
     localparam real CLOCK_NS      = 5.0;
     localparam int  RESET_CLOCKS  = 4;
     localparam int  ARM_LIMIT     = 170;
+    localparam int  CAL_LIMIT     = 200;
 
     // every input but the clock is unknown until reset ends
     logic clk = 1'b0;
@@ -15,34 +16,48 @@ module tb_reset;
     logic started = 1'bx;
     logic stopped = 1'bx;
     logic ovr = 1'bx;
+    logic dith_en = 1'bx;
+    logic cal = 1'bx;
 
-    logic arm, clr, pd, boost, strobe, ready, overrange;
+    logic arm, clr, pd, boost, strobe, ready, overrange, shift_off;
+    logic [7:0] dither;
+    logic [6:0] dac_therm;
+    logic [4:0] dac_bin;
 
     tac_fsm fsm (
-        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac),
+        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac), .dith_en(dith_en), .cal(cal),
         .started(started), .stopped(stopped), .ovr(ovr),
         .arm(arm), .clr(clr), .pd(pd), .boost(boost),
-        .strobe(strobe), .ready(ready), .overrange(overrange)
+        .strobe(strobe), .ready(ready), .overrange(overrange),
+        .dither(dither), .dac_therm(dac_therm), .dac_bin(dac_bin), .shift_off(shift_off)
     );
 
     always #(CLOCK_NS / 2.0) clk = !clk;
 
     // reset_unknowns counts the outputs found x or z at one or more checked instants
-    localparam int OUTPUTS = 7;
+    localparam int OUTPUTS = 11;
     logic [OUTPUTS-1:0] unknown_seen = '0;
     int checks = 0;
 
-    // Check every output for x or z, naming those found
+    // Check every output for x or z in any bit, naming those found
     task automatic check_outputs(input string when);
-        logic [OUTPUTS-1:0] levels;
+        logic [OUTPUTS-1:0] unknown;
         string names [OUTPUTS];
-        names = '{"arm", "clr", "pd", "boost", "strobe", "ready", "overrange"};
-        levels = {arm, clr, pd, boost, strobe, ready, overrange};
+        string levels [OUTPUTS];
+        names = '{"arm", "clr", "pd", "boost", "strobe", "ready", "overrange", "shift_off", "dither", "dac_therm",
+                  "dac_bin"};
+        unknown = {$isunknown(arm), $isunknown(clr), $isunknown(pd), $isunknown(boost), $isunknown(strobe),
+                   $isunknown(ready), $isunknown(overrange), $isunknown(shift_off), $isunknown(dither),
+                   $isunknown(dac_therm), $isunknown(dac_bin)};
+        levels = '{$sformatf("%b", arm), $sformatf("%b", clr), $sformatf("%b", pd), $sformatf("%b", boost),
+                   $sformatf("%b", strobe), $sformatf("%b", ready), $sformatf("%b", overrange),
+                   $sformatf("%b", shift_off), $sformatf("%b", dither), $sformatf("%b", dac_therm),
+                   $sformatf("%b", dac_bin)};
         checks++;
         for (int index = 0; index < OUTPUTS; index++) begin
-            if (levels[OUTPUTS-1-index] !== 1'b0 && levels[OUTPUTS-1-index] !== 1'b1) begin
+            if (unknown[OUTPUTS-1-index]) begin
                 if (!unknown_seen[OUTPUTS-1-index])
-                    $display("  FAIL %s is %b %s (at %.1f ns)", names[index], levels[OUTPUTS-1-index], when, $realtime);
+                    $display("  FAIL %s is %s %s (at %.1f ns)", names[index], levels[index], when, $realtime);
                 unknown_seen[OUTPUTS-1-index] = 1'b1;
             end
         end
@@ -60,8 +75,8 @@ module tb_reset;
     always @(negedge clk) if (watching) check_outputs(phase);
 
     // Checked instants: every clock edge while rst_n is low and the inputs are x, the end of reset just before
-    // rst_n rises (inputs still x), and every clock edge through a wake-up, a conversion, an abort and a power-down
-    // with defined inputs after rst_n has risen.
+    // rst_n rises (inputs still x), and every clock edge through a wake-up, a conversion, an abort, a calibration
+    // and a power-down with defined inputs after rst_n has risen.
     initial begin
         $display("reset test: tac_fsm with every input unknown until reset ends");
 
@@ -83,6 +98,8 @@ module tb_reset;
         started = 1'b0;
         stopped = 1'b0;
         ovr = 1'b0;
+        dith_en = 1'b1;
+        cal = 1'b0;
         phase = "after reset, waking";
         $display("reset released at %.1f ns", $realtime);
 
@@ -114,6 +131,20 @@ module tb_reset;
         stopped = 1'b0;
         ovr = 1'b0;
         for (int waited = 0; waited < 14 && arm !== 1'b1; waited++) @(negedge clk);
+
+        // calibrate two codes, then leave calibration
+        phase = "after reset, calibrating";
+        cal = 1'b1;
+        for (int code = 0; code < 2; code++) begin
+            for (int waited = 0; waited < CAL_LIMIT && strobe !== 1'b1; waited++) @(negedge clk);
+            if (strobe !== 1'b1) $display("  FAIL no calibration strobe within %0d clocks", CAL_LIMIT);
+            reset_tac = 1'b1;
+            @(negedge clk);
+            reset_tac = 1'b0;
+        end
+        cal = 1'b0;
+        for (int waited = 0; waited < CAL_LIMIT && arm !== 1'b1; waited++) @(negedge clk);
+        if (arm !== 1'b1) $display("  FAIL arm did not rise within %0d clocks of leaving calibration", CAL_LIMIT);
 
         // power down
         phase = "after reset, powered down";

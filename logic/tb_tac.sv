@@ -5,6 +5,11 @@
 `define WAIT_FOR(condition, clocks) \
     for (int waited = 0; waited < (clocks) && !(condition); waited++) @(negedge clk);
 
+// Take the DAC table as a macro, because Icarus cannot pass a string parameter on to an instance
+`ifndef DAC_TABLE
+`define DAC_TABLE "tests/cases/dac_table.txt"
+`endif
+
 module tb_tac;
 
     // timing, in clocks of the state machine
@@ -16,6 +21,10 @@ module tb_tac;
     localparam int  RESET_CLOCKS    = 10;
     localparam int  ABORT_RESET_CLOCKS = 30;
     localparam int  TIMEOUT_CLOCKS  = 12;
+    localparam int  CAL_SETTLE_CLOCKS = 120;
+    localparam int  CAL_STEP_CLOCKS = 10;
+    localparam int  CODES           = 256;
+    localparam logic [7:0] MID_SCALE = 8'd128;
     localparam real STROBE_AFTER_STOP_MIN_NS = 25.0;
 
     // bench settings
@@ -23,7 +32,8 @@ module tb_tac;
     localparam real EDGE_PHASE_NS   = 1.3;
     localparam real EDGE_WIDTH_NS   = 2.0;
     localparam real TOLERANCE_MV    = 1.0;
-    localparam int  CLOCK_LIMIT     = 20000;
+    localparam real DITHER_TOLERANCE_MV = 0.05;
+    localparam int  CLOCK_LIMIT     = 40000;
 
     // supplies and analog inputs
     real vdda = 3.3, vssa = 0.0, vddd = 1.2, vssd = 0.0, iref = 20.0e-6, vcm = 0.6;
@@ -36,45 +46,74 @@ module tb_tac;
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic reset_tac = 1'b0;
+    logic dith_en = 1'b1;
+    logic cal = 1'b0;
 
-    // main pair: state machine and model, the model with its default parameters
+    // main pair: state machine and model, the model with its default parameters and the bench's DAC table
+    // The models refresh their outputs every 1 ns while they move, as in the model bench, because the checks
+    // read held results and settled levels, which do not depend on the step.
     real  outp, outn;
-    logic arm, clr, pd, boost, strobe, ready, overrange;
+    logic arm, clr, pd, boost, strobe, ready, overrange, shift_off;
     logic started, stopped, ovr;
+    logic [7:0] dither;
+    logic [6:0] dac_therm;
+    logic [4:0] dac_bin;
 
     tac_fsm fsm (
-        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac),
+        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac), .dith_en(dith_en), .cal(cal),
         .started(started), .stopped(stopped), .ovr(ovr),
         .arm(arm), .clr(clr), .pd(pd), .boost(boost),
-        .strobe(strobe), .ready(ready), .overrange(overrange)
+        .strobe(strobe), .ready(ready), .overrange(overrange),
+        .dither(dither), .dac_therm(dac_therm), .dac_bin(dac_bin), .shift_off(shift_off)
     );
 
-    tac_model model (
+    tac_model #(.dac_table(`DAC_TABLE), .update_step_ns(1.0)) model (
         .vdda(vdda), .vssa(vssa), .vddd(vddd), .vssd(vssd),
         .start_p(start_p), .start_n(start_n), .stop_p(stop_p), .stop_n(stop_n),
         .iref(iref), .vcm(vcm), .outp(outp), .outn(outn),
         .arm(arm), .clr(clr), .pd_lv(pd), .boost_lv(boost),
+        .dac_therm(dac_therm), .dac_bin(dac_bin), .shift_off(shift_off),
         .started(started), .stopped(stopped), .ovr_lv(ovr)
     );
 
     // dead-comparator pair: a threshold out of reach, and start edges of its own
     real  dead_outp, dead_outn;
     logic dead_arm, dead_clr, dead_pd, dead_boost, dead_strobe, dead_ready, dead_overrange;
-    logic dead_started, dead_stopped, dead_ovr;
+    logic dead_started, dead_stopped, dead_ovr, dead_shift_off;
+    logic [7:0] dead_dither;
+    logic [6:0] dead_dac_therm;
+    logic [4:0] dead_dac_bin;
 
     tac_fsm dead_fsm (
-        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac),
+        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac), .dith_en(1'b0), .cal(1'b0),
         .started(dead_started), .stopped(dead_stopped), .ovr(dead_ovr),
         .arm(dead_arm), .clr(dead_clr), .pd(dead_pd), .boost(dead_boost),
-        .strobe(dead_strobe), .ready(dead_ready), .overrange(dead_overrange)
+        .strobe(dead_strobe), .ready(dead_ready), .overrange(dead_overrange),
+        .dither(dead_dither), .dac_therm(dead_dac_therm), .dac_bin(dead_dac_bin), .shift_off(dead_shift_off)
     );
 
-    tac_model #(.trip_threshold_mv(1.0e9)) dead_model (
+    tac_model #(.trip_threshold_mv(1.0e9), .dac_table(`DAC_TABLE), .update_step_ns(1.0)) dead_model (
         .vdda(vdda), .vssa(vssa), .vddd(vddd), .vssd(vssd),
         .start_p(dead_start_p), .start_n(dead_start_n), .stop_p(idle_p), .stop_n(idle_n),
         .iref(iref), .vcm(vcm), .outp(dead_outp), .outn(dead_outn),
         .arm(dead_arm), .clr(dead_clr), .pd_lv(dead_pd), .boost_lv(dead_boost),
+        .dac_therm(dead_dac_therm), .dac_bin(dead_dac_bin), .shift_off(dead_shift_off),
         .started(dead_started), .stopped(dead_stopped), .ovr_lv(dead_ovr)
+    );
+
+    // probe model on lines of the bench's own, for the check of an invalid code
+    real  probe_outp, probe_outn;
+    logic probe_started, probe_stopped, probe_ovr;
+    logic [6:0] probe_therm = 7'b0001111;
+    logic [4:0] probe_bin = 5'd0;
+
+    tac_model #(.dac_table(`DAC_TABLE), .update_step_ns(1.0)) probe_model (
+        .vdda(vdda), .vssa(vssa), .vddd(vddd), .vssd(vssd),
+        .start_p(idle_p), .start_n(idle_n), .stop_p(idle_p), .stop_n(idle_n),
+        .iref(iref), .vcm(vcm), .outp(probe_outp), .outn(probe_outn),
+        .arm(1'b0), .clr(1'b1), .pd_lv(1'b0), .boost_lv(1'b0),
+        .dac_therm(probe_therm), .dac_bin(probe_bin), .shift_off(1'b0),
+        .started(probe_started), .stopped(probe_stopped), .ovr_lv(probe_ovr)
     );
 
     // clock and its count of rising edges
@@ -157,16 +196,149 @@ module tb_tac;
         end
     end
 
+    // edges of shift_off
+    int shift_off_rise_edge, shift_off_fall_edge;
+
+    always @(posedge shift_off) shift_off_rise_edge = cycle;
+    always @(negedge shift_off) shift_off_fall_edge = cycle;
+
+    // dither of each code, read from the table that the models take
+    real table_mv [CODES];
+
+    task automatic read_table();
+        int    file, entry, read, given;
+        real   value_mv;
+        string line;
+        given = 0;
+        file = $fopen(`DAC_TABLE, "r");
+        if (file == 0) begin
+            failures++;
+            $display("  FAIL cannot open the DAC table %s", `DAC_TABLE);
+            return;
+        end
+        while ($fgets(line, file) > 0) begin
+            read = $sscanf(line, "%d %f", entry, value_mv);
+            if (line.substr(0, 0) != "#" && read == 2 && entry >= 0 && entry < CODES) begin
+                table_mv[entry] = value_mv;
+                given++;
+            end
+        end
+        $fclose(file);
+        if (given != CODES) begin
+            failures++;
+            $display("  FAIL the DAC table %s gives %0d of %0d codes", `DAC_TABLE, given, CODES);
+        end
+    endtask
+
+    // thermometer lines of a code, and the code that the lines carry (-1 if none)
+    function automatic logic [6:0] thermometer(input logic [7:0] code);
+        return 7'((1 << code[7:5]) - 1);
+    endfunction
+
+    function automatic int line_code(input logic [6:0] therm, input logic [4:0] bin);
+        int units;
+        if ($isunknown(therm) || $isunknown(bin)) return -1;
+        units = $countones(therm);
+        if (therm != thermometer(8'(32 * units))) return -1;
+        return 32 * units + int'(bin);
+    endfunction
+
+    // the DAC lines must carry dither at every clock, and at every strobe they must decode to it
+    int    lines_wrong = 0;
+    string lines_first_wrong = "";
+
+    always @(negedge clk) begin
+        if ($isunknown(dither) || dac_therm !== thermometer(dither) || dac_bin !== dither[4:0]) begin
+            if (lines_wrong == 0)
+                lines_first_wrong = $sformatf("at %.1f ns, dither %b, therm %b, bin %b", $realtime, dither, dac_therm,
+                                              dac_bin);
+            lines_wrong++;
+        end
+    end
+
+    always @(posedge strobe) begin
+        #(0.1);
+        if (line_code(dac_therm, dac_bin) != int'(dither)) begin
+            if (lines_wrong == 0)
+                lines_first_wrong = $sformatf("strobe at %.1f ns, dither %0d, lines decode to %0d", $realtime, dither,
+                                              line_code(dac_therm, dac_bin));
+            lines_wrong++;
+        end
+    end
+
+    // Outside calibration the dither code may change only on the first clock of RESET, which begins where
+    // clr rises with strobe falling or overrange rising, and under rst_n.
+    logic [7:0] dither_before = MID_SCALE;
+    logic       clr_before = 1'b1, strobe_before = 1'b0, overrange_before = 1'b0, shift_off_before = 1'b0;
+    logic       rst_n_fell = 1'b0;
+    int         reset_entry_edge = -10;
+    int         code_changes = 0;
+    int         code_change_edge = -1;
+    int         code_wrong = 0;
+    string      code_first_wrong = "";
+
+    always @(negedge rst_n) rst_n_fell = 1'b1;
+
+    always @(negedge clk) begin
+        if (clr === 1'b1 && clr_before === 1'b0
+                && ((strobe_before === 1'b1 && strobe === 1'b0) || (overrange === 1'b1 && overrange_before === 1'b0)))
+            reset_entry_edge = cycle;
+        if (dither !== dither_before && shift_off === 1'b0 && shift_off_before === 1'b0 && !rst_n_fell) begin
+            code_changes++;
+            code_change_edge = cycle;
+            if (cycle != reset_entry_edge + 1 || clr !== 1'b1) begin
+                if (code_wrong == 0)
+                    code_first_wrong = $sformatf("%0d to %0d at %.1f ns, %0d clocks after RESET began", dither_before,
+                                                 dither, $realtime, cycle - reset_entry_edge);
+                code_wrong++;
+            end
+        end
+        rst_n_fell = 1'b0;
+        dither_before = dither;
+        clr_before = clr;
+        strobe_before = strobe;
+        overrange_before = overrange;
+        shift_off_before = shift_off;
+    end
+
+    // successor of each code, recorded over a whole period of the sequence
+    logic [7:0] next_code [CODES];
+    bit         successors_known = 1'b0;
+
+    // calibration must hold clr and shift_off high, with no arm, ready, start, strobe of a conversion or overrange
+    bit    calibration_watch = 1'b0;
+    int    calibration_wrong = 0;
+    string calibration_first_wrong = "";
+
+    always @(negedge clk) begin
+        if (calibration_watch && (clr !== 1'b1 || shift_off !== 1'b1 || arm !== 1'b0 || ready !== 1'b0
+                                  || overrange !== 1'b0 || started !== 1'b0 || stopped !== 1'b0)) begin
+            if (calibration_wrong == 0)
+                calibration_first_wrong = $sformatf("at %.1f ns, clr %b, shift_off %b, arm %b, ready %b, overrange %b, started %b",
+                                                    $realtime, clr, shift_off, arm, ready, overrange, started);
+            calibration_wrong++;
+        end
+    end
+
     // case bookkeeping
     task automatic begin_case(input string name);
         case_name = name;
         case_failures = 0;
         ready_wrong = 0;
+        lines_wrong = 0;
+        code_wrong = 0;
+        calibration_wrong = 0;
     endtask
 
     task automatic end_case();
         check(ready_wrong == 0, $sformatf("ready rises one clock after arm and falls with it, %0d clocks wrong, first %s",
                                           ready_wrong, ready_first_wrong));
+        check(lines_wrong == 0, $sformatf("DAC lines split dither into thermometer and binary, %0d wrong, first %s",
+                                          lines_wrong, lines_first_wrong));
+        check(code_wrong == 0, $sformatf("dither code changes only on the first clock of RESET, %0d wrong, first %s",
+                                         code_wrong, code_first_wrong));
+        check(calibration_wrong == 0, $sformatf("clr and shift_off high and nothing armed in calibration, %0d clocks wrong, first %s",
+                                                calibration_wrong, calibration_first_wrong));
         if (case_failures == 0) $display("case %s: pass", case_name);
         else $display("case %s: FAIL (%0d checks)", case_name, case_failures);
     endtask
@@ -180,7 +352,13 @@ module tb_tac;
     endtask
 
     // clear the edge counters at the start of a conversion
+    logic [7:0] code_at_mark;
+
     task automatic mark();
+        code_at_mark = dither;
+        code_changes = 0;
+        shift_off_rise_edge = -1;
+        shift_off_fall_edge = -1;
         strobe_rises = 0;
         overrange_rises = 0;
         clr_rises = 0;
@@ -235,6 +413,7 @@ module tb_tac;
         if (boost !== want_boost)         text = {text, $sformatf(" boost %b", boost)};
         if (strobe !== want_strobe)       text = {text, $sformatf(" strobe %b", strobe)};
         if (overrange !== want_overrange) text = {text, $sformatf(" overrange %b", overrange)};
+        if (shift_off !== 1'b0)           text = {text, $sformatf(" shift_off %b", shift_off)};
         return text;
     endfunction
 
@@ -389,10 +568,12 @@ module tb_tac;
                         STROBE_AFTER_STOP_MIN_NS, strobe_rise_time - stop_time));
         check(clr_rises == 0 && overrange_rises == 0, "no clr and no overrange during the conversion");
         check(strobe_rises == 1, $sformatf("one strobe (saw %0d)", strobe_rises));
-        result_mv = diff_mv();
-        check(magnitude(result_mv - expected_mv(interval_ns)) <= TOLERANCE_MV,
-              $sformatf("held result %.2f mV for %.2f ns, expected %.2f mV", result_mv, interval_ns,
-                        expected_mv(interval_ns)));
+        check(code_changes == 0, "dither code held from the start to strobe");
+        check(!$isunknown(dither), "dither known at strobe");
+        result_mv = diff_mv() - table_mv[dither];
+        check(magnitude(result_mv - expected_mv(interval_ns)) <= DITHER_TOLERANCE_MV,
+              $sformatf("held result less the dither of code %0d %.3f mV for %.2f ns, expected %.3f mV", dither,
+                        result_mv, interval_ns, expected_mv(interval_ns)));
         check(magnitude(common_mode_mv()) <= TOLERANCE_MV,
               $sformatf("output common mode off vcm by %.2f mV", common_mode_mv()));
     endtask
@@ -426,9 +607,24 @@ module tb_tac;
         check(clr_fall_edge - clr_rise_edge == RESET_CLOCKS,
               $sformatf("clr held %0d clocks in RESET (took %0d)", RESET_CLOCKS, clr_fall_edge - clr_rise_edge));
         check(arm_rise_edge == clr_fall_edge + 1, "arm one clock after clr falls");
-        check(magnitude(diff_mv() - model.pedestal_mv) <= TOLERANCE_MV,
-              $sformatf("output back at the pedestal when armed (%.2f mV)", diff_mv()));
+        check(magnitude(diff_mv() - table_mv[dither] - model.pedestal_mv) <= TOLERANCE_MV,
+              $sformatf("output back at the pedestal and dither when armed (%.2f mV)", diff_mv()));
+        expect_code_step();
         expect_ready();
+    endtask
+
+    // Check that RESET changed the dither code once, to its successor or with dith_en low to mid-scale
+    task automatic expect_code_step();
+        if (dith_en) begin
+            check(code_changes == 1 && code_change_edge == clr_rise_edge + 1,
+                  $sformatf("dither code stepped once, on the first clock of RESET (%0d steps)", code_changes));
+            if (successors_known)
+                check(dither == next_code[code_at_mark],
+                      $sformatf("dither code %0d follows %0d (expected %0d)", dither, code_at_mark, next_code[code_at_mark]));
+        end else begin
+            check(dither === MID_SCALE, $sformatf("dither code at mid-scale after RESET with dith_en low (%0d)", dither));
+            check(code_changes == (code_at_mark != MID_SCALE), "dither code changed at most once");
+        end
     endtask
 
     // Check that ready rises one clock after arm
@@ -452,6 +648,7 @@ module tb_tac;
                         clr_fall_edge - clr_rise_edge));
         check(arm_rise_edge == clr_fall_edge + 1, "arm one clock after clr falls");
         check(strobe_rises == 0 && overrange_rises == 1, "no strobe, one overrange");
+        expect_code_step();
         expect_ready();
     endtask
 
@@ -471,6 +668,7 @@ module tb_tac;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         expect_off(10);
+        check(dither === MID_SCALE && shift_off === 1'b0, "dither code at mid-scale and the shift on after reset");
         raise_en();
         end_case();
     endtask
@@ -729,6 +927,316 @@ module tb_tac;
         end_case();
     endtask
 
+    // 256 conversions over the range: every code once, and each result less its dither on the line
+    task automatic case_dither_sequence();
+        int         seen [CODES];
+        logic [7:0] order [CODES];
+        int         missing, narrow, lowest, highest, entry;
+        real        interval_ns, error_mv, worst_mv;
+        begin_case("dither_sequence");
+        expect_armed();
+        for (int code = 0; code < CODES; code++) seen[code] = 0;
+        worst_mv = 0.0;
+        for (int conversion = 0; conversion < CODES; conversion++) begin
+            interval_ns = 1.0 + 0.07 * ((37 * conversion) % CODES);
+            convert(interval_ns);
+            expect_conversion(interval_ns);
+            order[conversion] = dither;
+            seen[dither]++;
+            error_mv = magnitude(diff_mv() - table_mv[dither] - expected_mv(interval_ns));
+            if (error_mv > worst_mv) worst_mv = error_mv;
+            release_result();
+        end
+
+        // every code once, and the sequence back at its start
+        missing = 0;
+        for (int code = 0; code < CODES; code++) if (seen[code] != 1) missing++;
+        check(missing == 0, $sformatf("every code once in %0d conversions, %0d codes missing or repeated", CODES, missing));
+        check(dither == order[0], "sequence repeats after 256 conversions");
+        for (int conversion = 0; conversion < CODES; conversion++)
+            next_code[order[conversion]] = order[(conversion + 1) % CODES];
+        successors_known = (missing == 0);
+
+        // every run of 8 codes spans at least a quarter of the range, which a count would not
+        narrow = 0;
+        for (int first = 0; first < CODES; first++) begin
+            lowest = CODES;
+            highest = -1;
+            for (int step = 0; step < 8; step++) begin
+                entry = int'(order[(first + step) % CODES]);
+                if (entry < lowest) lowest = entry;
+                if (entry > highest) highest = entry;
+            end
+            if (highest - lowest < CODES / 4) narrow++;
+        end
+        check(narrow == 0, $sformatf("every run of 8 conversions spans a quarter of the codes, %0d runs narrower", narrow));
+        $display("checked %0d dithered conversions, largest error of a result less its dither %.4f mV", CODES, worst_mv);
+        end_case();
+    endtask
+
+    task automatic case_dither_off();
+        begin_case("dither_off");
+        expect_armed();
+
+        // dith_en low sends the next code to mid-scale and holds it there
+        dith_en = 1'b0;
+        for (int conversion = 0; conversion < 3; conversion++) begin
+            convert(4.0 + 6.0 * conversion);
+            expect_conversion(4.0 + 6.0 * conversion);
+            if (conversion > 0) check(dither === MID_SCALE, "mid-scale code at strobe with dith_en low");
+            release_result();
+        end
+
+        // dithering again starts from mid-scale's successor
+        dith_en = 1'b1;
+        convert(10.0);
+        expect_conversion(10.0);
+        check(dither === MID_SCALE, "mid-scale code until the next RESET");
+        release_result();
+        end_case();
+    endtask
+
+    // Step through the 256 calibration codes, each strobe taken after hold clocks, with starts sent on the way
+    task automatic calibrate_all(input int entry_edge);
+        int  set_edge, expected_edge, late, wrong_code, held_wrong, value_wrong, taken;
+        real worst_mv, error_mv;
+        late = 0;
+        wrong_code = 0;
+        held_wrong = 0;
+        value_wrong = 0;
+        taken = 0;
+        worst_mv = 0.0;
+        set_edge = entry_edge + CAL_SETTLE_CLOCKS;
+        for (int code = 0; code < CODES; code++) begin
+            `WAIT_FOR(strobe === 1'b1, (code == 0 ? CAL_SETTLE_CLOCKS : 0) + CAL_STEP_CLOCKS + 4)
+            if (strobe !== 1'b1) break;
+            expected_edge = set_edge + CAL_STEP_CLOCKS;
+            if (strobe_rise_edge != expected_edge) late++;
+            if (dither !== 8'(code)) wrong_code++;
+            error_mv = magnitude(diff_mv() - model.cal_centre_mv - table_mv[code]);
+            if (error_mv > worst_mv) worst_mv = error_mv;
+            if (error_mv > DITHER_TOLERANCE_MV) value_wrong++;
+
+            // hold the strobe for up to three clocks, with a start in the first code's hold
+            if (code == 0) begin
+                to_edge_phase();
+                pulse_start();
+            end
+            for (int step = 0; step < code % 4; step++) begin
+                @(negedge clk);
+                if (strobe !== 1'b1 || dither !== 8'(code)) held_wrong++;
+            end
+
+            // take the code, and the next one is set on the same clock
+            pulse_reset_tac();
+            if (strobe !== 1'b0 || strobe_fall_edge != cycle) held_wrong++;
+            set_edge = strobe_fall_edge;
+            taken++;
+        end
+        check(taken == CODES, $sformatf("a strobe for each of the %0d codes (took %0d)", CODES, taken));
+        check(strobe_rises == CODES, $sformatf("one strobe for each code (saw %0d)", strobe_rises));
+        check(wrong_code == 0, $sformatf("codes 0 to 255 in order on dither, %0d wrong", wrong_code));
+        check(late == 0, $sformatf("strobe %0d clocks after each code is set, and %0d more after entry, %0d wrong",
+                                   CAL_STEP_CLOCKS, CAL_SETTLE_CLOCKS, late));
+        check(held_wrong == 0, $sformatf("strobe and code held until reset_tac, %0d wrong", held_wrong));
+        check(value_wrong == 0, $sformatf("output at the centre plus each code's dither, %0d codes off by more than %.2f mV",
+                                          value_wrong, DITHER_TOLERANCE_MV));
+        $display("checked %0d calibration codes, largest error of the output against the centre plus the dither %.4f mV",
+                 taken, worst_mv);
+    endtask
+
+    // Drop cal at a falling clock edge, then check the recovery and the return to IDLE with the code given
+    task automatic leave_calibration(input logic [7:0] code_before);
+        int cal_low_edge;
+        @(negedge clk);
+        cal = 1'b0;
+        calibration_watch = 1'b0;
+        cal_low_edge = cycle + 1;
+        @(negedge clk);
+        check(shift_off === 1'b0 && shift_off_fall_edge == cal_low_edge && strobe === 1'b0 && clr === 1'b1,
+              "shift_off and strobe fall on the clock that samples cal low, clr stays high");
+        check(dither === code_before, $sformatf("DAC back on the dither code %0d (%0d)", code_before, dither));
+        `WAIT_FOR(arm === 1'b1, CAL_SETTLE_CLOCKS + 4)
+        check(clr_fall_edge - shift_off_fall_edge == CAL_SETTLE_CLOCKS,
+              $sformatf("clr held %0d clocks after shift_off falls (took %0d)", CAL_SETTLE_CLOCKS,
+                        clr_fall_edge - shift_off_fall_edge));
+        check(arm_rise_edge == clr_fall_edge + 1, "arm one clock after clr falls");
+        check(magnitude(diff_mv() - table_mv[dither] - model.pedestal_mv) <= DITHER_TOLERANCE_MV,
+              $sformatf("output back at the pedestal and dither when armed (%.3f mV)", diff_mv()));
+        expect_ready();
+    endtask
+
+    // Raise cal in an armed IDLE and check the entry
+    task automatic enter_calibration(output int entry_edge);
+        mark();
+        @(negedge clk);
+        cal = 1'b1;
+        entry_edge = cycle + 1;
+        @(negedge clk);
+        check(shift_off === 1'b1 && clr === 1'b1 && arm === 1'b0 && shift_off_rise_edge == entry_edge,
+              "shift_off and clr rise and arm falls on the clock that samples cal");
+        check(dither === 8'd0, "DAC at code 0");
+        calibration_watch = 1'b1;
+    endtask
+
+    task automatic case_calibration();
+        logic [7:0] code_before;
+        int         entry_edge;
+        begin_case("calibration");
+        expect_armed();
+        code_before = dither;
+        enter_calibration(entry_edge);
+
+        // a start while settling
+        repeat (20) @(negedge clk);
+        to_edge_phase();
+        pulse_start();
+        calibrate_all(entry_edge);
+
+        // hold after the last code, with a start and reset_tac on the way
+        mark();
+        repeat (10) @(negedge clk);
+        to_edge_phase();
+        pulse_start();
+        pulse_reset_tac();
+        repeat (30) @(negedge clk);
+        check(strobe_rises == 0 && strobe === 1'b0, "no strobe after the last code");
+        check(dither === 8'd255, "DAC held at code 255");
+        leave_calibration(code_before);
+
+        // conversions continue the sequence from the code before calibration
+        convert(10.0);
+        expect_conversion(10.0);
+        check(dither === code_before, $sformatf("first conversion on the code before calibration, %0d (%0d)", code_before,
+                                                dither));
+        release_result();
+        convert(7.0);
+        expect_conversion(7.0);
+        release_result();
+        end_case();
+    endtask
+
+    task automatic case_calibration_abandoned();
+        logic [7:0] code_before;
+        int         entry_edge;
+        begin_case("calibration_abandoned");
+        expect_armed();
+        code_before = dither;
+
+        // cal low while settling
+        enter_calibration(entry_edge);
+        repeat (40) @(negedge clk);
+        leave_calibration(code_before);
+        check(strobe_rises == 0, "no strobe");
+
+        // cal low while the strobe of code 3 is high
+        enter_calibration(entry_edge);
+        for (int code = 0; code < 3; code++) begin
+            `WAIT_FOR(strobe === 1'b1, CAL_SETTLE_CLOCKS + CAL_STEP_CLOCKS + 4)
+            pulse_reset_tac();
+        end
+        `WAIT_FOR(strobe === 1'b1, CAL_STEP_CLOCKS + 4)
+        check(strobe === 1'b1 && dither === 8'd3, "strobe of code 3");
+        leave_calibration(code_before);
+        check(strobe_rises == 4, $sformatf("four strobes (saw %0d)", strobe_rises));
+
+        // a conversion on the code before calibration
+        convert(10.0);
+        expect_conversion(10.0);
+        check(dither === code_before, "conversion on the code before calibration");
+        release_result();
+        end_case();
+    endtask
+
+    task automatic case_cal_outside_idle();
+        int         request_edge, wake_edge;
+        logic [7:0] code_before;
+        begin_case("cal_outside_idle");
+        expect_armed();
+
+        // cal raised in CONVERSION waits for the strobe, reset_tac, RESET and one clock of IDLE
+        convert(10.0);
+        `WAIT_FOR(arm === 1'b0, SYNC_CLOCKS + 3)
+        check(arm === 1'b0, "CONVERSION entered");
+        cal = 1'b1;
+        expect_conversion(10.0);
+        check(shift_off === 1'b0, "no calibration before strobe");
+        code_before = dither;
+        @(negedge clk);
+        reset_tac = 1'b1;
+        request_edge = cycle + 1;
+        @(negedge clk);
+        reset_tac = 1'b0;
+        `WAIT_FOR(shift_off === 1'b1, RESET_CLOCKS + 4)
+        check(shift_off_rise_edge == request_edge + RESET_CLOCKS + 1,
+              $sformatf("calibration %0d clocks after reset_tac, after RESET and one clock of IDLE (took %0d)",
+                        RESET_CLOCKS + 1, shift_off_rise_edge - request_edge));
+        check(clr === 1'b1 && clr_rise_edge == request_edge && clr_fall_edge == -1 && arm_rise_edge == -1,
+              "clr held from RESET into calibration, no arm");
+        check(code_changes == 1 && code_change_edge == request_edge + 1, "dither code stepped in RESET");
+        calibration_watch = 1'b1;
+        repeat (20) @(negedge clk);
+        leave_calibration(successors_known ? next_code[code_before] : dither);
+
+        // cal raised in OFF waits for the wake-up
+        code_before = dither;
+        drop_en(3);
+        mark();
+        cal = 1'b1;
+        @(negedge clk);
+        en = 1'b1;
+        wake_edge = cycle + 1;
+        `WAIT_FOR(shift_off === 1'b1, WAKE_CLOCKS + 4)
+        check(shift_off_rise_edge == wake_edge + WAKE_CLOCKS + 1,
+              $sformatf("calibration after %0d clocks of WAKE and one of IDLE (took %0d)", WAKE_CLOCKS,
+                        shift_off_rise_edge - wake_edge));
+        check(clr === 1'b1 && clr_fall_edge == -1 && arm_rise_edge == -1, "clr held from WAKE into calibration, no arm");
+        calibration_watch = 1'b1;
+        repeat (10) @(negedge clk);
+        leave_calibration(code_before);
+        end_case();
+    endtask
+
+    task automatic case_en_fall_calibration();
+        int entry_edge;
+        begin_case("en_fall_calibration");
+        expect_armed();
+        enter_calibration(entry_edge);
+        `WAIT_FOR(strobe === 1'b1, CAL_SETTLE_CLOCKS + CAL_STEP_CLOCKS + 4)
+        check(strobe === 1'b1 && dither === 8'd0, "strobe of code 0");
+        calibration_watch = 1'b0;
+        drop_en(10);
+        cal = 1'b0;
+        raise_en();
+        end_case();
+    endtask
+
+    // The model must refuse lines that are no thermometer code, and the state machines must never send one
+    task automatic case_dac_lines();
+        int errors_before;
+        begin_case("dac_lines");
+        check(model.code_errors == 0 && dead_model.code_errors == 0, "no invalid code from the state machines");
+        errors_before = probe_model.code_errors;
+
+        // code 101 is three thermometer units and binary 5
+        probe_therm = 7'b0000111;
+        probe_bin = 5'd5;
+        #(100.0);
+        check(magnitude(1000.0 * (probe_outp - probe_outn) - probe_model.pedestal_mv - table_mv[101]) <= DITHER_TOLERANCE_MV,
+              $sformatf("probe model at the pedestal and the dither of code 101 (%.3f mV)",
+                        1000.0 * (probe_outp - probe_outn) - probe_model.pedestal_mv));
+        check(probe_model.code_errors == errors_before, "a valid code raises no error");
+        $display("  note dac_lines: the model reports the invalid code that follows");
+        probe_therm = 7'b0000101;
+        #(10.0);
+        check(probe_model.code_errors == errors_before + 1, "the model reports lines that are no thermometer code");
+        probe_therm = 7'b0001111;
+        probe_bin = 5'd0;
+        #(10.0);
+        check(probe_model.code_errors == errors_before + 1, "valid lines again raise no error");
+        end_case();
+    endtask
+
     task automatic case_en_fall_wake();
         begin_case("en_fall_wake");
         expect_armed();
@@ -829,9 +1337,12 @@ module tb_tac;
     endtask
 
     initial begin
-        $display("logic bench: tac_fsm with tac_model, clock %.1f ns", CLOCK_NS);
+        $display("logic bench: tac_fsm with tac_model, clock %.1f ns, DAC table %s", CLOCK_NS, `DAC_TABLE);
+        read_table();
         case_wake_up();
         case_normal_conversion();
+        case_dither_sequence();
+        case_dither_off();
         case_stray_stop_in_idle();
         case_second_start_in_conversion();
         case_second_start_in_hold();
@@ -844,6 +1355,11 @@ module tb_tac;
         case_start_inside_arm_setup();
         case_start_on_ready();
         case_reset_tac_before_strobe();
+        case_calibration();
+        case_calibration_abandoned();
+        case_cal_outside_idle();
+        case_en_fall_calibration();
+        case_dac_lines();
         case_en_low_in_off();
         case_en_fall_wake();
         case_en_fall_idle();

@@ -29,7 +29,10 @@ run_bench() {
     fi
 }
 
+# the testbench's models take their dither from a table of the project's own
+table=$(cd "$(dirname "$0")/.." && pwd)/tests/cases/dac_table.txt
+
 status=0
-run_bench tb_tac failures logic/tb_tac.sv logic/tac_model.sv logic/tac_fsm.sv || status=1
+run_bench tb_tac failures "-DDAC_TABLE=\"$table\"" logic/tb_tac.sv logic/tac_model.sv logic/tac_fsm.sv || status=1
 run_bench tb_reset reset_unknowns logic/tb_reset.sv logic/tac_fsm.sv || status=1
 exit $status
