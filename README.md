@@ -102,6 +102,9 @@ In the model bench at tt_3v3_27 of the `.ci/run` of 44d7303, the whole-chain run
 | en | input | 1.2 V | Enable, low is power-down |
 | reset_tac | input | 1.2 V | The ADC has taken the sample |
 | strobe, ready, overrange | output | 1.2 V | Valid result in hold, ready for a start (one clock after the start latch is armed), last conversion aborted |
+| dith_en | input | 1.2 V | Dithering on, low holds the dither code at mid-scale |
+| cal | input | 1.2 V | Calibration of the dithering DAC, entered from IDLE |
+| dither[7:0] | output | 1.2 V | Dither code of the result, valid while strobe is high |
 
 ## Set-up
 
@@ -130,7 +133,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
 | `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `pd`, `pd_novddd`, `rx`) at `CORNER`, and `pd_novddd` at ff_3v6_125 unless `CORNER` is given |
 | `make test` | Unit tests and sign-off of every configuration |
-| `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model) and the reset test in Icarus, and fails on any failing check or unknown output |
+| `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model, dithering and calibration included) and the reset test in Icarus, and fails on any failing check or unknown output |
 | `make core` | Draws the conversion stage with Magic into `build/core/tac_integrator.gds` |
 | `make extract` | Extracts the drawn conversion stage into `build/extracted/tac_integrator.spice` |
 | `make core-plot` | Draws `doc/plots/tac_integrator_layout.png` from the built GDS with KLayout |

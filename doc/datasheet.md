@@ -10,6 +10,14 @@ An unstopped start runs intp into the over-range threshold at vref + 0.25 vdda, 
 
 The stop latch sets only once the start latch has risen, so a stop edge that follows the start by less than the latch delay is missed and the conversion ends as an over-range abort. A 0 ns interval always reads as an over-range. The shortest interval that converts is 0.4 ns at the typical corner and 0.6 ns at ss_3v0_125 (see below). Close to that limit the stop latch resolves late, and the result then reads up to 1.8 mV (0.03 ns) away from the line. en low returns the macro to OFF from any state, and rst_n does the same asynchronously.
 
+## Dithering and calibration
+
+The macro adds a known offset, the dither, to every result, so that the nonlinearity of the external ADC averages out over many conversions of one interval ("A 1.9 ps-rms Precision Time-to-Amplitude Converter", Sections II and III-D). Your digital side subtracts the dither of each result's code. An 8-bit DAC of three thermometer MSBs and five binary LSBs adds nominally (code - 127.5) 75 mV / 255 to outp - outn, 75 mV peak to peak, so one code is about a quarter of an ADC LSB.
+
+With dith_en high the state machine steps the code once per conversion, aborted ones included, on the first clock of RESET, so the code never changes in IDLE, CONVERSION or HOLD. The code follows an 8-bit maximal-length LFSR with the zero state inserted. Every code comes once in 256 conversions, and because each step shifts a new bit in at the top, a short run of conversions of one interval spreads over the whole dither range (any 8 consecutive codes span at least a quarter of it). dither[7:0] shows the code on the DAC and is valid while strobe is high, when it is the code of the result being strobed. After rst_n the code is mid-scale (128). dith_en is sampled on the first clock of each RESET, and with dith_en low that RESET sets mid-scale, where the code then stays.
+
+Calibration measures the value of every code, so that a lookup table removes the DAC's own nonlinearity. You raise cal with the macro in IDLE, and the state machine enters calibration on the next clock, unless a start has already been taken, whose conversion then ends first. cal raised in any other state waits for IDLE, and clr then stays high through IDLE, so the integrators are never released on the way in. In calibration clr stays high, arm and ready stay low, overrange is never raised and start edges are ignored. shift_off removes the buffer's fixed shift, so that the output is the dither alone near 0 V differential, the centre of the ADC's range. After CAL_SETTLE_CLOCKS the DAC steps through the codes 0 to 255 in order. Each code is set, and strobe rises CAL_STEP_CLOCKS later with dither showing the code. strobe stays high until you assert reset_tac, falls on the clock that samples it, and the next code is set on that same clock. After code 255 the macro holds with no strobe while cal stays high. When cal falls, at any point, shift_off falls, clr stays high for another CAL_SETTLE_CLOCKS while the buffer recovers, and IDLE follows with arm one clock later. The dither sequence then continues from the code it had before calibration. en low ends calibration in OFF.
+
 ## Ports
 
 | Port | Direction | Domain | Description |
@@ -24,6 +32,9 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 | en | input | 1.2 V | Enable, low is power-down |
 | reset_tac | input | 1.2 V | The ADC has taken the sample |
 | strobe, ready, overrange | output | 1.2 V | Valid result in hold, ready for a start (one clock after the start latch is armed), last conversion aborted |
+| dith_en | input | 1.2 V | Dithering on. Low holds the code at mid-scale from the next RESET |
+| cal | input | 1.2 V | Calibration of the dithering DAC, entered from IDLE |
+| dither[7:0] | output | 1.2 V | Code of the dither on the output, valid while strobe is high |
 
 ## Timing
 
@@ -37,6 +48,10 @@ The stop latch sets only once the start latch has risen, so a stop edge that fol
 | strobe after the stop edge | 31 to 37 ns, on the fourth clock in HOLD |
 | RESET | 10 clocks (50 ns), 30 clocks (150 ns) after an over-range abort or a timeout |
 | CONVERSION timeout | 12 clocks |
+| Dither code step | On the first clock of RESET |
+| Calibration settling, CAL_SETTLE_CLOCKS | 120 clocks (600 ns) after entry, and again after cal falls |
+| Calibration code to strobe, CAL_STEP_CLOCKS | 10 clocks (50 ns) |
+| First calibration strobe | 130 clocks (650 ns) after the clock that samples cal |
 | Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
 | Dead time, stop edge to ready with reset_tac one clock after strobe | 105 ns (model bench at tt_3v3_27 on 2026-12-21), plus the ADC's hold time |
 
@@ -110,10 +125,12 @@ The plots were made by `make plots` (scripts/plots.py) from the typical-corner r
 
 logic/tac_model.sv models the analog macro with the ports of tac_top. Supplies, input pins, vcm and the outputs are reals, and the 1.2 V interface is logic. It follows these rules, with each parameter's unit in its name:
 
-- The held result outp - outn is pedestal_mv + gain_mv_per_ns T + 4 inl_bow_mv s (1 - s), where T is the interval plus a seeded Gaussian timing error of jitter_ps rms and s = T / 20 ns. While a conversion runs, outp - outn follows the same line.
+- The held result outp - outn is pedestal_mv + gain_mv_per_ns T + 4 inl_bow_mv s (1 - s) + D, where T is the interval plus a seeded Gaussian timing error of jitter_ps rms, s = T / 20 ns and D is the dither. While a conversion runs, outp - outn follows the same line.
+- D is the value of the code on dac_therm and dac_bin, which settles as exp(-t / dac_tau_ns) after a code change. The values come from the file named by dac_table, one "code value_mv" line for each of the 256 codes (lines that begin with # are skipped), or without a file from (code - 127.5) dither_span_mv / 255. A file that is missing or has a line that does not parse, a missing code or a repeated one stops the simulation. Thermometer lines that are not a thermometer code are an error that the model reports and counts (code_errors), and the last valid code stays.
+- shift_off moves the level of the buffer from pedestal_mv to cal_centre_mv as exp(-t / shift_tau_ns), so in calibration, with clr high, outp - outn is cal_centre_mv + D.
 - intp ramps at ramp_mv_per_ns, so the comparator trips trip_threshold_mv / ramp_mv_per_ns + trip_delay_ns after the start and forces the stop forced_stop_delay_ns later.
 - The start latch sets on a start edge only while arm is high and has been for at least arm_setup_ns, holds once set, and ignores a second start. A start inside the setup is missed. The stop latch sets only when the start latch has been set for at least shortest_interval_ns, and clr dominates both.
-- On clr the result returns to the pedestal as exp(-t / reset_tau_ns).
+- On clr the integrators' part of the result decays as exp(-t / reset_tau_ns), so the output returns to the pedestal plus D.
 - A conversion that starts a time t after pd falls has a gain error of wake_error_pct exp(-t / wake_tau_ns).
 - started, stopped and ovr_lv follow the latches after flag_delay_ns. Without vddd the macro is cleared and powered down.
 
@@ -169,9 +186,23 @@ A slip in the rising buffer half's Miller capacitor, drawn ten times its area, i
 
 ## Logic
 
-tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD and RESET, and rst_n in the middle of a conversion. After each abort it checks that clr is held for 30 clocks, and after each normal conversion for 10. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm. It prints each case and counts failing checks (row logic_failures). The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output at every clock edge during reset and through a wake-up, a conversion, an abort and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 12 checks in the `.ci/run` of 44d7303.
+tac_fsm (logic/tac_fsm.sv) is synthesisable SystemVerilog. The logic testbench (logic/tb_tac.sv, `make logic`) runs it with the real-number model in Icarus and checks every output against the timing above in these sequences: wake-up to ready, a normal conversion with strobe and reset_tac, a stray stop in IDLE, a second start in CONVERSION and in HOLD, an unstopped start aborted by the comparator, a dead comparator aborted by the timeout, a stop before a start, start and stop at the same instant, a stop 0.3 ns after the start (missed and aborted) and 1 ns after it (converted), a start in the clock between clr falling and arm rising, a start half the model's arm-to-start setup after arm (missed), a start on the rising edge of ready (converted), reset_tac before strobe, en held low in OFF, en falling in WAKE, IDLE, CONVERSION, HOLD, RESET and calibration, and rst_n in the middle of a conversion. After each abort it checks that clr is held for 30 clocks, and after each normal conversion for 10. At every clock it also checks that ready is high exactly when arm is high and was high at the clock before, so that ready rises one clock after arm, is never high while arm is low and falls with arm.
 
-`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. The routed block holds 28 flip-flops on a 113.08 um square die, with 1.222 ns of setup slack at the slow corner, 0.124 ns of hold slack at the fast corner and no routing violation (the pnr bench in the clean-clone `.ci/run` of 44d7303).
+The models of the testbench take their dither from a table of the project's own (tests/cases/dac_table.txt), the nominal steps with the errors of a segmented DAC, so that a code taken from the wrong line reads wrong. The testbench checks the dithering and calibration in these sequences:
+
+- 256 conversions of intervals spread from 1 to 18.9 ns with dith_en high. Each code comes once, the sequence is back at its start after 256, and every run of 8 codes spans at least a quarter of the range. At each strobe the result less the table's value for dither lies within 0.05 mV of the undithered line.
+- Conversions with dith_en low, which hold the code at mid-scale from the next RESET, and the step to mid-scale's successor once dith_en is high again.
+- A whole calibration from IDLE, with starts sent while it settles, during a strobe and after the last code, and each strobe held for 0 to 3 clocks before reset_tac. It checks codes 0 to 255 in order, each strobe 10 clocks after its code is set (130 after entry for code 0), strobe and code held until reset_tac, the output at cal_centre_mv plus each code's dither within 0.05 mV, no strobe after code 255, and on cal low the 120 clocks of clr, arm one clock later and conversions that continue the sequence from the code before calibration.
+- cal falling while the DAC settles and while a strobe is high, cal raised in CONVERSION (calibration follows the strobe, RESET and one clock of IDLE, with clr held throughout) and in OFF (calibration follows the wake-up), and en falling in calibration.
+- The probe model on lines of the testbench's own, which must add the table's value for code 101 and report a thermometer code with a gap.
+
+Around every conversion it checks that the code holds from the start to strobe and steps once, on the first clock of RESET, to the successor that the 256 conversions recorded. At every clock the DAC lines must be the thermometer and binary split of dither, and at every strobe they must decode to it. Outside calibration the code may change only on the first clock of RESET or under rst_n. Throughout calibration clr and shift_off must be high, and arm, ready, overrange and the model's capture flags low.
+
+The testbench prints each case and counts failing checks (row logic_failures). Its run takes about 2 s of Icarus. The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output, the DAC lines and dither included, at every clock edge during reset and through a wake-up, a conversion, an abort, a calibration of two codes and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 171 checks when scripts/logic.sh runs it on a patched copy (2026-12-21).
+
+tests/test_model_table.py compiles the model with a probe in Icarus and checks the nominal dither at both ends and at mid-scale, the weight of the binary lines, the table's value for three codes, the report of an invalid thermometer code, and that a garbled line, a missing code, a repeated code or a missing file stops the simulation.
+
+`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. With dithering and calibration the routed block holds 49 flip-flops (yosys encodes the ten states one-hot) on a 139.74 um square die with 4,937 um2 of cells, with 0.579 ns of setup slack at the slow corner, 0.115 ns of hold slack at the fast corner, no routing violation and 0.062 uW of leakage at the typical corner (`make pnr` on 2026-12-21). The worst setup path runs from reset_tac, which has 3 ns of the clock after its 2 ns input delay, through the next-state logic. Before dithering the block held 28 flip-flops on a 113.08 um square die with 1.222 ns of setup slack (the pnr bench in the clean-clone `.ci/run` of 44d7303).
 
 ## Blocks
 

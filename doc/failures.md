@@ -156,6 +156,10 @@ At the slow corner the rppd and cap_cmim sit 10% high, so the pin filter's time 
 
 **ready rose with arm, before the start latch could take a start.** ready was a copy of arm, while arm reaches the start latch's data through a level shifter and a NAND. A start 0.2 ns after arm converted 1.6 mV low at tt_3v3_27, and at ss_3v0_125 starts 0.2 and 0.5 ns after arm were missed (`make armsetup` on the extracted core, 2026-12-21). ready is now a register of its own that rises one clock after arm and falls with it, which covers the longest setup of 1.0 ns.
 
+**Icarus could not pass the DAC table's name on to the models.** Icarus Verilog 13 stops with "Unable to bind variable" when a string parameter of the testbench is given to a parameter of an instance. scripts/logic.sh passes the path as the macro DAC_TABLE instead.
+
+**The logic testbench took 11.5 s once the models dithered.** With the default refresh of 0.1 ns, each model stepped through every settling of the DAC (96 ns) and of the shift (624 ns) as well as through each conversion. The testbench's models now refresh every 1 ns, as in the model bench, and the run takes about 2 s with the same largest errors (0.0002 mV for the dithered conversions, 0.0036 mV in calibration), because the checks read held results and settled levels.
+
 ## State machine flow
 
 **The asynchronous inputs were reported as unconstrained.** With only a maximum delay on rst_n, started, stopped and ovr, the timing check listed them as missing input delays and the first synchroniser stages as unconstrained. A zero input delay on those ports clears the report, and the maximum delay still bounds them.
@@ -163,3 +167,5 @@ At the slow corner the rppd and cap_cmim sit 10% high, so the pin filter's time 
 **The post-CTS repair lost the constraints.** The flow unsets SDC_FILE before its post-CTS script runs, so the constraint path is passed under a name of its own (TAC_SDC).
 
 **make pnr inside make passed its settings into the flow.** The calling make's MAKEFLAGS reached the flow's own make. scripts/pnr.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL first.
+
+**Calibration cut the setup slack at the slow corner to 0.486 ns.** In the first routed run with calibration (`make pnr`, 2026-12-21), the calibration code cleared on the next state, so the path from reset_tac ran through the whole next-state logic into the code's eight registers. The code now clears on the registered shift_off, and the worst path, from reset_tac through the next-state logic into boost, leaves 0.579 ns.
