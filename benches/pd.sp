@@ -10,7 +10,8 @@ varm arm 0 0
 vboost boost_lv 0 0
 
 .control
-tran 1n 1u uic
+* steps of up to 5 ns, because after the 20 ns ramps only leakage settles
+tran 1n 1u 0 5n uic
 meas tran idd avg i(vvdda) from=500n to=1u
 meas tran iddd avg i(vvddd) from=500n to=1u
 meas tran iref avg i(vrefsup) from=500n to=1u

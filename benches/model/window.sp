@@ -26,7 +26,8 @@ xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb b
 xload st stb sp spb vdda chan switch_loads
 
 * halve the interval range five times: 0 ns never converts, 2 ns always does
-* A stop that is missed leaves sp low, and one that is taken raises it within a few ns.
+* A stop that is missed leaves sp low, and one that is taken raises it within a few ns. The edges set
+* their own steps, so steps of up to 50 ps only shorten the quiet set-up and the end of each run.
 .control
 set short = 0
 set long = 2e-9
@@ -36,7 +37,7 @@ repeat 5
   alterparam interval = $middle
   reset
   save v(sp)
-  tran 0.01n 14n
+  tran 0.01n 14n 0 0.05n
   meas tran sp_end find v(sp) at=14n
   if sp_end > 1.0
     set long = "$middle"
