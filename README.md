@@ -66,13 +66,13 @@ The same machine gives CPU times that move by about 10% from run to run, so the 
 
 Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, the model bench compares the model with the whole chain on three intervals, and the abort bench converts twice around one abort. tb simulates the wake-up because the state machine in d_cosim starts from reset.
 
-The table gives the user CPU time of one run of each bench, measured with /usr/bin/time around `signoff sim` at the corner named, four benches at a time, on commit 44d7303 on 2026-12-21. Every ngspice run is single-threaded. The model bench runs two at once for part of its run, and the flow runs on two threads.
+The table gives the user CPU time of one run of each bench, measured with /usr/bin/time around `signoff sim` at the corner named, four benches at a time, on commit 44d7303 on 2026-12-21. The rows of model and pd come from the later runs named in them, described below the table. Every ngspice run is single-threaded. The model bench runs two at once for part of its run, and the flow runs on two threads.
 
 | Bench | Runs in a sign-off | CPU time of one run |
 |---|---|---|
 | tb | 5 | 412 s (tt_3v3_27) |
 | inl | 9 (five corners, four mismatch samples) | 270 s (tt_3v3_27) |
-| model | 5, and 5 more for the planted buffer fault | 203 s, 123 s of wall time (tt_3v3_27) |
+| model | 5, and 5 more for the planted buffer fault | 183 s (tt_3v3_27, commit 460b328, 2026-12-21) |
 | pnr | 1 | 172 s |
 | abort | 5 | 113 s (tt_3v3_27) |
 | wake | 5 | 108 s (tt_3v3_27) |
@@ -82,11 +82,26 @@ The table gives the user CPU time of one run of each bench, measured with /usr/b
 | core (tac_core.toml) | 5 | 77 s (tt_3v3_27) |
 | fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 52 s (ff_3v6_m40) |
 | pd_novddd | 1 | 31 s (ff_3v6_125) |
-| pd | 1 | 25 s (ff_3v6_125) |
+| pd | 1 | 17 s (ff_3v6_125, commit 460b328, 2026-12-21) |
 | rx | 5, and 5 more for the planted receiver fault | 10 s (tt_3v3_27) |
 | logic | 1, and 1 more for the planted logic fault | 2 s |
 
 In the model bench at tt_3v3_27 of the `.ci/run` of 44d7303, the whole-chain run of three intervals took 109 CPU-s, and beside it the capture run 37, the window run 51, the stage run 33 and the other block runs 34 CPU-s in all. Icarus runs the model in a few seconds.
+
+The model bench's window run takes steps of up to 50 ps and the pd bench steps of up to 5 ns, because the edges set their own steps and only the quiet stretches between them grow longer. Each was run with and without the change at tt_3v3_27, ss_3v0_125 and ff_3v6_m40 (pd also at ff_3v6_125) on 2026-12-21, the pd runs two at a time and the model runs one after the other, because the model bench runs two simulations at once. The window run converts the same intervals at each corner, so every figure of the model bench is unchanged, and idd_ua moves by at most 0.42% (tt_3v3_27).
+
+| Run | Corner | CPU-s before | CPU-s after |
+|---|---|---|---|
+| model, window run | tt_3v3_27 | 45.9 | 16.3 |
+| model, window run | ss_3v0_125 | 39.8 | 17.4 |
+| model, window run | ff_3v6_m40 | 43.0 | 18.3 |
+| model, whole bench | tt_3v3_27 | 255 | 183 |
+| pd | tt_3v3_27 | 23.3 | 14.5 |
+| pd | ss_3v0_125 | 28.2 | 16.7 |
+| pd | ff_3v6_m40 | 30.0 | 17.2 |
+| pd | ff_3v6_125 | 31.3 | 17.3 |
+
+The unchanged block runs and the whole-chain run also took about 15% less in the second run of the model bench, so the window run's own time, about 26 CPU-s a run, is the saving to count. The planted buffer fault runs the model bench again at every corner, so a sign-off saves about 260 CPU-s there and 14 CPU-s in pd. Steps of up to 1 or 2 ns saved 8% or less in tb, inl, abort, fullscale and the whole-chain run of the model bench, whose time goes to the edges, and none of these decks was changed. The reset and core benches keep steps of 0.2 ns, tb keeps its pulse clock, and the capture and stage runs of the model bench keep their steps (Design failures, Whole circuit and benches, and Model bench).
 
 ## Ports
 

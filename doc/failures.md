@@ -110,6 +110,12 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The power-down bench without vddd solves only at 125 C.** At tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 its operating point fails even with the detector's node held, because the detector's node and the shifters' inputs rest on sub-pA leakage there. It solves at ss_3v0_125 (0.035 uA) and ff_3v6_125 (0.21 uA), and its row sits at ff_3v6_125, where the specification sets power-down, so `make pd_novddd` runs there unless you name a corner. Still open.
 
+**Longer steps in the reset bench moved its settling time by 0.5 ns.** With steps of up to 2 ns in place of 0.2 ns, the reset bench read 25.10 ns in place of 25.58 ns at tt_3v3_27 (reset bench on the extracted core, 2026-12-21). The truncation error then sets the steps in the tail of the reset, and they grow to 1 to 2 ns while the output is still a few mV from its baseline, so the tail came out 0.9 mV low 25 ns after clr rose. The figure rests on steps of 0.2 ns through the whole settling, and ngspice has no largest step for part of a run, so the reset and core benches keep 0.2 ns. ngspice's interp option, tried to keep the 0.2 ns grid with the longer steps, wrote 789 rows in place of 3,200 and put the clr edge in the wrong place, so the held value read as the baseline. Neither is used.
+
+**A clock in the digital domain stopped the whole-circuit bench at ss_3v0_125.** The tb clock is a pulse source whose only load is the state machine's bridge, and its corners are breakpoints that cut the analog step to a few ps at every clock edge. With the clock made by a NAND oscillating on its own 2.5 ns delays in place of the pulse source, tb took 343 in place of 476 CPU-s at tt_3v3_27 with its gain, trip time, peak and power within 0.004% and each held value within 2 uV of the other run, but at ss_3v0_125 it stopped with "timestep too small" on the vvddd branch at 1347.65 ns (2026-12-21). With that clock, runs at tt_3v3_27 with steps of up to 1 and 2 ns stopped the same way at 857.65 ns. Each stop lies 0.1 ns after a clock edge, where a state machine output leaves d_cosim and its bridge starts a 100 ps edge. The pulse source's breakpoints kept every step near such an edge under a few ps, which the bench needs until the bridge's edges are understood. The bench keeps the pulse source. Still open.
+
+**Steps of up to 10 ns moved the power-down current by 1.0%.** The pd bench read 0.02151 uA in place of 0.02173 uA at tt_3v3_27 (2026-12-21). With steps of up to 5 ns it reads 0.02164 uA, within 0.5%, and the bench uses 5 ns.
+
 ## Attempts on the reset overshoot
 
 Attempts 1 to 3 were run on the buffer alone with a full-scale step back to vref after a 300 ns hold, and attempts 4 and 5 on the whole chain with the reset bench, all on 2026-12-20. Before attempt 5 the whole chain gave 2.42 mV at ff_3v6_125, and 2.77 mV once the common-mode units were balanced.
@@ -151,6 +157,8 @@ At the slow corner the rppd and cap_cmim sit 10% high, so the pin filter's time 
 **The planted buffer fault crashed the model bench at ff_3v6_m40.** With the ten-times Miller capacitor, the operating point of the hold-noise run failed there, so the fault run gave no figure at that corner, and sign-off counts a crash as no catch. The hold-noise run now carries the same 1 TOhm node shunt as the noise bench, and the fault reads 16.0% at ff_3v6_m40. Without the fault the shunt moves the model bench's jitter estimate at tt_3v3_27 from 5.640 to 5.633 ps and leaves its gain figures as they were.
 
 **Icarus Verilog 12 aborts the model bench.** It asserts on fork and join_none inside an automatic task (of_JOIN_DETACH). The model's trip watch is now a named block that a clear disables, and the set-up requires Icarus Verilog 13, which the model bench and the logic testbench need for their bounded waits.
+
+**Steps of up to 50 ps in the capture run moved the model's gain by 0.07% at ss_3v0_125.** The capture run read its delays within 3 ps of the run with 10 ps steps, but the stage run replays the recorded switch drives, and with the coarser record its fitted ramps moved by 0.12% at ss_3v0_125. The buffer run takes its input ramps from them, so the model's gain moved from 53.870 to 53.834 mV/ns and its gain error from 0.128% to 0.196% (model bench on the extracted core, 2026-12-21). The capture run keeps 10 ps steps. For the same reason the stage run keeps 50 ps, because steps of up to 0.2 ns moved its fitted ramps by 0.08% at tt_3v3_27. The window run, which passes on only whether sp rose, takes steps of up to 50 ps and converts the same intervals.
 
 ## State machine
 
