@@ -9,7 +9,7 @@ CORE_NETLIST := build/extracted/tac_integrator_merged.spice
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx test signoff shortest armsetup crossed plots
+.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx dac test signoff shortest armsetup crossed plots
 .PHONY: core core-plot extract model logic pnr clean
 
 all: cosim
@@ -31,7 +31,7 @@ $(COSIM): logic/tac_fsm.sv logic/tac_fsm_cosim.v
 tb: $(COSIM) $(CORE_NETLIST)
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
-inl reset abort fullscale stab wake noise pd pd_novddd rx: $(CORE_NETLIST)
+inl reset abort fullscale stab wake noise pd pd_novddd rx dac: $(CORE_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the detector's node rests on leakage alone, and its operating point solves only at 125 C
@@ -66,7 +66,7 @@ crossed: $(CORE_NETLIST)
 	signoff run sweeps/crossed.toml --only spec -j $(JOBS) 2>&1 | tee build/crossed.log; exit $${PIPESTATUS[0]}
 
 # datasheet plots from the typical-corner runs, each simulated first if no sign-off run holds it
-PLOT_BENCHES := tb inl reset wake noise
+PLOT_BENCHES := tb inl reset wake noise model
 
 plots: $(COSIM) $(CORE_NETLIST)
 	@for bench in $(PLOT_BENCHES); do \

@@ -7,7 +7,8 @@ coutn outn 0 2p
 
 * macro
 xtac vdda 0 vddd 0 start_p start_n stop_p stop_n iref vcm outp outn
-+ arm clr pd_lv boost_lv started stopped ovr_lv tac_top
++ arm clr pd_lv boost_lv started stopped ovr_lv
++ dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv tac_top
 
 * one input pulse, 200 mV on each pin, 100 ps 10-90 % edges
 .subckt bench_edge pin nin pout nout at=1u width=3n

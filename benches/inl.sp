@@ -2,39 +2,63 @@ ginger-ramp linearity over ten intervals
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
+.include benches/dac_mid.inc
 
 * intervals of 1 to 19 ns from the IDLE point
 * Each result is sampled 30 ns after its stop and cleared 32 ns after it for 50 ns, and the next start
-* follows 10 ns after clr falls, so every conversion sees the same reset history.
-xs0 startp0 startn0 startp1 startn1 bench_edge at=20n
-xs1 startp1 startn1 startp2 startn2 bench_edge at=113n
-xs2 startp2 startn2 startp3 startn3 bench_edge at=208n
-xs3 startp3 startn3 startp4 startn4 bench_edge at=305n
-xs4 startp4 startn4 startp5 startn5 bench_edge at=404n
-xs5 startp5 startn5 startp6 startn6 bench_edge at=505n
-xs6 startp6 startn6 startp7 startn7 bench_edge at=608n
-xs7 startp7 startn7 startp8 startn8 bench_edge at=713n
-xs8 startp8 startn8 startp9 startn9 bench_edge at=820n
-xs9 startp9 startn9 startp startn bench_edge at=929n
-xp0 stopp0 stopn0 stopp1 stopn1 bench_edge at=21n
-xp1 stopp1 stopn1 stopp2 stopn2 bench_edge at=116n
-xp2 stopp2 stopn2 stopp3 stopn3 bench_edge at=213n
-xp3 stopp3 stopn3 stopp4 stopn4 bench_edge at=312n
-xp4 stopp4 stopn4 stopp5 stopn5 bench_edge at=413n
-xp5 stopp5 stopn5 stopp6 stopn6 bench_edge at=516n
-xp6 stopp6 stopn6 stopp7 stopn7 bench_edge at=621n
-xp7 stopp7 stopn7 stopp8 stopn8 bench_edge at=728n
-xp8 stopp8 stopn8 stopp9 stopn9 bench_edge at=837n
-xp9 stopp9 stopn9 stopp stopn bench_edge at=948n
-xc0 clrpulse clr1 bench_clear at=53n
-xc1 clr1 clr2 bench_clear at=148n
-xc2 clr2 clr3 bench_clear at=245n
-xc3 clr3 clr4 bench_clear at=344n
-xc4 clr4 clr5 bench_clear at=445n
-xc5 clr5 clr6 bench_clear at=548n
-xc6 clr6 clr7 bench_clear at=653n
-xc7 clr7 clr8 bench_clear at=760n
-xc8 clr8 0 bench_clear at=869n
+* follows 10 ns after clr falls, so every conversion sees the same reset history. Starts come at 20,
+* 113, 208, 305, 404, 505, 608, 713, 820 and 929 ns, each stop 1, 3, 5 ... 19 ns after its start.
+* Each pin's edges come from one PWL source and all clr pulses from one, so that the deck has the
+* nodes of the reset bench. With a chain of pulse sources the IDLE point of the circuit with the DAC
+* does not converge at tt_3v3_27.
+.subckt inl_starts pin nin pout nout
+vp pout pin pwl(
++ 0 0 20n 0 20.125n 0.2 23.125n 0.2 23.25n 0 113n 0
++ 113.125n 0.2 116.125n 0.2 116.25n 0 208n 0 208.125n 0.2 211.125n 0.2
++ 211.25n 0 305n 0 305.125n 0.2 308.125n 0.2 308.25n 0 404n 0
++ 404.125n 0.2 407.125n 0.2 407.25n 0 505n 0 505.125n 0.2 508.125n 0.2
++ 508.25n 0 608n 0 608.125n 0.2 611.125n 0.2 611.25n 0 713n 0
++ 713.125n 0.2 716.125n 0.2 716.25n 0 820n 0 820.125n 0.2 823.125n 0.2
++ 823.25n 0 929n 0 929.125n 0.2 932.125n 0.2 932.25n 0)
+vn nin nout pwl(
++ 0 0 20n 0 20.125n 0.2 23.125n 0.2 23.25n 0 113n 0
++ 113.125n 0.2 116.125n 0.2 116.25n 0 208n 0 208.125n 0.2 211.125n 0.2
++ 211.25n 0 305n 0 305.125n 0.2 308.125n 0.2 308.25n 0 404n 0
++ 404.125n 0.2 407.125n 0.2 407.25n 0 505n 0 505.125n 0.2 508.125n 0.2
++ 508.25n 0 608n 0 608.125n 0.2 611.125n 0.2 611.25n 0 713n 0
++ 713.125n 0.2 716.125n 0.2 716.25n 0 820n 0 820.125n 0.2 823.125n 0.2
++ 823.25n 0 929n 0 929.125n 0.2 932.125n 0.2 932.25n 0)
+.ends inl_starts
+
+.subckt inl_stops pin nin pout nout
+vp pout pin pwl(
++ 0 0 21n 0 21.125n 0.2 24.125n 0.2 24.25n 0 116n 0
++ 116.125n 0.2 119.125n 0.2 119.25n 0 213n 0 213.125n 0.2 216.125n 0.2
++ 216.25n 0 312n 0 312.125n 0.2 315.125n 0.2 315.25n 0 413n 0
++ 413.125n 0.2 416.125n 0.2 416.25n 0 516n 0 516.125n 0.2 519.125n 0.2
++ 519.25n 0 621n 0 621.125n 0.2 624.125n 0.2 624.25n 0 728n 0
++ 728.125n 0.2 731.125n 0.2 731.25n 0 837n 0 837.125n 0.2 840.125n 0.2
++ 840.25n 0 948n 0 948.125n 0.2 951.125n 0.2 951.25n 0)
+vn nin nout pwl(
++ 0 0 21n 0 21.125n 0.2 24.125n 0.2 24.25n 0 116n 0
++ 116.125n 0.2 119.125n 0.2 119.25n 0 213n 0 213.125n 0.2 216.125n 0.2
++ 216.25n 0 312n 0 312.125n 0.2 315.125n 0.2 315.25n 0 413n 0
++ 413.125n 0.2 416.125n 0.2 416.25n 0 516n 0 516.125n 0.2 519.125n 0.2
++ 519.25n 0 621n 0 621.125n 0.2 624.125n 0.2 624.25n 0 728n 0
++ 728.125n 0.2 731.125n 0.2 731.25n 0 837n 0 837.125n 0.2 840.125n 0.2
++ 840.25n 0 948n 0 948.125n 0.2 951.125n 0.2 951.25n 0)
+.ends inl_stops
+
+xs0 startp0 startn0 startp startn inl_starts
+xp0 stopp0 stopn0 stopp stopn inl_stops
+vclrrun clrpulse 0 pwl(
++ 0 0 53n 0 53.1n {vddd} 103.1n {vddd} 103.2n 0 148n 0
++ 148.1n {vddd} 198.1n {vddd} 198.2n 0 245n 0 245.1n {vddd} 295.1n {vddd}
++ 295.2n 0 344n 0 344.1n {vddd} 394.1n {vddd} 394.2n 0 445n 0
++ 445.1n {vddd} 495.1n {vddd} 495.2n 0 548n 0 548.1n {vddd} 598.1n {vddd}
++ 598.2n 0 653n 0 653.1n {vddd} 703.1n {vddd} 703.2n 0 760n 0
++ 760.1n {vddd} 810.1n {vddd} 810.2n 0 869n 0 869.1n {vddd} 919.1n {vddd}
++ 919.2n 0)
 
 .control
 save time v(start_p) v(start_n) v(stop_p) v(stop_n) v(outp) v(outn) v(clr) v(started) v(stopped) v(ovr_lv)

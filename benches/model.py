@@ -23,9 +23,14 @@ DRIVE_WINDOW_S = (-0.3e-9, 2.5e-9)
 WAKE_FIT_LEVELS = (1e-2, 1e-3)
 CHAIN_INTERVALS_NS = [2.0, 10.0, 18.0]
 SAMPLE_AFTER_STOP_S = 25e-9
-CONVERSIONS = 20000
+TRANSFER_POINTS = 200
 ADC_BITS = 10
 ADC_SPAN_MV = 1200.0
+ADC_DNL_RMS_LSB = 0.25
+ADC_SEED = 2026
+DAC_CODES = 256
+MID_CODE = 128
+CALIBRATION_STEPS = [15, 16]
 FULL_SCALE_NS = 20.0
 CHAIN_NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "clr", "started", "stopped", "ovr_lv"]
 
@@ -212,14 +217,14 @@ def chain_results(paths, run):
     return intervals, held
 
 
-def icarus(paths, name, parameters, conversions):
+def icarus(paths, name, parameters):
     """Compile the model bench with these parameters, run it in Icarus, and return what it printed."""
     folder = os.path.join(paths["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     write_model_parameters(folder, parameters)
     command = ["iverilog", "-g2012", "-I", folder, "-o", os.path.join(folder, f"{name}.vvp")]
     command += [f"-Ptb_model.{key}={parameters[key]:.9g}" for key in ("vdda_v", "vddd_v")]
-    command += [f"-Ptb_model.conversions={conversions}"]
+    command += [f"-Ptb_model.transfer_points={TRANSFER_POINTS}"]
     command += [os.path.join(LOGIC, file) for file in ("tb_model.sv", "tac_model.sv", "tac_fsm.sv")]
     print(f"model: running the real-number model in Icarus ({name})", flush=True)
     for step in (command, ["vvp", "-n", f"{name}.vvp"]):
@@ -228,17 +233,20 @@ def icarus(paths, name, parameters, conversions):
             log.write(done.stdout + done.stderr)
         if done.returncode != 0:
             raise tacmeas.MeasurementError(f"{step[0]} failed: {(done.stderr or done.stdout).strip()[:300]}")
-    found = logged(done.stdout, ["bench_failures", "density_conversions"], name)
+    found = logged(done.stdout, ["bench_failures"], name)
     if found["bench_failures"] != 0:
         raise tacmeas.MeasurementError(f"the model bench counted {found['bench_failures']:.0f} failures")
-    return done.stdout
+    return done.stdout, folder
 
 
 def model_figures(paths, parameters):
-    """Figures of single conversions, from the model without its timing noise, as the transient
-    of the chain has none."""
-    text = icarus(paths, "tb_model_figures", parameters | {"jitter_ps": 0.0}, 0)
-    found = logged(text, ["wake_held_mv", "settled_held_mv", "trip_ns", "dead_time_ns"], "model")
+    """Figures of single conversions, the transfer on a grid of intervals, dithered conversions and the
+    calibration, from the model without its timing noise, as the transient of the chain has none.
+    Timing noise leaves the code density of uniform intervals unchanged, so it is left out here too."""
+    text, folder = icarus(paths, "tb_model", parameters | {"jitter_ps": 0.0})
+    names = ["wake_held_mv", "settled_held_mv", "trip_ns", "dead_time_ns", "transfer_points",
+             "dither_subtracted_error_mv", "calibration_codes"]
+    found = logged(text, names, "model")
     held = {}
     for line in text.splitlines():
         words = line.split()
@@ -246,17 +254,59 @@ def model_figures(paths, parameters):
             held[float(words[1])] = float(words[2])
     if sorted(held) != CHAIN_INTERVALS_NS:
         raise tacmeas.MeasurementError(f"the model bench held {sorted(held)}, expected {CHAIN_INTERVALS_NS}")
-    return found, held
+    transfer = read_table(os.path.join(folder, "transfer.txt"), int(found["transfer_points"]))
+    if transfer.shape[0] < TRANSFER_POINTS * 0.9:
+        raise tacmeas.MeasurementError(f"only {transfer.shape[0]} of {TRANSFER_POINTS} grid intervals converted")
+    calibration = read_table(os.path.join(folder, "calibration.txt"), DAC_CODES)
+    if not np.array_equal(calibration[:, 0], np.arange(DAC_CODES)):
+        raise tacmeas.MeasurementError("the calibration did not strobe the codes 0 to 255 in order")
+    return found, held, transfer, calibration[:, 1]
 
 
-def model_density(paths, parameters):
-    """Held results of uniformly spread intervals, from the model with its timing noise."""
-    text = icarus(paths, "tb_model_density", parameters, CONVERSIONS)
-    accepted = logged(text, ["density_conversions"], "model")["density_conversions"]
-    density = np.loadtxt(os.path.join(paths["SIGNOFF_DIR"], "tb_model_density", "density.txt"), ndmin=2)
-    if density.shape[0] != int(accepted) or accepted < CONVERSIONS / 2:
-        raise tacmeas.MeasurementError(f"density.txt holds {density.shape[0]} of {accepted:.0f} results")
-    return density[:, 1]
+def read_table(path, rows):
+    """Two-column table of the model bench, with the row count that it printed."""
+    if not os.path.exists(path):
+        raise tacmeas.MeasurementError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise tacmeas.MeasurementError(f"{path}: unreadable ({error})") from error
+    if table.shape != (rows, 2) or not np.all(np.isfinite(table)):
+        raise tacmeas.MeasurementError(f"{path}: {table.shape[0]} rows of {table.shape[1]}, expected {rows} of 2")
+    return table
+
+
+def dnl_figures(transfer, dither_mv, calibration_mv):
+    """Code-density DNL of the model's transfer with an ideal ADC, with an ADC of seeded DNL, and with
+    that ADC, dither and the calibration's lookup table subtracted; and the interval range whose
+    dithered results stay inside the ADC's span."""
+    interval, held = transfer[:, 0], transfer[:, 1]
+    ideal = tacmeas.adc_edges(ADC_BITS, ADC_SPAN_MV, 0.0, ADC_SEED)
+    edges = tacmeas.adc_edges(ADC_BITS, ADC_SPAN_MV, ADC_DNL_RMS_LSB, ADC_SEED)
+    shifts = dither_mv - dither_mv[MID_CODE]
+    table = tacmeas.adc_codes(calibration_mv, edges)
+    ideal_dnl, *_ = tacmeas.plain_dnl(interval, held, ideal)
+    plain, codes, plain_codes = tacmeas.plain_dnl(interval, held, edges)
+    dithered, dithered_codes, dithered_per_code = tacmeas.dithered_dnl(interval, held, edges, shifts, table)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "dnl.txt"), "w") as target:
+        target.write("# DNL in LSB of each whole code, without dither and with dither and table, written by benches/model.py\n")
+        for number in range(max(codes, dithered_codes)):
+            values = [per_code[number] if number < per_code.size else float("nan")
+                      for per_code in (plain_codes, dithered_per_code)]
+            target.write(f"{number} {values[0]:.6f} {values[1]:.6f}\n")
+    inside = (held + shifts.min() >= -ADC_SPAN_MV / 2) & (held + shifts.max() <= ADC_SPAN_MV / 2)
+    if not np.any(inside):
+        raise tacmeas.MeasurementError("no interval keeps its dithered results inside the ADC's span")
+    return {
+        "dnl_rms_pct_lsb": ideal_dnl,
+        "dnl_adc_pct_lsb": plain,
+        "dnl_dither_pct_lsb": dithered,
+        "dnl_dither_gain": plain / dithered,
+        "dnl_codes": codes,
+        "dnl_dither_codes": dithered_codes,
+        "dither_low_ns": float(interval[inside].min()),
+        "dither_high_ns": float(interval[inside].max()),
+    }
 
 
 def write_model_parameters(folder, parameters):
@@ -265,7 +315,32 @@ def write_model_parameters(folder, parameters):
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     with open(os.path.join(folder, "tac_model_parameters.svh"), "w") as target:
         target.write(f"// tac_model parameters at {corner}, written by benches/model.py from its block runs\n")
-        target.write(",\n".join(f".{name}({parameters[name]:.9g})" for name in names) + "\n")
+        target.write(",\n".join(f'.{name}("{parameters[name]}")' if isinstance(parameters[name], str)
+                                 else f".{name}({parameters[name]:.9g})" for name in names) + "\n")
+
+
+def dac_run(paths):
+    """Each code's dither at the buffer outputs against mid-scale, built from operating points that add
+    one DAC unit at a time, and the calibration output less the dither. The codes go to a table for
+    the model."""
+    folder = paths["SIGNOFF_DIR"]
+    simulate("dac", paths)
+    names = ["diff"] + tacmeas.DAC_LINES + ["shift_off"]
+    steps = tacmeas.read_wrdata(os.path.join(folder, "dac_steps.dat"), names)
+    lines = np.column_stack([steps[name] for name in tacmeas.DAC_LINES])
+    tacmeas.check_dac_steps(lines, steps["shift_off"], 0.5 * float(os.environ["SIGNOFF_VDDD"]))
+    values = tacmeas.dac_code_values(steps["diff"])
+    values_mv = 1e3 * (values - values[MID_CODE])
+    if np.any(np.diff(values_mv) <= 0):
+        raise tacmeas.MeasurementError("the DAC's output does not rise with its code")
+    table = os.path.join(folder, "dac_table.txt")
+    with open(table, "w") as target:
+        target.write("# each code's dither in mV against mid-scale, written by benches/model.py from the dac run\n")
+        for code, value in enumerate(values_mv):
+            target.write(f"{code} {value:.6f}\n")
+    calibration_mv = 1e3 * steps["diff"][CALIBRATION_STEPS]
+    centre_mv = float(np.mean(calibration_mv - values_mv[[0, DAC_CODES - 1]]))
+    return {"values_mv": values_mv, "cal_centre_mv": centre_mv, "table": table}
 
 
 def main():
@@ -286,6 +361,7 @@ def main():
         gain, reset_tau_ns = buffer_run(paths)
         ramp, threshold, trip_delay = comparator_run(paths, ramps)
         hold_v = hold_run(paths)
+        dither = dac_run(paths)
     except BaseException:
         chain[1].kill()
         chain[1].wait()
@@ -306,15 +382,13 @@ def main():
         "forced_stop_delay_ns": capture["forced_stop_delay_ns"],
         "shortest_interval_ns": capture["shortest_interval_ns"], "flag_delay_ns": capture["flag_delay_ns"],
         "reset_tau_ns": reset_tau_ns, "wake_error_pct": wake_error_pct, "wake_tau_ns": wake_tau_ns,
+        "dac_table": dither["table"], "cal_centre_mv": dither["cal_centre_mv"],
         "vdda_v": vdd, "vddd_v": vddd,
     }
     write_model_parameters(paths["SIGNOFF_DIR"], parameters)
-    found, model_held = model_figures(paths, parameters)
-    density = model_density(paths, parameters)
+    found, model_held, transfer, calibration_mv = model_figures(paths, parameters)
+    dnl = dnl_figures(transfer, dither["values_mv"], calibration_mv)
     model_gain, model_pedestal, _ = tacmeas.fit_line(CHAIN_INTERVALS_NS, [model_held[t] for t in CHAIN_INTERVALS_NS])
-    low_mv = model_pedestal + model_gain * capture["shortest_interval_ns"]
-    high_mv = model_pedestal + model_gain * FULL_SCALE_NS
-    dnl, floor, codes = tacmeas.code_density_dnl(density, low_mv, high_mv, ADC_BITS, ADC_SPAN_MV)
     wake_model = ((found["wake_held_mv"] - model_pedestal) / (found["settled_held_mv"] - model_pedestal) - 1) * 100
 
     tacmeas.print_figures({
@@ -333,10 +407,10 @@ def main():
         "stop_path_ns": capture["stop_path_ns"],
         "jitter_ps": jitter_ps,
         "hold_noise_uv": hold_v * 1e6,
-        "dnl_rms_pct_lsb": dnl,
-        "dnl_floor_pct_lsb": floor,
-        "dnl_codes": codes,
-    })
+        "dither_subtracted_error_mv": found["dither_subtracted_error_mv"],
+        "dac_range_mv": float(dither["values_mv"][-1] - dither["values_mv"][0]),
+        "cal_centre_mv": dither["cal_centre_mv"],
+    } | dnl)
 
 
 if __name__ == "__main__":

@@ -22,11 +22,15 @@ vst st 0 {vdd}
 vstb stb 0 0
 vsp sp 0 {vdd}
 vspb spb 0 0
-xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
+xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac vref vth
 + tac_mirror
 xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn vgp vgp vgn vgn tac_integrator
 xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
-xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc tac_buffer
+xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp dithn
++ shift_off shift_offb tac_buffer
+xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
++ dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
+.include benches/dac_mid.inc
 rholdp intp vgp 1g noisy=0
 rholdn intn vgn 1g noisy=0
 iinjectp vgp 0 dc 0 ac 0
@@ -35,7 +39,7 @@ iinjectn 0 vgn dc 0 ac 0
 * conversion currents into held virtual grounds, from a second mirror
 vrefsup2 refsup2 0 {vdd}
 iiref2 refsup2 iref2 20u
-xmirror2 vdda 0 iref2 pd pdb boost boostb cp cn cpr cnr bint bcmp bbuf brxa brxb vref2 vth2 tac_mirror
+xmirror2 vdda 0 iref2 pd pdb boost boostb cp cn cpr cnr bint bcmp bbuf brxa brxb bdac vref2 vth2 tac_mirror
 vvg vg 0 dc {vdd/2} ac 0
 vsensen vg cn 0
 vsensep cp vg 0
@@ -45,6 +49,7 @@ vbint bint 0 {vdd-0.9}
 vbcmp bcmp 0 {vdd-0.9}
 vbbuf bbuf 0 {vdd-0.9}
 vbrxb brxb 0 {vdd-0.9}
+vbdac bdac 0 {vdd-0.9}
 hcurrent_n sum_n 0 vsensen 1
 hcurrent_p sum sum_n vsensep 1
 

@@ -1,6 +1,7 @@
 ginger-ramp power-down without the logic supply
 .include cells/tac_top.sp
 .include benches/harness.inc
+.include benches/dac_mid.inc
 
 * vdda up, vddd and every state machine output at 0 V
 vvdda vdda 0 {vdd}

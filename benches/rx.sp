@@ -31,7 +31,7 @@ xrxstart vdda 0 start_p start_n ib_rxa pd pdb start tac_rx
 xrxstop vdda 0 stop_p stop_n ib_rxb pd pdb stop tac_rx
 xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
 + started stopped ovr_lv tac_ctrl
-xmirror vdda 0 iref pd pdb boost boostb vg vg vg vg ibias ibias ibias ib_rxa ib_rxb vref vth
+xmirror vdda 0 iref pd pdb boost boostb vg vg vg vg ibias ibias ibias ib_rxa ib_rxb ibias vref vth
 + tac_mirror
 vvg vg 0 {vdd/2}
 vibias ibias 0 {vdd-0.9}

@@ -1,7 +1,9 @@
 ginger-ramp loop stability at the IDLE operating point
 .include cells/tac_top.sp
 * a weak shunt on every node lets the operating point converge at ff_3v6_m40
-.option rshunt=1e12
+* With the DAC's cascoded units the point needs 10 GOhm, as in the IDLE benches, and at 1 TOhm
+* it falls back to a transient.
+.option rshunt=1e10
 
 * supplies, reference and ADC load
 vvdda vdda 0 {vdd}
@@ -23,13 +25,16 @@ vsp sp 0 0
 vspb spb 0 {vdd}
 
 * blocks wired as in tac_top, each loop opened at its break
-xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
+xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac vref vth
 + tac_mirror
 xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn net_intp amp_intp net_intn amp_intn
 + tac_integrator
 xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
 xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn net_bufp amp_bufp net_bufn amp_bufn net_cmfb amp_cmfb
-+ tac_buffer
++ dithp dithn shift_off shift_offb tac_buffer
+xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
++ dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
+.include benches/dac_mid.inc
 xrxa vdda 0 rxin rxin ib_rxa pd pdb rxa tac_rx
 xrxb vdda 0 rxin rxin ib_rxb pd pdb rxb tac_rx
 vrxin rxin 0 1.2

@@ -33,6 +33,13 @@ TRIP_MIN_NS = 20.0
 TRIP_MAX_NS = 40.0
 PEAK_MAX_FRACTION = 0.3
 
+# idle level sampled this long before a start, clear of the start's own kick
+IDLE_BEFORE_START_S = 2e-9
+
+# dithering DAC: 8 bits over 75 mV, nominally
+DITHER_BITS = 8
+DITHER_SPAN_MV = 75.0
+
 
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file, each written as a (scale, value) pair."""
@@ -140,17 +147,20 @@ def tb_figures(data, vdd, vddd):
 
     figures = {"strobes": len(strobes)}
 
-    # sample the held result at each strobe
-    intervals, held = [], []
+    # sample the held result at each strobe, and the idle level just before its start, which carries
+    # the same dither code
+    intervals, held, idle = [], [], []
     for edge in strobes:
         began, ended = converted_interval(start, stop, edge)
         intervals.append((ended - began) * 1e9)
         held.append(sample(time, out, edge))
-    for number, (interval, value) in enumerate(zip(intervals, held), 1):
+        idle.append(sample(time, out, began - IDLE_BEFORE_START_S))
+    for number, (interval, value, level) in enumerate(zip(intervals, held, idle), 1):
         figures[f"held{number}_ns"] = interval
         figures[f"held{number}_v"] = value
+        figures[f"idle{number}_v"] = level
     if len(strobes) >= 2:
-        figures["gain_mv_ns"] = fit_line(intervals, held)[0] * 1e3
+        figures["gain_mv_ns"] = fit_line(intervals, np.subtract(held, idle))[0] * 1e3
 
     # count only aborts that the comparator caused, inside the planned window
     counted = 0
@@ -178,6 +188,37 @@ def average_power_mw(data, begin, end):
         raise MeasurementError("power window holds fewer than two points")
     power = -(data["vdda"] * data["i_vdda"] + data["vddd"] * data["i_vddd"])
     return float(np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])) * 1e3
+
+
+def strobed_codes(data, strobes, vddd):
+    """Dither code on the bus dither0 (LSB) to dither7 at each strobe."""
+    codes = []
+    for edge in strobes:
+        code = 0
+        for bit in range(DITHER_BITS):
+            level = sample(data["time"], data[f"dither{bit}"], edge)
+            if abs(level - 0.5 * vddd) < 0.3 * vddd:
+                raise MeasurementError(f"dither{bit} reads {level:.3f} V at the strobe at {edge:g} s")
+            code |= int(level > 0.5 * vddd) << bit
+        codes.append(code)
+    return codes
+
+
+def dither_figures(intervals, held, idle, codes):
+    """How each strobed result carries its code's dither. scale compares the idle levels' steps with
+    the nominal dither of their codes (1 when exact), over the pair of codes furthest apart; residual
+    is the largest distance of a held result, less its own idle level, from the line through all of
+    them, in mV, which a code that changed between the idle level and the strobe would move by its
+    step."""
+    if not len(intervals) == len(held) == len(idle) == len(codes) >= 3:
+        raise MeasurementError("dither figures need at least three strobed conversions with codes")
+    lsb_mv = DITHER_SPAN_MV / (2 ** DITHER_BITS - 1)
+    first, last = int(np.argmin(codes)), int(np.argmax(codes))
+    if codes[last] - codes[first] < 2 ** (DITHER_BITS - 3):
+        raise MeasurementError(f"the strobed codes {codes} lie too close together to read the dither")
+    scale = (idle[last] - idle[first]) * 1e3 / ((codes[last] - codes[first]) * lsb_mv)
+    residual = float(np.max(np.abs(fit_line(intervals, np.subtract(held, idle) * 1e3)[2])))
+    return {"dither_scale": scale, "dither_residual_mv": residual}
 
 
 def gated_integrator_variance(frequency, density, gate):
@@ -344,23 +385,91 @@ def parabolic_bow(intervals, held, full_scale):
     return float(solution[2])
 
 
-def code_density_dnl(held_mv, low_mv, high_mv, bits, span_mv):
-    """RMS DNL in % LSB of an ideal ADC over the codes strictly inside the held span, its counting
-    floor sqrt(codes / N) in % LSB, and the count of codes judged."""
-    held_mv = np.asarray(held_mv, dtype=float)
+def adc_edges(bits, span_mv, dnl_rms_lsb, seed):
+    """Transition levels in mV of an ADC centred on zero, whose inner codes carry a seeded DNL of
+    exactly dnl_rms_lsb rms (mean removed, so the first and last transitions stay ideal)."""
     levels = 2 ** bits
-    code = np.floor((held_mv + span_mv / 2) / span_mv * levels).astype(int)
-    first = max(int(math.floor((low_mv + span_mv / 2) / span_mv * levels)) + 1, 0)
-    last = min(int(math.floor((high_mv + span_mv / 2) / span_mv * levels)) - 1, levels - 1)
-    if last - first < 2:
-        raise MeasurementError(f"the span from {low_mv:g} to {high_mv:g} mV holds too few codes")
-    inside = code[(code >= first) & (code <= last)]
-    counts = np.bincount(inside - first, minlength=last - first + 1)
-    if inside.size == 0 or counts.mean() < 1:
-        raise MeasurementError("fewer results than codes in the span")
-    dnl = counts / counts.mean() - 1.0
-    codes = counts.size
-    return float(np.sqrt(np.mean(dnl ** 2)) * 100.0), math.sqrt(codes / inside.size) * 100.0, codes
+    lsb = span_mv / levels
+    deviation = np.random.default_rng(seed).standard_normal(levels - 2)
+    deviation -= deviation.mean()
+    spread = float(np.sqrt(np.mean(deviation ** 2)))
+    if dnl_rms_lsb > 0 and spread > 0:
+        deviation *= dnl_rms_lsb / spread
+    else:
+        deviation[:] = 0.0
+    if np.any(deviation <= -1.0):
+        raise MeasurementError(f"a DNL of {dnl_rms_lsb:g} LSB rms leaves a missing code")
+    first = -span_mv / 2 + lsb
+    return np.concatenate([[first], first + np.cumsum(lsb * (1.0 + deviation))])
+
+
+def edge_times(interval_ns, held_mv, levels_mv):
+    """Interval at which a monotonic sampled transfer reaches each level, NaN outside its span."""
+    interval_ns = np.asarray(interval_ns, dtype=float)
+    held_mv = np.asarray(held_mv, dtype=float)
+    if interval_ns.size < 2 or interval_ns.shape != held_mv.shape:
+        raise MeasurementError("a transfer needs matching intervals and results, at least two")
+    if not (np.all(np.isfinite(interval_ns)) and np.all(np.isfinite(held_mv))):
+        raise MeasurementError("a transfer point is not finite")
+    if np.any(np.diff(interval_ns) <= 0) or np.any(np.diff(held_mv) <= 0):
+        raise MeasurementError("the transfer is not monotonic in its intervals")
+    levels_mv = np.asarray(levels_mv, dtype=float)
+    times = np.interp(levels_mv, held_mv, interval_ns)
+    times[(levels_mv < held_mv[0]) | (levels_mv > held_mv[-1])] = np.nan
+    return times
+
+
+def code_widths(interval_ns, held_mv, edges_mv, shift_mv=0.0):
+    """Interval width of each ADC code for results moved by shift_mv, NaN where a code is not whole
+    inside the transfer's span. Index c is the code between edges c - 1 and c (code 0 and the last
+    code are open and never whole)."""
+    times = edge_times(interval_ns, held_mv, np.asarray(edges_mv, dtype=float) - shift_mv)
+    widths = np.full(len(edges_mv) + 1, np.nan)
+    widths[1:-1] = np.diff(times)
+    return widths
+
+
+def dnl_rms_pct(widths):
+    """RMS of each width against their mean, in % LSB, over the codes given."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.size < 3 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise MeasurementError("a DNL needs at least three whole codes of positive width")
+    return float(np.sqrt(np.mean((widths / widths.mean() - 1.0) ** 2)) * 100.0)
+
+
+def plain_dnl(interval_ns, held_mv, edges_mv):
+    """Code-density DNL in % LSB of the transfer read by an ADC with these edges, from the interval
+    widths of the codes whole inside the span (uniform intervals, no counting), their count, and each
+    of those codes' DNL in LSB."""
+    widths = code_widths(interval_ns, held_mv, edges_mv)
+    whole = widths[np.isfinite(widths)]
+    return dnl_rms_pct(whole), whole.size, whole / whole.mean() - 1.0
+
+
+def adc_codes(levels_mv, edges_mv):
+    """Codes that an ADC with these edges gives for each level."""
+    return np.searchsorted(np.asarray(edges_mv, dtype=float), np.asarray(levels_mv, dtype=float), side="right")
+
+
+def dithered_dnl(interval_ns, held_mv, edges_mv, dither_mv, table_codes):
+    """Code-density DNL in % LSB of results that carry each dither value in turn, equally often, read
+    by the ADC and moved back by their code's table entry in ADC codes, over the output codes to which
+    every dither value adds a whole ADC code; the count of those codes, and each one's DNL in LSB."""
+    dither_mv = np.asarray(dither_mv, dtype=float)
+    table_codes = np.asarray(table_codes)
+    if dither_mv.size < 2 or dither_mv.shape != table_codes.shape or not np.all(np.isfinite(dither_mv)):
+        raise MeasurementError("the dither values and the table do not match")
+    count = len(edges_mv) + 1
+    low, high = int(table_codes.min()), int(table_codes.max())
+    total = np.zeros(count + high - low)
+    hits = np.zeros(total.size, dtype=int)
+    for value, entry in zip(dither_mv, table_codes):
+        # output code j sits at index j + high, so that every index stays at zero or above
+        place = slice(high - int(entry), high - int(entry) + count)
+        total[place] += code_widths(interval_ns, held_mv, edges_mv, value)
+        hits[place] += 1
+    whole = total[np.isfinite(total) & (hits == dither_mv.size)]
+    return dnl_rms_pct(whole), whole.size, whole / whole.mean() - 1.0
 
 
 def settling_envelope(time, error, upper, lower):
@@ -520,3 +629,69 @@ def powerdown_figures(text):
     if found["latch_clear_v"] > half:
         raise MeasurementError("the boost shifter's latch did not stay cleared")
     return {"idd_ua": max(found["idd_set_ua"], found["idd_clear_ua"])}
+
+
+# dithering DAC: the code of each operating point of the DAC bench's step sequence, and whether
+# shift_off_lv is high there
+DAC_STEP_CODES = [0, 1, 3, 7, 15, 31, 63, 95, 127, 159, 191, 223, 255, 128, 170, 0, 255]
+DAC_STEP_CALIBRATION = [False] * 15 + [True, True]
+DAC_LINES = ["dac_t0", "dac_t1", "dac_t2", "dac_t3", "dac_t4", "dac_t5", "dac_t6",
+             "dac_b0", "dac_b1", "dac_b2", "dac_b3", "dac_b4"]
+DAC_CODES = 256
+
+
+def dac_lines_high(code):
+    """Which of the 12 code lines are high for a code: dac_t[i] while code[7:5] > i, dac_b[j] for bit j."""
+    if not 0 <= code < DAC_CODES or code != int(code):
+        raise MeasurementError(f"code {code} lies outside 0 to {DAC_CODES - 1}")
+    return [code >> 5 > index for index in range(7)] + [bool(code >> bit & 1) for bit in range(5)]
+
+
+def check_dac_steps(lines, calibration, level):
+    """Fail unless every operating point drove the lines of its code, and shift_off_lv as listed.
+
+    lines holds one sequence of line voltages per point, in the order of DAC_LINES. A point that
+    ngspice solved by source stepping can come back with the swept source at its DC value.
+    """
+    if len(lines) != len(DAC_STEP_CODES) or len(calibration) != len(DAC_STEP_CODES):
+        raise MeasurementError(f"{len(lines)} operating points, expected {len(DAC_STEP_CODES)}")
+    for step, (code, volts, shift_off) in enumerate(zip(DAC_STEP_CODES, lines, calibration)):
+        if len(volts) != len(DAC_LINES):
+            raise MeasurementError(f"step {step}: {len(volts)} line voltages, expected {len(DAC_LINES)}")
+        high = [volt > level for volt in volts]
+        if high != dac_lines_high(code) or (shift_off > level) != DAC_STEP_CALIBRATION[step]:
+            raise MeasurementError(f"step {step}: the lines do not hold code {code}")
+
+
+def dac_code_values(step_values):
+    """Differential output of every code from the operating points of the step sequence.
+
+    Steps 0 to 12 add one unit each, so each unit's share is the change at its step, and a code's
+    value is code 0 plus the shares of the units that it turns on.
+    """
+    values = np.asarray(step_values, dtype=float)
+    if values.size < 13 or not np.all(np.isfinite(values[:13])):
+        raise MeasurementError("the step sequence needs 13 finite values")
+    share = np.diff(values[:13])
+    binary, thermometer = share[:5], share[5:]
+    codes = np.arange(DAC_CODES)
+    result = np.full(DAC_CODES, values[0])
+    for bit in range(5):
+        result += np.where(codes >> bit & 1, binary[bit], 0.0)
+    for index in range(7):
+        result += np.where(codes >> 5 > index, thermometer[index], 0.0)
+    return result
+
+
+def dac_transfer(values):
+    """Range from code 0 to the last code, its LSB, and the worst |step / LSB - 1| with its upper code."""
+    values = np.asarray(values, dtype=float)
+    if values.size != DAC_CODES or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"a transfer needs {DAC_CODES} finite values")
+    span = float(values[-1] - values[0])
+    if span == 0:
+        raise MeasurementError("the transfer has no range")
+    lsb = span / (DAC_CODES - 1)
+    error = np.abs(np.diff(values) / lsb - 1.0)
+    worst = int(np.argmax(error))
+    return span, lsb, float(error[worst]), worst + 1

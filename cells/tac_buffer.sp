@@ -1,8 +1,8 @@
 * tac_buffer output buffer
 
-.subckt tac_buffer_rise vdda vssa in fb fb_amp out bp bpc bn bnc bf cmg abp abn pd pdb
+.subckt tac_buffer_rise vdda vssa in fb fb_amp out dith bp bpc bps bn bnc bf cmg abp abn pd pdb
 * input network, a copy of the feedback network
-xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
+xrin in inp vssa rppd w=2u l=14.73u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
 xcin in inp cap_cmim w=126.6u l=126.6u
 xdmf inp vdda vdda vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; off copy of the I_f cascode drain
 xdmc inp vdda vdda vdda sg13_hv_pmos w=109.25u l=0.5u ad=31.6825p as=31.6825p pd=219.08u ps=219.08u  ; off copy of the I_c cascode drains
@@ -45,16 +45,19 @@ xm19 abn abn sn1 vssa sg13_hv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xm20 abn bp vdda vdda sg13_hv_pmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 * feedback network
-xrf out fb vssa rppd w=2u l=16.3u  ; 2.15 kOhm
-xcf out fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
+* The DAC current enters dith and leaves through R_dith alone, so the dither settles at the
+* loop's speed. R_dith times Cp of fb is under 0.1 ns, so the input copy leaves it out.
+xrf dith fb vssa rppd w=2u l=14.73u  ; 1.94 kOhm, with R_dith the 2.15 kOhm of the shift
+xcf dith fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
+xrdith out dith vssa rppd w=2u l=1.3u  ; 204 Ohm, 37.5 mV at the DAC's 184 uA
 
 * shift current sources
 xm21 sf bf vdda vdda sg13_hv_pmos w=240u l=1u ad=69.6p as=69.6p pd=480.58u ps=480.58u  ; 240 uA fixed part, 24x the 10 uA diode
-xm22 fb bpc sf vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; 4 uA/um, a narrow cascode keeps the fb capacitance low
+xm22 fb bps sf vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; 4 uA/um, a narrow cascode keeps the fb capacitance low
 xm23 sc cmg vdda vdda sg13_hv_pmos w=345u l=1u ad=100.05p as=100.05p pd=690.58u ps=690.58u  ; 15 units of 23 uA as on the falling side, so cmg moves only the common mode
 xm24 fb bpc sc vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u
 xm30 st bf vdda vdda sg13_hv_pmos w=46u l=1u ad=13.34p as=13.34p pd=92.58u ps=92.58u  ; the 2 extra units, fixed, so cmg moves both halves alike
-xm31 fb bpc st vdda sg13_hv_pmos w=23u l=0.5u ad=6.67p as=6.67p pd=46.58u ps=46.58u
+xm31 fb bps st vdda sg13_hv_pmos w=23u l=0.5u ad=6.67p as=6.67p pd=46.58u ps=46.58u
 
 * power-down clamps
 xm25 gp pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -66,14 +69,15 @@ xm29 out pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.
 * estimated wire loads, removed when drawn
 cw_out out 0 40f
 cw_fb fb 0 20f
+cw_dith dith 0 20f
 cw_inp inp 0 20f
 cw_gp gp 0 10f
 cw_gn gn 0 10f
 .ends tac_buffer_rise
 
-.subckt tac_buffer_fall vdda vssa in fb fb_amp out bp bt bpc bn bnc bf cmg abp abn pd pdb
+.subckt tac_buffer_fall vdda vssa in fb fb_amp out dith bp bt bpc bn bnc bf cmg abp abn pd pdb
 * input network, a copy of the feedback network
-xrin in inp vssa rppd w=2u l=16.3u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
+xrin in inp vssa rppd w=2u l=14.73u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
 xcin in inp cap_cmim w=126.6u l=126.6u
 xdmc inp vdda vdda vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u  ; off copy of the I_c cascode drain
 
@@ -115,8 +119,11 @@ xm19 abn abn sn1 vssa sg13_hv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xm20 abn bp vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * feedback network
-xrf out fb vssa rppd w=2u l=16.3u  ; 2.15 kOhm
-xcf out fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
+* The DAC current enters dith and leaves through R_dith alone, so the dither settles at the
+* loop's speed. R_dith times Cp of fb is under 0.1 ns, so the input copy leaves it out.
+xrf dith fb vssa rppd w=2u l=14.73u  ; 1.94 kOhm, with R_dith the 2.15 kOhm of the shift
+xcf dith fb cap_cmim w=126.6u l=126.6u  ; 24 pF, shift noise corner near 3 MHz
+xrdith out dith vssa rppd w=2u l=1.3u  ; 204 Ohm, 37.5 mV at the DAC's 184 uA
 
 * shift current sources
 xm23 sc cmg vdda vdda sg13_hv_pmos w=345u l=1u ad=100.05p as=100.05p pd=690.58u ps=690.58u  ; 15 units of 23 uA
@@ -132,12 +139,14 @@ xm29 out pd vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.
 * estimated wire loads, removed when drawn
 cw_out out 0 40f
 cw_fb fb 0 20f
+cw_dith dith 0 20f
 cw_inp inp 0 20f
 cw_gp gp 0 10f
 cw_gn gn 0 10f
 .ends tac_buffer_fall
 
 .subckt tac_buffer vdda vssa intp intn vcm ib pd pdb outp outn fbp fbp_amp fbn fbn_amp cmc cmc_amp
++ dithp dithn shift_off shift_offb
 * bias lines
 xb0 ib ib vdda vdda sg13_hv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u  ; 20 uA diode, 1 uA/um
 xb1 bn ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
@@ -171,8 +180,14 @@ xd7 dmid dlyn vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=
 xd8 ib byp bf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * two halves
-xrise vdda vssa intp fbp fbp_amp outp bpf bpc bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
-xfall vdda vssa intn fbn fbn_amp outn ib bpt bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
+xrise vdda vssa intp fbp fbp_amp outp dithp bpf bpc bps bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
+xfall vdda vssa intn fbn fbn_amp outn dithn ib bpt bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
+
+* fixed shift removed in calibration
+* Pulling the cascode gates of the bf-driven units to vdda leaves the rising half with the 15
+* common-mode units of the falling half, so the output is the dither alone about vcm.
+xso0 bps shift_off bpc vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; passes bpc, carries only gate charge
+xso1 bps shift_offb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * common-mode sense
 xrs1 outp cms vssa rppd w=1u l=77u  ; 20 kOhm
@@ -208,4 +223,5 @@ xc9 bpt pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.5
 cw_cms cms 0 10f
 cw_cmc cmc 0 10f
 cw_cmg cmg 0 40f
+cw_bps bps 0 20f
 .ends tac_buffer

@@ -1,5 +1,6 @@
 * tac_mirror conversion-current mirror
-.subckt tac_mirror vdda vssa iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
+.subckt tac_mirror vdda vssa iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac
++ vref vth
 
 * reference diode
 * The iref pin is also the cascode gate of the reference and of its copies. The
@@ -93,6 +94,12 @@ xrxa nrxa_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=2
 xrxa_c ib_rxa ncasb nrxa_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 xrxb nrxb_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xrxb_c ib_rxb ncasb nrxb_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
+
+* DAC bias sink, a unit of i_n
+* Every DAC unit copies this current, so it takes the filtered, degenerated ngf line.
+xdac_r ndac_s vssa vssa rppd w=2u l=115u b=0                                                               ; 15 kohm, as under i_n
+xdac ndac_c ngf ndac_s vssa sg13_hv_nmos w=5u l=2u ad=1.45p as=1.45p pd=10.58u ps=10.58u                      ; unit copy, 20 uA
+xdac_c ib_dac ncas ndac_c vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * boost feeder from ngr, 10x the reference
 * The feeder's gates are switched, not its drain, so that its turn-off moves
@@ -199,6 +206,7 @@ cw_i_n i_n 0 20f
 cw_i_p i_p 0 20f
 cw_i_nr i_nr 0 20f
 cw_i_pr i_pr 0 20f
+cw_ib_dac ib_dac 0 20f
 cw_vref vref 0 60f
 cw_vth vth 0 40f
 .ends tac_mirror

@@ -4,7 +4,8 @@
 module tb_model #(
     parameter real vdda_v      = 3.3,
     parameter real vddd_v      = 1.2,
-    parameter int  conversions = 20000,
+    parameter int  transfer_points = 200,
+    parameter int  dithered_conversions = 16,
     parameter int  seed        = 1
 );
 
@@ -13,6 +14,9 @@ module tb_model #(
     localparam int  WAIT_CLOCKS    = 400;
     localparam real EDGE_HIGH_V    = 1.3;
     localparam real EDGE_LOW_V     = 1.1;
+    localparam int  CODES          = 256;
+    localparam int  MID_CODE       = 128;
+    localparam real MECHANICS_TOLERANCE_MV = 0.01;
 
     // macro and state machine
     real  start_p = EDGE_LOW_V, start_n = EDGE_HIGH_V, stop_p = EDGE_LOW_V, stop_n = EDGE_HIGH_V;
@@ -22,14 +26,18 @@ module tb_model #(
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic reset_tac = 1'b0;
+    logic dith_en = 1'b0;
+    logic cal = 1'b0;
     logic arm, clr, pd, boost, strobe, ready, overrange, shift_off;
     logic started, stopped, ovr_lv;
     logic [7:0] dither;
     logic [6:0] dac_therm;
     logic [4:0] dac_bin;
-    int   random_state = seed;
     int   failures = 0;
-    int   density_file;
+    int   transfer_file, calibration_file;
+    int   strobed_code = -1;
+    bit   codes_seen [CODES];
+    int   distinct_codes;
     real  t_enable;
 
     // take the corner's parameters from the list that the model bench writes
@@ -46,9 +54,8 @@ module tb_model #(
         .started(started), .stopped(stopped), .ovr_lv(ovr_lv)
     );
 
-    // dithering off, so the DAC lines sit at mid-scale, and no calibration
     tac_fsm fsm (
-        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac), .dith_en(1'b0), .cal(1'b0),
+        .clk(clk), .rst_n(rst_n), .en(en), .reset_tac(reset_tac), .dith_en(dith_en), .cal(cal),
         .started(started), .stopped(stopped), .ovr(ovr_lv),
         .arm(arm), .clr(clr), .pd(pd), .boost(boost),
         .strobe(strobe), .ready(ready), .overrange(overrange),
@@ -97,7 +104,11 @@ module tb_model #(
         valid = 1'b0;
         aborted = 1'b0;
         fork
-            @(posedge strobe) valid = 1'b1;
+            begin
+                @(posedge strobe);
+                valid = 1'b1;
+                strobed_code = dither;
+            end
             @(posedge overrange) aborted = 1'b1;
             repeat (WAIT_CLOCKS) @(posedge clk);
         join_any
@@ -143,8 +154,12 @@ module tb_model #(
         end
     endtask
 
+    function automatic real abs_mv(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
     initial begin
-        real  held_mv, stop_at_ns, start_at_ns, trip_at_ns, interval_ns;
+        real  held_mv, stop_at_ns, start_at_ns, trip_at_ns, interval_ns, reference_mv, worst_mv;
         logic valid, seen;
         int   accepted;
 
@@ -193,20 +208,61 @@ module tb_model #(
         await_ready(seen);
         $display("dead_time_ns = %.6f", $realtime - stop_at_ns);
 
-        // code density over uniform intervals, each started at a random clock phase
-        density_file = $fopen("density.txt", "w");
+        // transfer at mid-scale dither, on a grid of intervals up to full scale
+        transfer_file = $fopen("transfer.txt", "w");
         accepted = 0;
-        for (int count = 0; count < conversions; count++) begin
-            interval_ns = FULL_SCALE_NS * $itor($dist_uniform(random_state, 0, 999999)) / 1.0e6;
-            convert(interval_ns, $itor($dist_uniform(random_state, 0, 499)) / 100.0, held_mv, valid,
-                    stop_at_ns);
+        for (int point = 1; point <= transfer_points; point++) begin
+            interval_ns = FULL_SCALE_NS * $itor(point) / $itor(transfer_points);
+            convert(interval_ns, 1.3, held_mv, valid, stop_at_ns);
             if (valid) begin
-                $fdisplay(density_file, "%.6f %.6f", interval_ns, held_mv);
+                $fdisplay(transfer_file, "%.6f %.6f", interval_ns, held_mv);
                 accepted++;
             end
         end
-        $fclose(density_file);
-        $display("density_conversions = %0d", accepted);
+        $fclose(transfer_file);
+        $display("transfer_points = %0d", accepted);
+
+        // dithered conversions of one interval, each moved back by its strobed code's value
+        convert_valid(10.0, 1.3, reference_mv, stop_at_ns);
+        reference_mv -= macro.dither_table_mv[MID_CODE];
+        dith_en = 1'b1;
+        worst_mv = 0.0;
+        for (int count = 0; count < dithered_conversions; count++) begin
+            convert_valid(10.0, 1.3, held_mv, stop_at_ns);
+            codes_seen[strobed_code] = 1'b1;
+            worst_mv = (abs_mv(held_mv - macro.dither_table_mv[strobed_code] - reference_mv) > worst_mv)
+                ? abs_mv(held_mv - macro.dither_table_mv[strobed_code] - reference_mv) : worst_mv;
+        end
+        dith_en = 1'b0;
+        convert_valid(10.0, 1.3, held_mv, stop_at_ns);
+        distinct_codes = 0;
+        foreach (codes_seen[code]) distinct_codes += codes_seen[code];
+        if (worst_mv > MECHANICS_TOLERANCE_MV || distinct_codes < dithered_conversions / 2) begin
+            failures++;
+            $display("model bench: dithered results off by %.6f mV after subtraction, %0d codes seen", worst_mv,
+                     distinct_codes);
+        end
+        $display("dither_subtracted_error_mv = %.6f", worst_mv);
+
+        // calibration from IDLE: one strobe for each code, in order
+        await_ready(seen);
+        calibration_file = $fopen("calibration.txt", "w");
+        cal = 1'b1;
+        for (int code = 0; code < CODES; code++) begin
+            await_result(valid);
+            if (!valid || strobed_code != code) begin
+                failures++;
+                $display("model bench: calibration strobe %0d gave code %0d", code, strobed_code);
+            end
+            $fdisplay(calibration_file, "%0d %.6f", strobed_code, 1.0e3 * (outp - outn));
+            @(posedge clk) reset_tac <= 1'b1;
+            @(posedge clk) reset_tac <= 1'b0;
+        end
+        $fclose(calibration_file);
+        cal = 1'b0;
+        await_ready(seen);
+        $display("calibration_codes = %0d", CODES);
+
         $display("bench_failures = %0d", failures);
         $finish;
     end

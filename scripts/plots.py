@@ -1,6 +1,6 @@
 """Datasheet plots from the typical-corner bench runs
 
-Run `make plots` after `make test`, or after `make tb inl reset wake noise`. It reads the runs under
+Run `make plots` after `make test`, or after `make tb inl reset wake noise model`. It reads the runs under
 build/signoff and writes doc/plots/*.png.
 """
 
@@ -124,8 +124,24 @@ def reset():
     save(figure, "reset_tt.png")
 
 
+def dithered_dnl():
+    path = os.path.join(run_folder("model"), "dnl.txt")
+    if not os.path.exists(path):
+        raise tacmeas.MeasurementError(f"{path}: no such file")
+    table = np.loadtxt(path, ndmin=2)
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    axis.plot(table[:, 0], table[:, 1], linewidth=0.6, label="without dither")
+    axis.plot(table[:, 0], table[:, 2], linewidth=0.8, label="with dither, table subtracted")
+    axis.set_xlabel("code, from the lowest whole code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.set_title("Code-density DNL, 10-bit ADC of 0.25 LSB rms DNL, model at tt_3v3_27")
+    save(figure, "dnl_tt.png")
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
+    dithered_dnl()
     whole_circuit()
     linearity()
     reset()

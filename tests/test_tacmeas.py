@@ -190,6 +190,54 @@ class WholeCircuit(unittest.TestCase):
         self.assertEqual(figures["overrange_flags"], 0)
 
 
+class Dither(unittest.TestCase):
+    LSB_MV = 75.0 / 255
+
+    def results(self, codes, scale=1.0, strobed=None):
+        intervals = [5.0, 15.0, 10.0]
+        strobed = strobed or codes
+        idle = [-0.6 + scale * (code - 127.5) * self.LSB_MV * 1e-3 for code in codes]
+        held = [-0.6 + 0.02 + 0.06 * t + scale * (code - 127.5) * self.LSB_MV * 1e-3
+                for t, code in zip(intervals, strobed)]
+        return intervals, held, idle
+
+    def test_exact_dither_reads_one_and_no_residual(self):
+        figures = tacmeas.dither_figures(*self.results([128, 64, 16]), [128, 64, 16])
+        self.assertAlmostEqual(figures["dither_scale"], 1.0, places=9)
+        self.assertLess(figures["dither_residual_mv"], 1e-9)
+
+    def test_scaled_dither_reads_its_scale_in_either_order(self):
+        for codes in ([128, 64, 16], [16, 64, 128], [64, 200, 128]):
+            figures = tacmeas.dither_figures(*self.results(codes, scale=0.9), codes)
+            self.assertAlmostEqual(figures["dither_scale"], 0.9, places=9)
+
+    def test_code_changed_before_the_strobe_leaves_a_residual(self):
+        figures = tacmeas.dither_figures(*self.results([128, 64, 16], strobed=[128, 32, 16]), [128, 64, 16])
+        self.assertGreater(figures["dither_residual_mv"], 2.0)
+
+    def test_close_or_few_codes_fail(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.dither_figures(*self.results([128, 130, 129]), [128, 130, 129])
+        intervals, held, idle = self.results([128, 64, 16])
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.dither_figures(intervals[:2], held[:2], idle[:2], [128, 64])
+
+    def bus(self, code, level=1.2):
+        time = np.linspace(0, 10e-9, 101)
+        data = {"time": time}
+        for bit in range(8):
+            data[f"dither{bit}"] = np.full_like(time, level if code >> bit & 1 else 0.0)
+        return data
+
+    def test_bus_reads_lsb_first(self):
+        self.assertEqual(tacmeas.strobed_codes(self.bus(0b10000001), [5e-9], 1.2), [129])
+        self.assertEqual(tacmeas.strobed_codes(self.bus(0b00000110), [5e-9], 1.2), [6])
+
+    def test_undecided_bit_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.strobed_codes(self.bus(1, level=0.6), [5e-9], 1.2)
+
+
 class ConvertedInterval(unittest.TestCase):
     def test_second_start_in_hold_is_skipped(self):
         began, ended = tacmeas.converted_interval([100e-9, 135e-9], [115e-9], 145e-9)
@@ -518,28 +566,104 @@ class ModelFits(unittest.TestCase):
 
 
 class CodeDensity(unittest.TestCase):
-    def test_evenly_spread_results_give_no_dnl(self):
-        held = np.arange(-500.0, 500.0, 1200.0 / 1024 / 8) + 1e-6
-        dnl, floor, codes = tacmeas.code_density_dnl(held, -500, 500, 10, 1200)
-        self.assertLess(dnl, 1e-9)
-        self.assertAlmostEqual(floor, 100 * np.sqrt(1 / 8), places=6)
-        self.assertEqual(codes, int(np.floor(500 / 1200 * 1024 + 512)) - int(np.floor(-500 / 1200 * 1024 + 512)) - 1)
+    LSB_MV = 1200 / 1024
 
-    def test_random_results_sit_near_the_floor(self):
-        held = np.random.default_rng(7).uniform(-590, 610, 100000)
-        dnl, floor, _ = tacmeas.code_density_dnl(held, -590, 610, 10, 1200)
-        self.assertAlmostEqual(dnl / floor, 1.0, delta=0.1)
+    def ramp(self, slope_mv_per_ns=60.0):
+        interval = np.linspace(0.3, 20.0, 2001)
+        return interval, -600.0 + slope_mv_per_ns * interval
 
-    def test_codes_outside_the_span_are_left_out(self):
-        held = np.concatenate([np.full(1000, -700.0), np.arange(-300.0, 300.0, 0.1)])
-        dnl, _, _ = tacmeas.code_density_dnl(held, -300, 300, 10, 1200)
-        self.assertLess(dnl, 5.0)
+    def test_seeded_edges_carry_the_rms_asked(self):
+        edges = tacmeas.adc_edges(10, 1200, 0.25, 5)
+        widths = np.diff(edges) / self.LSB_MV - 1
+        self.assertEqual(edges.size, 1023)
+        self.assertAlmostEqual(float(np.sqrt(np.mean(widths ** 2))), 0.25, places=9)
+        self.assertAlmostEqual(edges[0], -600 + self.LSB_MV, places=9)
+        self.assertAlmostEqual(edges[-1], 600 - self.LSB_MV, places=9)
+        self.assertTrue(np.array_equal(edges, tacmeas.adc_edges(10, 1200, 0.25, 5)))
+        self.assertFalse(np.array_equal(edges, tacmeas.adc_edges(10, 1200, 0.25, 6)))
 
-    def test_too_few_results_fail(self):
+    def test_ideal_adc_on_a_line_has_no_dnl(self):
+        interval, held = self.ramp()
+        edges = tacmeas.adc_edges(10, 1200, 0, 1)
+        dnl, codes, *_ = tacmeas.plain_dnl(interval, held, edges)
+        self.assertLess(dnl, 1e-6)
+        inside = np.count_nonzero((edges >= held[0]) & (edges <= held[-1]))
+        self.assertEqual(codes, inside - 1)
+        self.assertEqual(codes, 1007)
+
+    def test_one_wide_code_gives_its_share(self):
+        edges = tacmeas.adc_edges(10, 1200, 0, 1)
+        edges[600:] += self.LSB_MV
+        interval, held = self.ramp(62.0)
+        dnl, codes, per_code = tacmeas.plain_dnl(interval, held, edges)
+        self.assertEqual(per_code.size, codes)
+        self.assertAlmostEqual(float(per_code.mean()), 0.0, places=9)
+        self.assertAlmostEqual(float(per_code.max() - per_code.min()), 1.0, delta=0.02)
+        widths = np.ones(codes)
+        widths[codes // 2] = 2.0
+        expected = np.sqrt(np.mean((widths / widths.mean() - 1) ** 2)) * 100
+        self.assertAlmostEqual(dnl, expected, delta=0.02 * expected)
+
+    def test_adc_dnl_passes_through_a_line(self):
+        interval, held = self.ramp()
+        dnl, _, *_ = tacmeas.plain_dnl(interval, held, tacmeas.adc_edges(10, 1200, 0.25, 3))
+        self.assertAlmostEqual(dnl, 25.0, delta=1.0)
+
+    def test_a_curved_transfer_shows_in_its_slope(self):
+        interval = np.linspace(0.3, 20.0, 4001)
+        held = -600.0 + 60.0 * interval + 6.0 * (interval / 20) * (1 - interval / 20)
+        dnl, _, *_ = tacmeas.plain_dnl(interval, held, tacmeas.adc_edges(10, 1200, 0, 1))
+        slope = 60.0 + 0.3 * (1 - 2 * interval / 20)
+        expected = float(np.std(60.0 / slope)) * 100
+        self.assertAlmostEqual(dnl, expected, delta=0.1 * expected)
+
+    def test_dither_with_its_table_averages_the_adc(self):
+        interval, held = self.ramp()
+        edges = tacmeas.adc_edges(10, 1200, 0.25, 3)
+        dither = (np.arange(256) - 127.5) * 75 / 255
+        table = tacmeas.adc_codes(dither, edges)
+        plain, _, *_ = tacmeas.plain_dnl(interval, held, edges)
+        dithered, codes, *_ = tacmeas.dithered_dnl(interval, held, edges, dither, table)
+        self.assertGreater(plain / dithered, 5.0)
+        self.assertLess(plain / dithered, 16.0)
+        self.assertGreater(codes, 900)
+
+    def test_dither_left_in_the_result_gains_nothing(self):
+        interval, held = self.ramp()
+        edges = tacmeas.adc_edges(10, 1200, 0.25, 3)
+        dither = (np.arange(256) - 127.5) * 75 / 255
+        plain, _, *_ = tacmeas.plain_dnl(interval, held, edges)
+        kept, _, *_ = tacmeas.dithered_dnl(interval, held, edges, dither, np.zeros(256, dtype=int))
+        self.assertAlmostEqual(kept, plain, delta=0.05 * plain)
+
+    def test_no_dither_is_the_plain_figure(self):
+        interval, held = self.ramp()
+        edges = tacmeas.adc_edges(10, 1200, 0.25, 3)
+        plain, codes, *_ = tacmeas.plain_dnl(interval, held, edges)
+        same, same_codes, *_ = tacmeas.dithered_dnl(interval, held, edges, np.zeros(4), np.full(4, 7))
+        self.assertAlmostEqual(same, plain, places=9)
+        self.assertEqual(same_codes, codes)
+
+    def test_codes_read_by_the_edges(self):
+        edges = np.array([-1.0, 0.0, 1.0])
+        self.assertEqual(list(tacmeas.adc_codes([-2.0, -0.5, 0.0, 0.5, 3.0], edges)), [0, 1, 2, 2, 3])
+
+    def test_bad_transfers_fail(self):
+        interval, held = self.ramp()
+        edges = tacmeas.adc_edges(10, 1200, 0, 1)
+        backwards = held.copy()
+        backwards[1000] = backwards[999] - 1
+        broken = held.copy()
+        broken[5] = np.nan
+        for values in (backwards, broken, held[:-1]):
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.plain_dnl(interval, values, edges)
         with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.code_density_dnl([0.0, 1.0], -300, 300, 10, 1200)
+            tacmeas.plain_dnl(interval[:500], held[:500] * 0.001, edges)
         with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.code_density_dnl([0.0], 0, 1, 10, 1200)
+            tacmeas.dithered_dnl(interval, held, edges, np.zeros(4), np.zeros(3, dtype=int))
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.adc_edges(10, 1200, 2.0, 1)
 
 
 class Replay(unittest.TestCase):
@@ -705,3 +829,125 @@ class AbortRecovery(unittest.TestCase):
         data["stop_n"] = np.full_like(data["time"], 0.5)
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.abort_recovery_figures(data, 1.2, 30e-9)
+
+
+def dac_unit_steps(lsb, shares=None):
+    """Outputs of the DAC bench's 17 operating points for units of the given shares in LSB."""
+    shares = shares or {}
+    weights = [1, 2, 4, 8, 16] + [32] * 7
+    units = [lsb * shares.get(index, weight) for index, weight in enumerate(weights)]
+    values = [-0.0375]
+    for unit in units:
+        values.append(values[-1] + unit)
+    for code in (128, 170):
+        high = [code >> bit & 1 for bit in range(5)] + [code >> 5 > index for index in range(7)]
+        values.append(-0.0375 + sum(unit for unit, on in zip(units, high) if on))
+    return values + [-0.036, 0.039]
+
+
+class DacTransfer(unittest.TestCase):
+    def test_lines_of_mid_scale_and_of_a_binary_code(self):
+        self.assertEqual(tacmeas.dac_lines_high(128), [True] * 4 + [False] * 3 + [False] * 5)
+        self.assertEqual(tacmeas.dac_lines_high(5), [False] * 7 + [True, False, True, False, False])
+
+    def test_code_outside_the_range_fails(self):
+        for code in (-1, 256, 3.5):
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.dac_lines_high(code)
+
+    def test_ideal_units_give_a_straight_line(self):
+        values = tacmeas.dac_code_values(dac_unit_steps(0.3e-3))
+        self.assertAlmostEqual(values[200] - values[0], 200 * 0.3e-3, places=12)
+        span, lsb, error, _ = tacmeas.dac_transfer(values)
+        self.assertAlmostEqual(span, 76.5e-3, places=12)
+        self.assertAlmostEqual(lsb, 0.3e-3, places=12)
+        self.assertLess(error, 1e-9)
+
+    def test_long_msb_unit_gives_its_step_error(self):
+        # the first 32-LSB unit carries 33 LSB, so 127 to 128 steps 2 nominal LSB
+        values = tacmeas.dac_code_values(dac_unit_steps(0.3e-3, {5: 33}))
+        span, lsb, error, code = tacmeas.dac_transfer(values)
+        self.assertAlmostEqual(span, 256 * 0.3e-3, places=12)
+        self.assertEqual(code, 32)
+        self.assertAlmostEqual(error, 2 * 0.3e-3 / lsb - 1, places=9)
+
+    def test_worst_step_in_either_order(self):
+        values = np.arange(256) * 1e-3
+        values[100:] += 0.6e-3
+        values[200:] -= 0.9e-3
+        forward = tacmeas.dac_transfer(values)
+        backward = tacmeas.dac_transfer(-values[::-1] + values[-1])
+        self.assertEqual(forward[3], 200)
+        self.assertEqual(backward[3], 56)
+        self.assertAlmostEqual(forward[2], backward[2], places=12)
+
+    def test_falling_transfer_gives_a_negative_range(self):
+        span, _, error, _ = tacmeas.dac_transfer(-np.arange(256) * 0.3e-3)
+        self.assertAlmostEqual(span, -76.5e-3, places=12)
+        self.assertLess(error, 1e-9)
+
+    def test_short_or_unfinite_transfer_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.dac_transfer(np.arange(255) * 1e-3)
+        values = np.arange(256) * 1e-3
+        values[7] = np.nan
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.dac_transfer(values)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.dac_code_values([0.0] * 12)
+
+    def test_steps_holding_their_codes_pass(self):
+        lines = [[1.2 * high for high in tacmeas.dac_lines_high(code)] for code in tacmeas.DAC_STEP_CODES]
+        shift_off = [1.2 * flag for flag in tacmeas.DAC_STEP_CALIBRATION]
+        tacmeas.check_dac_steps(lines, shift_off, 0.6)
+
+    def test_step_back_at_the_dc_value_fails(self):
+        lines = [[1.2 * high for high in tacmeas.dac_lines_high(code)] for code in tacmeas.DAC_STEP_CODES]
+        lines[3] = [1.2 * high for high in tacmeas.dac_lines_high(0)]
+        shift_off = [1.2 * flag for flag in tacmeas.DAC_STEP_CALIBRATION]
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.check_dac_steps(lines, shift_off, 0.6)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.check_dac_steps(lines[:-1], shift_off[:-1], 0.6)
+
+    def dac_run(self, folder, steps=None, settle=True):
+        steps = steps or dac_unit_steps(0.294e-3)
+        names = len(tacmeas.DAC_LINES)
+        index = np.arange(len(tacmeas.DAC_STEP_CODES), dtype=float)
+        columns = [np.array(steps), np.full(index.size, 0.6), np.full(index.size, 200e-6)]
+        lines = np.array([[1.2 * high for high in tacmeas.dac_lines_high(code)] for code in tacmeas.DAC_STEP_CODES])
+        columns += [lines[:, line] for line in range(names)]
+        columns.append(np.array([1.2 * flag for flag in tacmeas.DAC_STEP_CALIBRATION]))
+        write_wrdata(os.path.join(folder, "dac_steps.dat"), index, columns)
+        if settle:
+            values = tacmeas.dac_code_values(steps)
+            time = np.linspace(0, 190e-9, 1901)
+            step = np.select([time < 10e-9, time < 70e-9, time < 130e-9], [0.0, 12.0, 8.0], 13.0)
+            code = np.select([time < 10e-9, time < 70e-9, time < 130e-9], [0, 255, 127], 128)
+            begin = np.select([time < 10e-9, time < 70e-9, time < 130e-9], [0.0, 10e-9, 70e-9], 130e-9)
+            final = values[code]
+            previous = values[np.select([time < 70e-9, time < 130e-9], [0, 255], 127)]
+            diff = final + (previous - final) * np.exp(-np.maximum(time - begin, 0) / 2e-9) * (time >= 10e-9)
+            write_wrdata(os.path.join(folder, "dac_settle.dat"), time, [diff, step])
+        script = os.path.join(os.path.dirname(__file__), "..", "benches", "dac_post.py")
+        return subprocess.run([sys.executable, script], capture_output=True, text=True,
+                              env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="3.3", SIGNOFF_VDDD="1.2"))
+
+    def test_post_script_known_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.dac_run(folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = tacmeas.printed_figures(done.stdout, ["range_mv", "power_mw", "settle_ns", "cal_span_mv"], "dac")
+        self.assertAlmostEqual(found["range_mv"], 255 * 0.294, places=3)
+        self.assertAlmostEqual(found["power_mw"], 0.66, places=6)
+        self.assertAlmostEqual(found["cal_span_mv"], 39.0, places=6)
+        # 0.5 LSB of the 75 mV jump after a 2 ns time constant
+        self.assertAlmostEqual(found["settle_ns"], 2.0 * math.log(255 / 0.5), delta=0.15)
+
+    def test_post_script_fails_on_a_missing_file_or_a_unit_sum_off_its_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertNotEqual(self.dac_run(folder, settle=False).returncode, 0)
+        steps = dac_unit_steps(0.294e-3)
+        steps[13] += 0.1 * 0.294e-3
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertNotEqual(self.dac_run(folder, steps).returncode, 0)

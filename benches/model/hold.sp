@@ -12,7 +12,7 @@ vrefsup refsup 0 {vdd}
 iiref refsup iref 20u
 vboost boost 0 0
 vboostb boostb 0 {vdd}
-xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
+xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac vref vth
 + tac_mirror
 vbrxa ib_rxa 0 {vdd-0.9}
 vbrxb ib_rxb 0 {vdd-0.9}
@@ -31,7 +31,11 @@ vsp sp 0 {vdd}
 vspb spb 0 0
 xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn vgp vgp vgn vgn tac_integrator
 xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
-xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc tac_buffer
+xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp dithn
++ shift_off shift_offb tac_buffer
+xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
++ dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
+.include "$ROOT/benches/dac_mid.inc"
 cload ovr 0 10f
 rholdp intp vgp 1g noisy=0
 rholdn intn vgn 1g noisy=0

@@ -14,7 +14,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 vboost boost 0 0
 vboostb boostb 0 {vdd}
-xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb vref vth
+xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac vref vth
 + tac_mirror
 vvg vg 0 dc {vdd/2} ac 0
 vsensep i_p vg 0
@@ -26,6 +26,7 @@ vbcmp ib_cmp 0 {vdd-0.9}
 vbbuf ib_buf 0 {vdd-0.9}
 vbrxa ib_rxa 0 {vdd-0.9}
 vbrxb ib_rxb 0 {vdd-0.9}
+vbdac ib_dac 0 {vdd-0.9}
 hcurrent_n sum_n 0 vsensen 1
 hcurrent_p sum sum_n vsensep 1
 

@@ -6,11 +6,15 @@ ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for 
  start_p/n --> tac_rx --+                                       +--> tac_orcomp --ovr--+
                         +--> tac_ctrl --st,sp--> tac_integrator -+ intp, intn           |
  stop_p/n  --> tac_rx --+      ^  |                 ^   ^        +--> tac_buffer --> outp, outn (ADC)
-                               |  +--ovr (forced stop) <-----------------------------+     ^ vcm
- iref 20 uA --> tac_mirror --i_p, i_n, replicas, bias, vref, vth --> every block
- 1.2 V logic: tac_fsm (clk, rst_n, en, reset_tac, strobe, ready, overrange)
+                               |  +--ovr (forced stop) <-----------------------------+  ^  ^ vcm
+ iref 20 uA --> tac_mirror --i_p, i_n, replicas, bias, vref, vth --> every block         |
+                               +--ib_dac--> tac_dac --dithp, dithn (into R_dith)---------+
+ 1.2 V logic: tac_fsm (clk, rst_n, en, reset_tac, dith_en, cal, strobe, ready, overrange, dither)
               <--> tac_ctrl level shifters (arm, clr, pd, boost / started, stopped, ovr_lv)
+              --> tac_dac level shifters (dac_t0..6, dac_b0..4, shift_off_lv)
 ```
+
+An 8-bit dithering DAC (tac_dac) adds a known offset of up to 75 mV peak to peak to every result, stepped once per conversion by the state machine, so that the ADC's own nonlinearity averages out over many conversions of one interval, as in the reference's Sections II and III-D. A calibration phase strobes the output of every code with the integrators in reset and the fixed shift removed, so that your digital side can build the table that it subtracts.
 
 ## Results
 

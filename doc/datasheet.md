@@ -215,6 +215,32 @@ tests/test_model_table.py compiles the model with a probe in Icarus and checks t
 | tac_orcomp | nMOS-input comparator with cross-coupled loads for 13 mV of hysteresis, intp against vth |
 | tac_buffer | Two class-AB followers with rppd feedback, nMOS input on intp and pMOS input on intn, a fixed shift on the + side, a common-mode loop to vcm that drives 15 shift units in each half, and a matching R_F and C_F network ahead of each non-inverting input |
 
+## Dithering DAC
+
+tac_dac adds a known offset to every result, so that the external ADC's nonlinearity averages out over many conversions of one interval, as in "A 1.9 ps-rms Precision Time-to-Amplitude Converter" (Sections II and III-D). It is an 8-bit current-steering DAC with 3 thermometer-coded MSBs (seven units of 32 LSB) and 5 binary LSBs (16, 8, 4, 2 and 1 LSB). The segmentation keeps the worst step, at 127 to 128, between one 32-LSB unit and the five binary units. Every unit is a cascoded sg13_hv pMOS source of 5 um length with its own pair of pMOS switches that steer it to dithp or dithn, so the total current and the output common mode do not move with the code. Each unit is its own instance, scaled with its weight by width. The widths carry (k - 1) times 0.09 um on top of k LSB widths, which cancels the excess current of each device's edges. The units copy a pMOS diode in tac_dac that the mirror feeds with a 20 uA sink from its filtered, degenerated gate line, and a 20 kOhm rppd with the units' own gate capacitance filters the diode's noise near 1.3 MHz.
+
+The DAC current enters each buffer half between R_F and a 204 Ohm rppd R_dith at the output, so the dither is R_dith times the current and settles at the buffer loop's speed. C_F stays across R_F alone. R_F is 1.94 kOhm, so R_F + R_dith keeps the shift, and the input copy network copies the new R_F. The unit current of 0.72 uA (184 uA in all) gives 75 mV from code 0 to 255 at 0.74 mW. A smaller R_dith would need more current than the 1 mW budget allows, and a larger one lowers the buffer's phase margin and adds its own noise, which C_F does not filter.
+
+The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed stages with no latch, which draw a few uA while their line is high and nothing in power-down. While shift_off_lv is high, the cascode gates of the rising half's fixed shift units are pulled to vdda, so that with the integrators in reset the output is the dither alone about 0 V differential and the common-mode loop holds vcm.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| dac_t0 to dac_t6 | input | 1.2 V | Thermometer lines, dac_t[i] high while code[7:5] > i |
+| dac_b0 to dac_b4 | input | 1.2 V | Binary lines, code bits 0 to 4 |
+| shift_off_lv | input | 1.2 V | Removes the fixed shift for calibration |
+
+A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) at tt_3v3_27 on 2026-12-21, with the mirror, DAC and buffer as schematics.
+
+| Quantity | Value |
+|---|---|
+| Range, code 0 to 255 | 74.99 mV |
+| Worst step against the DAC's LSB | 0.014 LSB |
+| Settling to 0.5 LSB, full jump and MSB step, the worse | 13.9 ns |
+| DAC supply power | 0.735 mW |
+| Calibration output at codes 0 and 255 | -36.0 and +39.0 mV |
+
+The bench solves 17 operating points (code 0, one more unit at each step up to code 255, codes 128 and 170, and the two calibration points) and builds every code from the units' shares. The sum meets the direct points of codes 128 and 170 within 0.0002 LSB. It prints each code's value in a table in its log.
+
 ## Layout of the conversion stage
 
 tac_integrator is drawn by `make core`, which runs layout/tac_integrator.tcl in Magic with the kit's device generators and straight metal, and writes build/core/tac_integrator.gds. The cell measures 287 by 377 um (108,220 um2).

@@ -86,6 +86,18 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **Reset overshoot of 2.4 mV at ff_3v6_125.** The falling half runs past its target as it comes out of slewing. More compensation on that half fixed it there but, with the unbalanced common-mode units, left up to 1.74 mV at ss_3v0_125 30 ns after reset. With the units balanced, the falling half's compensation capacitors are now 1.1 times the rising half's. The whole chain gives at most 1.70 mV (ff_3v6_125) and settles in 21 to 31 ns.
 
+## tac_dac
+
+**The DAC drew no current.** The mirror's sink reached the port ib, but the bias branch's cascode resistor ended on an internal node, so nothing pulled the pMOS diode down and every unit was off. The cascode gate line of the units is now the port itself.
+
+**Plain k-times widths left the 127 to 128 step about 0.4 LSB long.** Every hv pMOS of the unit length carries an excess current from its edges that is worth about 0.09 um of width at tt, so the five binary units together carry four excesses more than the 32-LSB unit that replaces them. This was estimated from the currents of width-scaled devices at one gate voltage (L = 4 and 5 um, tt, ss and ff, 2026-12-21). Each unit is now k times the LSB's width plus (k - 1) times 0.09 um. The excess falls to about 0.07 um at 125 C and rises to 0.11 um at -40 C, which leaves under 0.1 LSB.
+
+**A DC sweep of the code did not converge.** With cross-coupled shifters every flip of a latch failed Newton's method and fell back to gmin stepping, and with ratioed shifters each code change still took about 100 to 200 iterations in the units' pMOS stacks, so a sweep of the full bench cost 1 to 6 CPU-s a code. Where gmin stepping failed, ngspice's source stepping solved the point with the swept source at its DC value and returned the output of code 128 under another code. The bench now solves 17 operating points: code 0, then one more unit at each step up to 255, then codes 128 and 170 as checks and the two calibration points. Every code is built from the units' shares, and the post script fails if the sum misses a checked code by more than 0.05 LSB or if any point's lines do not hold its code. The shifters stayed ratioed, because they converge in fewer iterations and need no 1.2 V supply.
+
+**The stability bench's operating points fell back to a transient with the DAC in.** At rshunt = 1 TOhm the DAC's cascoded units stalled Newton's method, and the stab run at tt_3v3_27 took 496 CPU-s. At 10 GOhm, as in the IDLE benches, every point solves by dynamic gmin stepping and the run takes 253 CPU-s against 87 before the DAC. Still open: each operating point of a deck with the DAC costs gmin stepping.
+
+**The IDLE operating point of the inl bench, and later of every IDLE deck at ff_3v6_m40, no longer converged.** With the changed buffer, the mirror's DAC sink and the DAC in, dynamic and true gmin stepping, source stepping and the transient fallback all fail (run of 2026-12-21, after 74 CPU-s), while the reset bench's point at the same corner still solves by dynamic gmin stepping. On copies of the inl deck, 1 and 30 GOhm shunts, 400 Newton iterations, 50 gmin and source steps and node sets on the DAC's bias lines and units failed as well. With the DAC emptied the point still failed, and it solved by source stepping once either the mirror's DAC sink or the buffer's R_dith and shift switch was taken out, so the point lies at the edge of convergence rather than behind one device. The deck now draws each input pin's ten edges from one PWL source and its nine clr pulses from one, so that it has the same nodes as the reset bench, and its point then solved at tt_3v3_27 but failed at ff_3v6_m40, as did those of the reset, core and every other IDLE deck there (sign-off of the merged work, 2026-12-21), with NaN in the receivers. benches/idle.inc now selects the KLU solver and node sets of the buffer's and the reference's typical levels, and the IDLE points of inl, reset, abort, fullscale and core then solved by dynamic gmin stepping at all five corners (each deck cut to 0.2 ns of transient, 2026-12-21). KLU alone failed the inl point at tt_3v3_27, and node sets alone failed the core point at ff_3v6_m40.
+
 ## Whole circuit and benches
 
 **The whole-circuit operating point failed with the state machine in d_cosim.** d_cosim outputs read zero at the DC point, so the macro was solved powered up and not cleared, where the operating point does not converge. The cosimulation wrapper now sends pd and clr inverted and the deck inverts them back, so the DC point sees them asserted, as after rst_n.
