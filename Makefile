@@ -9,7 +9,7 @@ CORE_NETLIST := build/extracted/tac_integrator_merged.spice
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx dac test signoff shortest armsetup crossed plots
+.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx dac test signoff shortest armsetup calsettle crossed plots
 .PHONY: core core-plot extract model logic pnr clean
 
 all: cosim
@@ -53,6 +53,12 @@ shortest: $(CORE_NETLIST)
 	@mkdir -p build
 	signoff sim sweeps/shortest.toml shortest --corner $(LOCKED_CORNERS) -j $(JOBS) --out build/shortest 2>&1 \
 		| tee build/shortest.log; exit $${PIPESTATUS[0]}
+
+# output settling after the fixed shift is removed and restored, at each locked corner
+calsettle: $(CORE_NETLIST)
+	@mkdir -p build
+	signoff sim sweeps/calsettle.toml calsettle --corner $(LOCKED_CORNERS) -j $(JOBS) --out build/calsettle 2>&1 \
+		| tee build/calsettle.log; exit $${PIPESTATUS[0]}
 
 # setup of a start after arm rises at each locked corner, with every corner's run kept in build/armsetup
 armsetup: $(CORE_NETLIST)

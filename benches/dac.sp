@@ -4,6 +4,10 @@ ginger-ramp dithering DAC units, calibration output and code settling
 
 .include benches/dac_circuit.inc
 
+* step sequence of benches/dac_code.inc, and in time the full jump from code 0 to 255 at 10 ns,
+* then 127 at 70 ns and the MSB step to 128 at 130 ns
+vstep step 0 dc 0 pwl(0 0 10n 0 10.001n 12 70n 12 70.001n 8 130n 8 130.001n 13)
+
 .control
 * operating point of every step
 dc vstep 0 16 1

@@ -31,9 +31,6 @@ xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp 
 xdac vdac 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
 
-* step sequence of benches/dac_code.inc, and in time the full jump from code 0 to 255 at 10 ns,
-* then 127 at 70 ns and the MSB step to 128 at 130 ns
-vstep step 0 dc 0 pwl(0 0 10n 0 10.001n 12 70n 12 70.001n 8 130n 8 130.001n 13)
-
-* a weak shunt on every node, as in the IDLE benches, lets the operating points converge
-.option rshunt=1e10
+* a weak shunt on every node, as in the IDLE benches, and KLU let the operating points converge
+* With the default sparse solver the first point failed at ff_3v6_m40.
+.option rshunt=1e10 klu

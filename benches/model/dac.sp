@@ -3,6 +3,7 @@ ginger-ramp model block run: dither of each DAC unit and the calibration output
 .include "$SIGNOFF_NETLIST"
 .include "$ROOT/benches/dac_code.inc"
 .include "$ROOT/benches/dac_circuit.inc"
+vstep step 0 dc 0
 
 .control
 dc vstep 0 16 1
