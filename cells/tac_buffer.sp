@@ -105,8 +105,8 @@ xm12 gp abn gn vssa sg13_hv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.5
 * output stage
 xm13 out gp vdda vdda sg13_hv_pmos w=240u l=0.4u ad=69.6p as=69.6p pd=480.58u ps=480.58u  ; 450 uA quiescent keeps the output pole clear of the loop, gain margin 10 dB
 xm14 out gn vssa vssa sg13_hv_nmos w=810u l=0.45u ad=234.9p as=234.9p pd=1620.58u ps=1620.58u  ; sinks the shift current, near 0.8 mA
-xcc1 ccp y2 cap_cmim w=23.07u l=23.07u  ; 1.1x the rising half's, so the falling half leaves slewing without overshoot
-xcc2 ccn f2 cap_cmim w=23.07u l=23.07u
+xcc1 ccp y2 cap_cmim w=24.1u l=24.1u  ; 1.2x the rising half's, so the falling half leaves slewing without overshoot
+xcc2 ccn f2 cap_cmim w=24.1u l=24.1u
 xrc1 out ccp vssa rppd w=2u l=1.5u  ; 200 Ohm, a larger value lowers the gain margin
 xrc2 out ccn vssa rppd w=2u l=1.5u
 

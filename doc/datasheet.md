@@ -158,29 +158,15 @@ tac_model #(
 ) macro (.vdda(vdda), .vssa(vssa), ... );
 ```
 
-The model's own figures come from a run of the model with tac_fsm in Icarus: single conversions without the timing noise, because the transient of the chain has none, and 20,000 conversions of uniformly spread intervals with it for the code density. The DNL is that of an ideal 10-bit ADC over 1.2 V, counted only over the codes inside the span at the corner's gain. With 20,000 conversions the counting floor, sqrt(codes / N), is 21.5 to 23.7% LSB, and the reported DNL lies 0.4 to 1.3% LSB above it, so the figure measures the counting statistics far more than the model's shape.
+The model's own figures come from one run of the model with tac_fsm in Icarus, without the timing noise, because the transient of the chain has none: single conversions, the transfer at 200 intervals from 0.1 to 20 ns at mid-scale dither, sixteen dithered conversions of 10 ns, and a calibration. Each dithered result, less its strobed code's value, must lie within 0.01 mV of the undithered one (the run's largest error is DITHERERR mV), and the calibration must strobe the codes 0 to 255 in order. Each code's value comes from the bench's own DAC run at the corner (benches/model/dac.sp, the same 17 operating points as the DAC bench).
 
-| Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
-|---|---|---|---|---|---|
-| Gain error against the chain (2%) | 0.016% | 0.131% | 0.128% | 0.068% | 0.027% |
-| Model gain (mV/ns) | 59.37 | 54.06 | 53.87 | 65.92 | 65.94 |
-| Chain gain (mV/ns) | 59.38 | 53.99 | 53.94 | 65.96 | 65.92 |
-| Model pedestal (mV) | -591.3 | -640.8 | -645.9 | -532.7 | -541.6 |
-| Chain pedestal (mV) | -594.1 | -642.1 | -651.7 | -535.1 | -544.8 |
-| Chain INL bow at 10 ns (mV) | -0.17 | -0.15 | -0.20 | -0.22 | -0.29 |
-| Trip after the start, model (ns) | 32.1 | 31.9 | 32.6 | 31.2 | 31.8 |
-| Trip after the start, whole circuit in tb (ns) | 33.1 | 32.9 | 33.9 | 32.2 | 33.0 |
-| Dead time, stop edge to ready (ns) | 105 | 105 | 105 | 105 | 105 |
-| Wake-up gain error at 1 us, model | under 0.0001% | under 0.0001% | -0.20% | 0.0002% | 0.0001% |
-| Wake-up gain error at 1 us, whole circuit in wake (magnitude) | 0.0014% | 0.041% | 0.17% | 0.0083% | 0.0083% |
-| Wake-up time constant of the mirror (ns) | 71 | 58 | 427 | 94 | 78 |
-| Shortest converting interval (ns) | 0.44 | 0.44 | 0.62 | 0.31 | 0.44 |
-| Jitter, model (ps) | 5.65 | 5.50 | 6.75 | 4.81 | 5.82 |
-| DNL (% LSB, reported) | 23.6 | 22.4 | 21.8 | 24.9 | 24.2 |
-| Counting floor (% LSB) | 22.5 | 21.5 | 21.5 | 23.7 | 23.7 |
-| Codes in the span | 990 | 887 | 880 | 948 | 949 |
+The code density is computed from the model's transfer and the code edges of a 10-bit ADC over +/-600 mV, so it holds no counting noise. For intervals spread uniformly, each ADC code is hit over the interval between the two times at which the transfer reaches its edges, and its DNL is that width against the mean width of the codes inside the span. Timing noise leaves the code density of uniformly spread intervals unchanged, so it is left out. The ADC's inner code widths carry a seeded DNL of exactly 0.25 LSB rms (seed 2026). With dither, each of the 256 codes shifts the transfer by its value, the result is moved back by that code's table entry, which is the ADC code that the model's calibration output gives for it, and each output code collects the widths of the ADC codes that the 256 shifts bring to it. The row dnl_dither_gain, and the configuration's goal, ask for the rms DNL without dither to be at least five times that with dither and the table.
 
-The table comes from the `.ci/run` of 44d7303. The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
+@@MODELTABLE
+
+![Code-density DNL with and without dither](plots/dnl_tt.png)
+
+The table comes from the `.ci/run` of @@COMMIT. The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
 
 A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch). The model's gain comes from the buffer's DC transfer and does not see it, while the whole chain samples a result that has not settled, and model_gain fails at every corner.
 
@@ -229,17 +215,31 @@ The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed st
 | dac_b0 to dac_b4 | input | 1.2 V | Binary lines, code bits 0 to 4 |
 | shift_off_lv | input | 1.2 V | Removes the fixed shift for calibration |
 
-A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) at tt_3v3_27 on 2026-12-21, with the mirror, DAC and buffer as schematics.
+A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) in the clean-clone `.ci/run` of @@COMMIT on 2026-12-21, with the mirror, DAC and buffer as schematics. The steps are judged against the DAC's own LSB (its range over 255), and the four mismatch samples run at tt_3v3_27.
 
-| Quantity | Value |
-|---|---|
-| Range, code 0 to 255 | 74.99 mV |
-| Worst step against the DAC's LSB | 0.014 LSB |
-| Settling to 0.5 LSB, full jump and MSB step, the worse | 13.9 ns |
-| DAC supply power | 0.735 mW |
-| Calibration output at codes 0 and 255 | -36.0 and +39.0 mV |
+@@DACTABLE
 
-The bench solves 17 operating points (code 0, one more unit at each step up to code 255, codes 128 and 170, and the two calibration points) and builds every code from the units' shares. The sum meets the direct points of codes 128 and 170 within 0.0002 LSB. It prints each code's value in a table in its log.
+The bench solves 17 operating points (code 0, one more unit at each step up to code 255, codes 128 and 170, and the two calibration points) and builds every code from the units' shares, which it prints in a table in its log. It does not solve each of the 256 codes on its own. A DC sweep over the codes converged only through gmin stepping at every code, at 1 to 6 CPU-s a code, and where that failed ngspice returned the output of another code (Design failures, tac_dac). The post script fails if the sum of the units misses the direct points of codes 128 and 170 by more than 0.05 LSB. The settling figure is the worse of the full jump from code 0 to 255 and the MSB step from 127 to 128, each to 0.5 LSB of its final value. The state machine changes the code on the first clock of RESET, so the 50 ns of RESET bound it (row dac_settle).
+
+Removing and restoring the fixed shift moves the output by about 0.6 V through the feedback network's 52 ns time constant. `make calsettle` (sweeps/calsettle.toml, outside CI) steps shift_off_lv at code 0 and measures the settling of outp - outn to 0.5 LSB (0.147 mV) of its level 1 us later. The calibration waits CAL_SETTLE_CLOCKS, 120 clocks (600 ns), after each change.
+
+| Corner | Shift removed | Shift restored |
+|---|---|---|
+| tt_3v3_27 | 389 ns | 389 ns |
+| ss_3v0_m40 | 470 ns | 487 ns |
+| ss_3v0_125 | 488 ns | 472 ns |
+| ff_3v6_m40 | 309 ns | 323 ns |
+| ff_3v6_125 | 322 ns | 374 ns |
+
+The table comes from `make calsettle` on the circuits of commit 6ccaa5d, 2026-12-21.
+
+### Range with dither
+
+The dither adds up to 37.5 mV either way, and the results stay inside the ADC's +/-600 mV only over part of the interval range. The model bench gives, per corner, the interval range over which the model's transfer plus every code's dither stays inside +/-600 mV, on its grid of 0.1 ns (dither_low_ns and dither_high_ns). The shortest interval that converts is the lower end wherever the dithered results stay inside there.
+
+@@RANGETABLE
+
+At the slow corners the held result at short intervals already lies below -600 mV without dither, because the fixed shift is a current through rppd while the gain is a current into cap_cmim, and the two do not track. Centring the output span on vcm at every corner would need a shift that tracks the capacitors, for example a charge shift in the integrators, and is not built.
 
 ## Layout of the conversion stage
 

@@ -88,6 +88,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 ## tac_dac
 
+**Reset overshoot of 2.13 mV at ff_3v6_125 with the DAC in.** With R_dith between the output and the feedback network and R_F cut to 1.94 kOhm, the falling half again ran past its target as it came out of slewing (reset bench at ff_3v6_125, on the circuits of faabb25, 2026-12-21). A copy of R_dith in the input network left it at 2.19 mV. The falling half's compensation capacitors are now 1.2 times the rising half's in place of 1.1, and the overshoot there is 1.09 mV with the settling at 28.1 ns (the same run with the change).
+
 **The DAC drew no current.** The mirror's sink reached the port ib, but the bias branch's cascode resistor ended on an internal node, so nothing pulled the pMOS diode down and every unit was off. The cascode gate line of the units is now the port itself.
 
 **Plain k-times widths left the 127 to 128 step about 0.4 LSB long.** Every hv pMOS of the unit length carries an excess current from its edges that is worth about 0.09 um of width at tt, so the five binary units together carry four excesses more than the 32-LSB unit that replaces them. This was estimated from the currents of width-scaled devices at one gate voltage (L = 4 and 5 um, tt, ss and ff, 2026-12-21). Each unit is now k times the LSB's width plus (k - 1) times 0.09 um. The excess falls to about 0.07 um at 125 C and rises to 0.11 um at -40 C, which leaves under 0.1 LSB.
