@@ -18,53 +18,63 @@ An 8-bit dithering DAC (tac_dac) adds a known offset of up to 75 mV peak to peak
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 44d7303 on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other five blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because five of the six blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
+Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml; tac_core.toml ended in SIGNOFF PASS, and tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other six blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because six of the seven blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
 | Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.39 mV/ns |  | extracted core | met |
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.84 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.90 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
-| Active power | tb | 26 mW | 19.0 mW |  | extracted core | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.93 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.01 to 59.83 mV/ns |  | extracted core | met |
-| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.046% FS (ff_3v6_125) | extracted core | met |
-| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.031% FS |  | extracted core | met |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.65 ps | 6.74 ps (ss_3v0_125) | extracted core | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.65 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 25.6 ns | 31.3 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot | reset | 2 mV | 0.14 mV | 1.41 mV (ff_3v6_125) | extracted core | met |
-| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.2 ns | 17.9 ns (ss_3v0_125) | extracted core | met |
-| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.18 mV | 0.22 mV (ss_3v0_m40) | extracted core | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.0014% | 0.17% (ss_3v0_125) | extracted core | met |
-| Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
-| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.21 uA (ff_3v6_125) | extracted core | met |
+| Active power | tb | 26 mW | 19.5 mW |  | extracted core | met |
+| Strobed dither against its code's nominal value (project) | tb | 0.85 to 1.15 | 1.001 | 0.906 (ff_3v6_125) to 1.098 (ss_3v0_125) | extracted core | met |
+| Strobed result less its idle level, off the line (project) | tb | 1 mV | 0.138 mV | 0.242 mV (ff_3v6_125) | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.94 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 58.96 mV/ns in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
+| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.047% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 27.0 ns | 32.7 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot | reset | 2 mV | 0.25 mV | 1.09 mV (ff_3v6_125) | extracted core | met |
+| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
+| Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
+| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.22 uA (ff_3v6_125) | extracted core | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
-| Phase margin, integrator | stab | 60 deg | 73.0 deg | 71.9 deg (ss_3v0_m40) | extracted core | met |
-| Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
-| Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
-| Differential output per volt of vcm (project) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 73.1 deg | 72.0 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, buffer | stab | 60 deg | 71.3 deg | 66.2 deg (ff_3v6_125) | extracted core | met |
+| Phase margin, common-mode loop | stab | 60 deg | 78.2 deg | 76.5 deg (ff_3v6_m40) | extracted core | met |
+| Differential output per volt of vcm (project) | stab | 0.02 V/V | 38 uV/V | 0.000260 V/V (ff_3v6_125) | extracted core | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
 | The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
-| Model gain against the transistors | model | 2% | 0.016% | 0.131% (ss_3v0_m40) | model against extracted core | met |
-| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.6% LSB (floor 22.5%) | 21.8 to 24.9% LSB | model | reported |
+| Dither range, code 0 to 255 (project) | dac | 63.75 to 86.25 mV | 74.99 mV | 68.12 (ff_3v6_125) to 81.38 (ss_3v0_m40) | schematic | met |
+| Worst DAC step against its LSB (project) | dac | 0.5 LSB | 0.014 LSB | 0.124 LSB (ss_3v0_125) | schematic | met |
+| Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.057 to 0.089 LSB |  | schematic | met |
+| DAC settling to 0.5 LSB (project) | dac | 50 ns | 13.9 ns | 20.7 ns (ss_3v0_125) | schematic | met |
+| DAC power (project) | dac | 1 mW | 0.735 mW |  | schematic | met |
+| Calibration output, largest of codes 0 and 255 (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
+| Model gain against the transistors | model | 2% | 0.029% | 0.138% (ss_3v0_125) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.027 (tt_3v3_27) to 0.049 (ss_3v0_125) | model | reported |
+| DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.38 | 8.72 (ff_3v6_m40) | model | met |
 | Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
-| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.222 ns (1.08 V, 125 C) | routed | met |
-| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.124 ns (1.32 V, -40 C) | routed | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 0.579 ns (1.08 V, 125 C) | routed | met |
+| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.115 ns (1.32 V, -40 C) | routed | met |
 | Routing violations | pnr | 0 | 0 |  | routed | met |
-| Logic leakage (reported) | pnr | none | 0.032 uW (1.2 V, 25 C) |  | routed | reported |
+| Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-The jitter estimate at the typical corner splits into 5.53 ps from the hold noise (328 uV rms at the output, 100 uV of it below 1 MHz), 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16%, and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
+The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
-After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines, and a 1 ns conversion on ready then reads within 0.22 mV of one after a long idle (0.81 mV at tt_3v3_27 with the 50 ns RESET, in a run of the abort bench with a 50 ns clr on 2026-12-21). ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr, and vdda then draws 0.21 uA at ff_3v6_125 with the boost shifter's latch in either state.
+The dithering DAC spans 68 to 82 mV over the corners against the 75 mV target, and every step of its 255 lies within 0.13 LSB of its own LSB at every corner. In the whole-circuit tb with dith_en high, the three strobed results carry the codes 128, 64 and 16 of the state machine's sequence, each strobed result less the idle level before its start lies within 0.25 mV of one line, and the idle levels step by 0.91 to 1.10 times the codes' nominal dither, which follows the DAC's range at each corner. In the model, dithering with the calibration's table lowers the rms code-density DNL of a 10-bit ADC of 0.25 LSB rms by 8.7 to 11.2 times.
 
-Each of the four planted faults is caught: the receiver's cascode gates on vdda (receiver_vce, 1.79, 2.14 and 2.06 V at tt_3v3_27, ff_3v6_m40 and ff_3v6_125, while the ss corners read 1.48 and 1.42 V, inside the row), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.1 to 16.1% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 12 failing checks) and one capacitor unit of the core joined to the other side (LVS). The datasheet gives the model's figures at each corner, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. signoff/pending lists the missed jitter stretch row, which gates nothing, and the dithering DAC, which is not built yet.
+After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines. ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr.
+
+@@FAULTS The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. signoff/pending lists the missed jitter stretch row, which gates nothing, the two mismatch rows of the inl bench whose samples give no operating point, and the CI's time.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 44d7303 on 2026-12-21 took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. signoff/tac.toml spent 1,450 s on its rows and then 479 s on its three planted faults, while signoff/tac_core.toml (extraction, LVS, DRC, the core bench and its fault) ran beside it. That is 2.8 minutes over the 30 minutes that CI aims at. Most of the excess is the planted buffer fault, whose five model runs the sign-off command runs two at a time, because it shares the cores among the faults.
+The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took @@WALL of wall time and @@CPU user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is @@CPUCMP. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew, and signoff/pending lists it. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
 
 The same machine gives CPU times that move by about 10% from run to run, so the CPU time of this work was compared side by side. The clean-clone `.ci/run` of 44d7303 and that of e5962d8, the commit before the abort bench, the power-down bench without vddd, the longer RESET, ready after arm and the interdigitated core, ran at the same time on one 8-core machine on 2026-12-21 and took 11,489 and 12,001 user CPU-seconds, both ending in SIGNOFF PASS. The new benches abort (five runs) and pd_novddd (one run) cost about 600 CPU-seconds, and four changes save more than that: the receiver bench solves operating points of three blocks in place of 2 us of transient on the whole macro, the core configuration simulates the extraction with merged fingers, the wake bench takes steps of up to 2 ns, and the model bench runs its whole-chain run beside its block runs, which shortens its wall time by a third. On a machine with 2 cores the run needs about 12,700 / 2 s, some 106 minutes, inside the 120 minutes at which CI stops.
 
@@ -151,17 +161,19 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make cosim` | Builds the state machine into a Verilator library for d_cosim |
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
 | `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `pd`, `pd_novddd`, `rx`) at `CORNER`, and `pd_novddd` at ff_3v6_125 unless `CORNER` is given |
+| `make dac CORNER=ff_3v6_125` | Dithering DAC bench: every code's value from the units' operating points, range, steps, settling of the worst step, power and calibration output |
 | `make test` | Unit tests and sign-off of every configuration |
 | `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model, dithering and calibration included) and the reset test in Icarus, and fails on any failing check or unknown output |
 | `make core` | Draws the conversion stage with Magic into `build/core/tac_integrator.gds` |
 | `make extract` | Extracts the drawn conversion stage into `build/extracted/tac_integrator.spice` |
 | `make core-plot` | Draws `doc/plots/tac_integrator_layout.png` from the built GDS with KLayout |
 | `make shortest` | Shortest converting interval at the five corners, from `sweeps/shortest.toml` (not in CI) |
+| `make calsettle` | Settling of the output after the fixed shift is removed and restored, at the five corners, from `sweeps/calsettle.toml` (not in CI) |
 | `make armsetup` | Shortest delay from arm to a start that converts correctly, at the five corners, from `sweeps/armsetup.toml` (not in CI) |
 | `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/crossed.toml`, judged by the same rows (not in CI) |
 | `make pnr` | Places and routes the state machine with the OpenROAD flow in `build/pnr`, then prints its routed slack, route violations and leakage |
 | `make model CORNER=ff_3v6_m40` | Block runs at `CORNER`, the real-number model fitted to them and run in Icarus, and its gain against the whole chain; writes the model's parameters to `tac_model_parameters.svh` in the run folder |
-| `make plots` | Datasheet plots in `doc/plots` from the typical-corner runs of tb, inl, reset, wake and noise, simulating any that `make test` has not left |
+| `make plots` | Datasheet plots in `doc/plots` from the typical-corner runs of tb, inl, reset, wake, noise and model, simulating any that `make test` has not left |
 
 Corners are tt_3v3_27, ss_3v0_m40, ss_3v0_125, ff_3v6_m40 and ff_3v6_125 (process, vdda, temperature). Slow corners take the slow passives and HBT, fast corners the fast ones.
 

@@ -67,49 +67,57 @@ If vddd fails while the macro is enabled, the macro powers down and the conversi
 
 ## Performance
 
-Every figure below comes from the clean-clone `.ci/run` of commit 44d7303 on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other five blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
+Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point. The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other six blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
 | Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.39 mV/ns |  | extracted core | met |
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.84 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.90 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
-| Active power | tb | 26 mW | 19.0 mW |  | extracted core | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.93 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 59.01 to 59.83 mV/ns |  | extracted core | met |
-| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.046% FS (ff_3v6_125) | extracted core | met |
-| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.028 to 0.031% FS |  | extracted core | met |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.65 ps | 6.74 ps (ss_3v0_125) | extracted core | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.65 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 25.6 ns | 31.3 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot | reset | 2 mV | 0.14 mV | 1.41 mV (ff_3v6_125) | extracted core | met |
-| Integrator reset settling to 1 mV (tac_core.toml) | core | 40 ns | 15.2 ns | 17.9 ns (ss_3v0_125) | extracted core | met |
-| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.18 mV | 0.22 mV (ss_3v0_m40) | extracted core | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.0014% | 0.17% (ss_3v0_125) | extracted core | met |
-| Power-down current on vdda | pd | 5 uA |  | 0.39 uA (ff_3v6_125) | extracted core | met |
-| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.21 uA (ff_3v6_125) | extracted core | met |
+| Active power | tb | 26 mW | 19.5 mW |  | extracted core | met |
+| Strobed dither against its code's nominal value (project) | tb | 0.85 to 1.15 | 1.001 | 0.906 (ff_3v6_125) to 1.098 (ss_3v0_125) | extracted core | met |
+| Strobed result less its idle level, off the line (project) | tb | 1 mV | 0.138 mV | 0.242 mV (ff_3v6_125) | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.94 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 58.96 mV/ns in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
+| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.047% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
+| Reset settling to 1 mV | reset | 40 ns | 27.0 ns | 32.7 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot | reset | 2 mV | 0.25 mV | 1.09 mV (ff_3v6_125) | extracted core | met |
+| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
+| Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
+| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.22 uA (ff_3v6_125) | extracted core | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
-| Phase margin, integrator | stab | 60 deg | 73.0 deg | 71.9 deg (ss_3v0_m40) | extracted core | met |
-| Phase margin, buffer | stab | 60 deg | 72.8 deg | 67.3 deg (ff_3v6_125) | extracted core | met |
-| Phase margin, common-mode loop | stab | 60 deg | 70.7 deg | 68.7 deg (ff_3v6_m40) | extracted core | met |
-| Differential output per volt of vcm (project) | stab | 0.02 V/V | 37 uV/V | 199 uV/V (ff_3v6_125) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 73.1 deg | 72.0 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, buffer | stab | 60 deg | 71.3 deg | 66.2 deg (ff_3v6_125) | extracted core | met |
+| Phase margin, common-mode loop | stab | 60 deg | 78.2 deg | 76.5 deg (ff_3v6_m40) | extracted core | met |
+| Differential output per volt of vcm (project) | stab | 0.02 V/V | 38 uV/V | 0.000260 V/V (ff_3v6_125) | extracted core | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
 | The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
-| Model gain against the transistors | model | 2% | 0.016% | 0.131% (ss_3v0_m40) | model against extracted core | met |
-| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 23.6% LSB (floor 22.5%) | 21.8 to 24.9% LSB | model | reported |
+| Dither range, code 0 to 255 (project) | dac | 63.75 to 86.25 mV | 74.99 mV | 68.12 (ff_3v6_125) to 81.38 (ss_3v0_m40) | schematic | met |
+| Worst DAC step against its LSB (project) | dac | 0.5 LSB | 0.014 LSB | 0.124 LSB (ss_3v0_125) | schematic | met |
+| Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.057 to 0.089 LSB |  | schematic | met |
+| DAC settling to 0.5 LSB (project) | dac | 50 ns | 13.9 ns | 20.7 ns (ss_3v0_125) | schematic | met |
+| DAC power (project) | dac | 1 mW | 0.735 mW |  | schematic | met |
+| Calibration output, largest of codes 0 and 255 (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
+| Model gain against the transistors | model | 2% | 0.029% | 0.138% (ss_3v0_125) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.027 (tt_3v3_27) to 0.049 (ss_3v0_125) | model | reported |
+| DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.38 | 8.72 (ff_3v6_m40) | model | met |
 | Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
-| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 1.222 ns (1.08 V, 125 C) | routed | met |
-| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.124 ns (1.32 V, -40 C) | routed | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 0.579 ns (1.08 V, 125 C) | routed | met |
+| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.115 ns (1.32 V, -40 C) | routed | met |
 | Routing violations | pnr | 0 | 0 |  | routed | met |
-| Logic leakage (reported) | pnr | none | 0.032 uW (1.2 V, 25 C) |  | routed | reported |
+| Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-At the typical corner the jitter estimate splits into 5.53 ps from the hold noise (328 uV rms at the output), 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 16% (6.74 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 23.4 mW at ff_3v6_125, where the limit does not apply.
+At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
 
 ## Main curves
 
-The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake and noise in the same `.ci/run`.
+The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake, noise and model in the same `.ci/run`.
 
 ![Whole-circuit sequence](plots/tb_tt.png)
 
@@ -162,11 +170,34 @@ The model's own figures come from one run of the model with tac_fsm in Icarus, w
 
 The code density is computed from the model's transfer and the code edges of a 10-bit ADC over +/-600 mV, so it holds no counting noise. For intervals spread uniformly, each ADC code is hit over the interval between the two times at which the transfer reaches its edges, and its DNL is that width against the mean width of the codes inside the span. Timing noise leaves the code density of uniformly spread intervals unchanged, so it is left out. The ADC's inner code widths carry a seeded DNL of exactly 0.25 LSB rms (seed 2026). With dither, each of the 256 codes shifts the transfer by its value, the result is moved back by that code's table entry, which is the ADC code that the model's calibration output gives for it, and each output code collects the widths of the ADC codes that the 256 shifts bring to it. The row dnl_dither_gain, and the configuration's goal, ask for the rms DNL without dither to be at least five times that with dither and the table.
 
-@@MODELTABLE
+| Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| Gain error against the chain (2%) | 0.029 | 0.116 | 0.138 | 0.078 | 0.019 |
+| Model gain (mV/ns) | 59.37 | 54.06 | 53.87 | 65.91 | 65.94 |
+| Chain gain (mV/ns) | 59.38 | 54.00 | 53.95 | 65.97 | 65.93 |
+| Model pedestal (mV) | -591.1 | -640.3 | -643.6 | -534.2 | -541.3 |
+| Chain pedestal (mV) | -594.0 | -641.8 | -649.5 | -536.7 | -544.6 |
+| Chain INL bow at 10 ns (mV) | -0.14 | -0.15 | -0.24 | -0.20 | -0.25 |
+| Trip after the start, model (ns) | 32.1 | 31.9 | 32.6 | 31.2 | 31.8 |
+| Trip after the start, whole circuit in tb (ns) | 33.1 | 32.9 | 33.9 | 32.2 | 33.0 |
+| Dead time, stop edge to ready (ns) | 105 | 105 | 105 | 105 | 105 |
+| Wake-up gain error at 1 us, model (%) | 0.0000 | -0.0000 | -0.2050 | 0.0002 | 0.0001 |
+| Wake-up gain error at 1 us, whole circuit in wake (%) | 0.0013 | 0.0380 | 0.1676 | 0.0083 | 0.0081 |
+| Wake-up time constant of the mirror (ns) | 72 | 58 | 427 | 94 | 80 |
+| Shortest converting interval (ns) | 0.44 | 0.44 | 0.62 | 0.31 | 0.44 |
+| Jitter, model (ps) | 5.75 | 5.62 | 6.78 | 4.94 | 5.89 |
+| DAC range, model's DAC run (mV) | 74.99 | 81.38 | 81.12 | 69.14 | 68.12 |
+| Calibration centre (mV) | 1.6 | 1.4 | 2.0 | 1.9 | 4.2 |
+| Dithered result less its code's value (mV) | 0.0002 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
+| DNL, ideal 10-bit ADC (% LSB, reported) | 0.027 | 0.031 | 0.049 | 0.029 | 0.037 |
+| DNL, ADC of 0.25 LSB rms (% LSB) | 25.15 | 24.99 | 25.01 | 25.07 | 25.07 |
+| DNL with dither and table (% LSB) | 2.68 | 2.26 | 2.23 | 2.87 | 2.87 |
+| DNL without over DNL with dither (at least 5) | 9.38 | 11.04 | 11.22 | 8.72 | 8.75 |
+| Whole codes, without and with dither | 986 and 957 | 883 and 847 | 878 and 840 | 946 and 914 | 946 and 915 |
 
 ![Code-density DNL with and without dither](plots/dnl_tt.png)
 
-The table comes from the `.ci/run` of @@COMMIT. The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
+The table comes from the `.ci/run` of 02889bd. The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
 
 A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch). The model's gain comes from the buffer's DC transfer and does not see it, while the whole chain samples a result that has not settled, and model_gain fails at every corner.
 
@@ -196,10 +227,11 @@ tests/test_model_table.py compiles the model with a probe in Icarus and checks t
 |---|---|
 | tac_rx | npn13G2 pair on a 400 uA nMOS tail, collectors cascoded by sg13_hv nMOS whose gate sits at Vgs + Vbe + 0.5 V, folded by pMOS diodes into a push-pull CMOS output |
 | tac_ctrl | Rising-edge flip-flops with dominant clear for start and stop (the start flip-flop holds once set, the stop flip-flop takes its data from the start flip-flop), over-range gating after start, matched switch drivers, 1.2 to 3.3 V level shifters and back, and a leakage detector that asserts pd and clr and holds boost off while vddd is absent |
-| tac_mirror | Cascoded 12:1 mirror from the 20 uA reference for i_p and i_n, switched replicas, five 20 uA bias sinks, filtered gate lines (24 pF in all) with boost precharge, and one gated rppd divider for vref = vdda/2 and vth = 0.75 vdda |
+| tac_mirror | Cascoded 12:1 mirror from the 20 uA reference for i_p and i_n, switched replicas, six 20 uA bias sinks (one for the DAC), filtered gate lines (24 pF in all) with boost precharge, and one gated rppd divider for vref = vdda/2 and vth = 0.75 vdda |
 | tac_integrator | Two identical nMOS-input folded-cascode OTAs, each with 8 pF of cap_cmim (six 29.8 um units) and an nMOS reset switch with half-size dummies, and the steering of all four currents between the virtual grounds, the outputs and the dumps. Drawn, see below |
 | tac_orcomp | nMOS-input comparator with cross-coupled loads for 13 mV of hysteresis, intp against vth |
-| tac_buffer | Two class-AB followers with rppd feedback, nMOS input on intp and pMOS input on intn, a fixed shift on the + side, a common-mode loop to vcm that drives 15 shift units in each half, and a matching R_F and C_F network ahead of each non-inverting input |
+| tac_buffer | Two class-AB followers with rppd feedback, nMOS input on intp and pMOS input on intn, a fixed shift on the + side, a common-mode loop to vcm that drives 15 shift units in each half, a matching R_F and C_F network ahead of each non-inverting input, R_dith between R_F and each output for the dither, and a switch that removes the fixed shift for calibration |
+| tac_dac | 8-bit current-steering DAC of cascoded pMOS units, seven 32-LSB thermometer units and five binary units, each steered between the two halves' R_dith, with 1.2 to 3.3 V shifters for its 12 code lines and for shift_off_lv. See below |
 
 ## Dithering DAC
 
@@ -215,9 +247,21 @@ The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed st
 | dac_b0 to dac_b4 | input | 1.2 V | Binary lines, code bits 0 to 4 |
 | shift_off_lv | input | 1.2 V | Removes the fixed shift for calibration |
 
-A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) in the clean-clone `.ci/run` of @@COMMIT on 2026-12-21, with the mirror, DAC and buffer as schematics. The steps are judged against the DAC's own LSB (its range over 255), and the four mismatch samples run at tt_3v3_27.
+A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) in the clean-clone `.ci/run` of 02889bd on 2026-12-21, with the mirror, DAC and buffer as schematics. The steps are judged against the DAC's own LSB (its range over 255), and the four mismatch samples run at tt_3v3_27.
 
-@@DACTABLE
+| Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
+|---|---|---|---|---|---|
+| Range, code 0 to 255 (mV) | 74.99 | 81.38 | 81.12 | 69.14 | 68.12 |
+| LSB (uV) | 294.1 | 319.1 | 318.1 | 271.1 | 267.1 |
+| Worst step against the LSB (LSB) | 0.014 | 0.066 | 0.124 | 0.089 | 0.119 |
+| Code above the worst step | 224 | 224 | 224 | 224 | 224 |
+| Sum of units against codes 128 and 170 (LSB) | 0.0002 | 0.0027 | 0.0045 | 0.0012 | 0.0075 |
+| Settling to 0.5 LSB (ns) | 13.9 | 17.2 | 20.7 | 10.5 | 20.0 |
+| Power (mW) | 0.735 | 0.665 | 0.644 | 0.844 | 0.800 |
+| Calibration output, code 0 (mV) | -36.0 | -39.5 | -38.7 | -32.8 | -30.1 |
+| Calibration output, code 255 (mV) | 39.0 | 41.9 | 42.4 | 36.3 | 38.1 |
+
+With mismatch (four samples at tt_3v3_27) the worst step is 0.057 to 0.089 LSB and the range 75.14 to 76.98 mV.
 
 The bench solves 17 operating points (code 0, one more unit at each step up to code 255, codes 128 and 170, and the two calibration points) and builds every code from the units' shares, which it prints in a table in its log. It does not solve each of the 256 codes on its own. A DC sweep over the codes converged only through gmin stepping at every code, at 1 to 6 CPU-s a code, and where that failed ngspice returned the output of another code (Design failures, tac_dac). The post script fails if the sum of the units misses the direct points of codes 128 and 170 by more than 0.05 LSB. The settling figure is the worse of the full jump from code 0 to 255 and the MSB step from 127 to 128, each to 0.5 LSB of its final value. The state machine changes the code on the first clock of RESET, so the 50 ns of RESET bound it (row dac_settle).
 
@@ -237,7 +281,15 @@ The table comes from `make calsettle` on the circuits of commit 6ccaa5d, 2026-12
 
 The dither adds up to 37.5 mV either way, and the results stay inside the ADC's +/-600 mV only over part of the interval range. The model bench gives, per corner, the interval range over which the model's transfer plus every code's dither stays inside +/-600 mV, on its grid of 0.1 ns (dither_low_ns and dither_high_ns). The shortest interval that converts is the lower end wherever the dithered results stay inside there.
 
-@@RANGETABLE
+| Corner | Dithered results inside +/-600 mV | Model gain (mV/ns) | Model pedestal (mV) |
+|---|---|---|---|
+| tt_3v3_27 | 0.5 to 19.4 ns | 59.37 | -591.1 |
+| ss_3v0_m40 | 1.6 to 20.0 ns | 54.06 | -640.3 |
+| ss_3v0_125 | 1.6 to 20.0 ns | 53.87 | -643.6 |
+| ff_3v6_m40 | 0.4 to 16.6 ns | 65.91 | -534.2 |
+| ff_3v6_125 | 0.5 to 16.7 ns | 65.94 | -541.3 |
+
+The table comes from the model bench in the `.ci/run` of 02889bd.
 
 At the slow corners the held result at short intervals already lies below -600 mV without dither, because the fixed shift is a current through rppd while the gain is a current into cap_cmim, and the two do not track. Centring the output span on vcm at every corner would need a shift that tracks the capacitors, for example a charge shift in the integrators, and is not built.
 

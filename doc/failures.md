@@ -98,7 +98,7 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The stability bench's operating points fell back to a transient with the DAC in.** At rshunt = 1 TOhm the DAC's cascoded units stalled Newton's method, and the stab run at tt_3v3_27 took 496 CPU-s. At 10 GOhm, as in the IDLE benches, every point solves by dynamic gmin stepping and the run takes 253 CPU-s against 87 before the DAC. Still open: each operating point of a deck with the DAC costs gmin stepping.
 
-**The IDLE operating point of the inl bench, and later of every IDLE deck at ff_3v6_m40, no longer converged.** With the changed buffer, the mirror's DAC sink and the DAC in, dynamic and true gmin stepping, source stepping and the transient fallback all fail (run of 2026-12-21, after 74 CPU-s), while the reset bench's point at the same corner still solves by dynamic gmin stepping. On copies of the inl deck, 1 and 30 GOhm shunts, 400 Newton iterations, 50 gmin and source steps and node sets on the DAC's bias lines and units failed as well. With the DAC emptied the point still failed, and it solved by source stepping once either the mirror's DAC sink or the buffer's R_dith and shift switch was taken out, so the point lies at the edge of convergence rather than behind one device. The deck now draws each input pin's ten edges from one PWL source and its nine clr pulses from one, so that it has the same nodes as the reset bench, and its point then solved at tt_3v3_27 but failed at ff_3v6_m40, as did those of the reset, core and every other IDLE deck there (sign-off of the merged work, 2026-12-21), with NaN in the receivers. benches/idle.inc now selects the KLU solver and node sets of the buffer's and the reference's typical levels, and the IDLE points of inl, reset, abort, fullscale and core then solved by dynamic gmin stepping at all five corners (each deck cut to 0.2 ns of transient, 2026-12-21). KLU alone failed the inl point at tt_3v3_27, and node sets alone failed the core point at ff_3v6_m40.
+**The IDLE operating point of the inl bench, and later of every IDLE deck at ff_3v6_m40, no longer converged.** With the changed buffer, the mirror's DAC sink and the DAC in, dynamic and true gmin stepping, source stepping and the transient fallback all fail (run of 2026-12-21, after 74 CPU-s), while the reset bench's point at the same corner still solves by dynamic gmin stepping. On copies of the inl deck, 1 and 30 GOhm shunts, 400 Newton iterations, 50 gmin and source steps and node sets on the DAC's bias lines and units failed as well. With the DAC emptied the point still failed, and it solved by source stepping once either the mirror's DAC sink or the buffer's R_dith and shift switch was taken out, so the point lies at the edge of convergence rather than behind one device. The deck now draws each input pin's ten edges from one PWL source and its nine clr pulses from one, so that it has the same nodes as the reset bench, and its point then solved at tt_3v3_27 but failed at ff_3v6_m40, as did those of the reset, core and every other IDLE deck there (sign-off of the merged work, 2026-12-21), with NaN in the receivers. benches/idle.inc now selects the KLU solver and node sets of the buffer's and the reference's typical levels, and the IDLE points of inl, reset, abort, fullscale and core then solved by dynamic gmin stepping at all five corners (each deck cut to 0.2 ns of transient, 2026-12-21). KLU alone failed the inl point at tt_3v3_27, and node sets alone failed the core point at ff_3v6_m40. In the clean-clone `.ci/run` of 02889bd, three of the four mismatch samples of the inl bench at tt_3v3_27 then failed their point with KLU and the node sets (as they did with the earlier chain of pulse sources, a run of 2026-12-21), while the default solver had solved all four. Still open.
 
 ## Whole circuit and benches
 
