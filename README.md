@@ -70,11 +70,11 @@ The dithering DAC spans 68 to 82 mV over the corners against the 75 mV target, a
 
 After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines. ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr.
 
-@@FAULTS The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. signoff/pending lists the missed jitter stretch row, which gates nothing, the two mismatch rows of the inl bench whose samples give no operating point, and the CI's time.
+Each of the five planted faults is caught in the `.ci/run` of 02889bd: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.6 to 17.4% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 171 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. signoff/pending lists the missed jitter stretch row, which gates nothing, the two mismatch rows of the inl bench whose samples give no operating point, and the CI's time.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took @@WALL of wall time and @@CPU user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is @@CPUCMP. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew, and signoff/pending lists it. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
+The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took 2,316 s (38.6 minutes) of wall time and 15,012 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is 19% above the 12,664 CPU-seconds of 44d7303 alone on this machine, and above the 12,001 that e5962d8, the commit before the abort and power-down repairs, took side by side with 44d7303 on 2026-12-21. This landing's run of e5962d8 side by side with it failed in the package set-up, where both runs took the package manager's lock at once, and was not repeated. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew, and signoff/pending lists it. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
 
 The same machine gives CPU times that move by about 10% from run to run, so the CPU time of this work was compared side by side. The clean-clone `.ci/run` of 44d7303 and that of e5962d8, the commit before the abort bench, the power-down bench without vddd, the longer RESET, ready after arm and the interdigitated core, ran at the same time on one 8-core machine on 2026-12-21 and took 11,489 and 12,001 user CPU-seconds, both ending in SIGNOFF PASS. The new benches abort (five runs) and pd_novddd (one run) cost about 600 CPU-seconds, and four changes save more than that: the receiver bench solves operating points of three blocks in place of 2 us of transient on the whole macro, the core configuration simulates the extraction with merged fingers, the wake bench takes steps of up to 2 ns, and the model bench runs its whole-chain run beside its block runs, which shortens its wall time by a third. On a machine with 2 cores the run needs about 12,700 / 2 s, some 106 minutes, inside the 120 minutes at which CI stops.
 
