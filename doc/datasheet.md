@@ -291,7 +291,7 @@ The dither adds up to 37.5 mV either way, and the results stay inside the ADC's 
 
 The table comes from the model bench in the `.ci/run` of 02889bd.
 
-At the slow corners the held result at short intervals already lies below -600 mV without dither, because the fixed shift is a current through rppd while the gain is a current into cap_cmim, and the two do not track. Centring the output span on vcm at every corner would need a shift that tracks the capacitors, for example a charge shift in the integrators, and is not built.
+At the slow corners the held result at short intervals already lies below -600 mV without dither, and at the fast corners, where the gain is near 66 mV/ns, the result passes +600 mV before 20 ns, because the fixed shift is a current through rppd while the gain is a current into cap_cmim, and the two do not track. Centring the output span on vcm at every corner would need a shift that tracks the capacitors, for example a charge shift in the integrators, and is not built.
 
 ## Layout of the conversion stage
 
