@@ -22,10 +22,7 @@ def main():
         raise tacmeas.MeasurementError("SIGNOFF_VDD or SIGNOFF_VDDD is not set")
 
     # read the operating points and check the code of each
-    names = ["diff", "common", "idac"] + tacmeas.DAC_LINES + ["shift_off"]
-    steps = tacmeas.read_wrdata(os.path.join(folder, "dac_steps.dat"), names)
-    lines = np.column_stack([steps[name] for name in tacmeas.DAC_LINES])
-    tacmeas.check_dac_steps(lines, steps["shift_off"], 0.5 * vddd)
+    steps = tacmeas.read_dac_steps(os.path.join(folder, "dac_steps.dat"), vddd, ["common", "idac"])
     print(f"dac: {len(steps['diff'])} operating points hold their codes")
 
     # build every code from the units and check it against direct points

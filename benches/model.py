@@ -28,7 +28,6 @@ ADC_BITS = 10
 ADC_SPAN_MV = 1200.0
 ADC_DNL_RMS_LSB = 0.25
 ADC_SEED = 2026
-DAC_CODES = 256
 MID_CODE = 128
 CALIBRATION_STEPS = [15, 16]
 FULL_SCALE_NS = 20.0
@@ -257,8 +256,8 @@ def model_figures(paths, parameters):
     transfer = read_table(os.path.join(folder, "transfer.txt"), int(found["transfer_points"]))
     if transfer.shape[0] < TRANSFER_POINTS * 0.9:
         raise tacmeas.MeasurementError(f"only {transfer.shape[0]} of {TRANSFER_POINTS} grid intervals converted")
-    calibration = read_table(os.path.join(folder, "calibration.txt"), DAC_CODES)
-    if not np.array_equal(calibration[:, 0], np.arange(DAC_CODES)):
+    calibration = read_table(os.path.join(folder, "calibration.txt"), tacmeas.DAC_CODES)
+    if not np.array_equal(calibration[:, 0], np.arange(tacmeas.DAC_CODES)):
         raise tacmeas.MeasurementError("the calibration did not strobe the codes 0 to 255 in order")
     return found, held, transfer, calibration[:, 1]
 
@@ -325,10 +324,7 @@ def dac_run(paths):
     the model."""
     folder = paths["SIGNOFF_DIR"]
     simulate("dac", paths)
-    names = ["diff"] + tacmeas.DAC_LINES + ["shift_off"]
-    steps = tacmeas.read_wrdata(os.path.join(folder, "dac_steps.dat"), names)
-    lines = np.column_stack([steps[name] for name in tacmeas.DAC_LINES])
-    tacmeas.check_dac_steps(lines, steps["shift_off"], 0.5 * float(os.environ["SIGNOFF_VDDD"]))
+    steps = tacmeas.read_dac_steps(os.path.join(folder, "dac_steps.dat"), float(os.environ["SIGNOFF_VDDD"]))
     values = tacmeas.dac_code_values(steps["diff"])
     values_mv = 1e3 * (values - values[MID_CODE])
     if np.any(np.diff(values_mv) <= 0):
@@ -339,7 +335,7 @@ def dac_run(paths):
         for code, value in enumerate(values_mv):
             target.write(f"{code} {value:.6f}\n")
     calibration_mv = 1e3 * steps["diff"][CALIBRATION_STEPS]
-    centre_mv = float(np.mean(calibration_mv - values_mv[[0, DAC_CODES - 1]]))
+    centre_mv = float(np.mean(calibration_mv - values_mv[[0, tacmeas.DAC_CODES - 1]]))
     return {"values_mv": values_mv, "cal_centre_mv": centre_mv, "table": table}
 
 

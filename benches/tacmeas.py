@@ -663,6 +663,15 @@ def check_dac_steps(lines, calibration, level):
             raise MeasurementError(f"step {step}: the lines do not hold code {code}")
 
 
+def read_dac_steps(path, vddd, extra=()):
+    """The DAC bench's operating points (diff, any extra columns, the 12 lines and shift_off), failing
+    unless every point drove the lines of its code."""
+    steps = read_wrdata(path, ["diff", *extra] + DAC_LINES + ["shift_off"])
+    lines = np.column_stack([steps[name] for name in DAC_LINES])
+    check_dac_steps(lines, steps["shift_off"], 0.5 * vddd)
+    return steps
+
+
 def dac_code_values(step_values):
     """Differential output of every code from the operating points of the step sequence.
 
