@@ -9,7 +9,7 @@ CORE_NETLIST := build/extracted/tac_integrator_merged.spice
 PYTHON ?= python3
 JOBS ?= 2
 
-.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx dac test signoff shortest armsetup calsettle crossed plots
+.PHONY: all setup cosim tb inl reset abort fullscale stab wake noise pd pd_novddd rx dac idle test signoff shortest armsetup calsettle crossed plots
 .PHONY: core core-plot extract model logic pnr clean
 
 all: cosim
@@ -31,7 +31,7 @@ $(COSIM): logic/tac_fsm.sv logic/tac_fsm_cosim.v
 tb: $(COSIM) $(CORE_NETLIST)
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
-inl reset abort fullscale stab wake noise pd pd_novddd rx dac: $(CORE_NETLIST)
+inl reset abort fullscale stab wake noise pd pd_novddd rx dac idle: $(CORE_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the detector's node rests on leakage alone, and its operating point solves only at 125 C

@@ -2,7 +2,7 @@ ginger-ramp conversion after an over-range abort
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * clr length of the state machine's RESET after an abort
 .param abort_reset_ns=150

@@ -9,7 +9,7 @@ NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "clr", "start
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("abort")
     data = tacmeas.read_wrdata(os.path.join(folder, "abort.dat"), NAMES)
     vddd = float(max(data["clr"]))
     tacmeas.print_figures(tacmeas.abort_recovery_figures(data, vddd, SAMPLE_AFTER_STOP))

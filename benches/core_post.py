@@ -9,7 +9,7 @@ BEFORE_START_S = 2e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("core")
     names = ["intp", "intn", "clr", "start_p", "start_n", "started", "stopped", "ovr_lv"]
     data = tacmeas.read_wrdata(os.path.join(folder, "core.dat"), names)
     time = data["time"]

@@ -31,6 +31,5 @@ xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp 
 xdac vdac 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
 
-* a weak shunt on every node, as in the IDLE benches, and KLU let the operating points converge
-* With the default sparse solver the first point failed at ff_3v6_m40.
-.option rshunt=1e10 klu
+* a weak shunt on every node, as in the IDLE benches
+.option rshunt=1e10

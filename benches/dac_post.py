@@ -15,7 +15,7 @@ CHECK_LSB = 0.05
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("dac")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     if not np.isfinite(vdd) or not np.isfinite(vddd):

@@ -2,7 +2,7 @@ ginger-ramp full-scale conversion against the over-range threshold
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * one 20 ns conversion from the IDLE point, held for 60 ns
 vclrrun clrpulse 0 0

@@ -9,7 +9,7 @@ NAMES = ["start_p", "start_n", "stop_p", "stop_n", "ovr", "intp", "vref", "vth",
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("fullscale")
     data = tacmeas.read_wrdata(os.path.join(folder, "fullscale.dat"), NAMES)
     start, stop = tacmeas.edges(data, 1)
     tacmeas.check_idle(data, start[0], float(max(data["clr"])))

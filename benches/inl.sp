@@ -2,7 +2,7 @@ ginger-ramp linearity over ten intervals
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * intervals of 1 to 19 ns from the IDLE point
 * Each result is sampled 30 ns after its stop and cleared 32 ns after it for 50 ns, and the next start

@@ -22,7 +22,7 @@ def held_values(data):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("inl")
     data = tacmeas.read_wrdata(os.path.join(folder, "inl.dat"), NAMES)
     intervals, held, start = held_values(data)
     tacmeas.check_idle(data, start[0], float(max(data["clr"])))

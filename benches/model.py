@@ -77,6 +77,7 @@ def finish(run):
     if process.returncode != 0 or errors:
         reason = errors[0] if errors else f"ngspice exited with {process.returncode}"
         raise tacmeas.MeasurementError(f"the {name} run failed: {reason} (see {log_path})")
+    tacmeas.check_operating_points(text, f"the {name} run")
     return text
 
 

@@ -23,7 +23,7 @@ def logged(folder, names):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("noise")
     printed = logged(folder, ["transfer_v_per_a", "current_a", "rx_slope_v_per_s"])
 
     # held output noise over the slope at the output

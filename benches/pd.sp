@@ -2,7 +2,7 @@ ginger-ramp power-down current
 .include cells/tac_top.sp
 .include benches/ramp.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * state machine in OFF
 vpd pd_lv 0 pwl(0 0 20n {vddd})

@@ -1,7 +1,7 @@
 ginger-ramp power-down without the logic supply
 .include cells/tac_top.sp
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * vdda up, vddd and every state machine output at 0 V
 vvdda vdda 0 {vdd}

@@ -2,7 +2,7 @@ ginger-ramp reset from full scale
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * a 20 ns conversion, held for 300 ns, then clr for 50 ns
 vclrrun clrpulse 0 pwl(0 0 340n 0 340.1n {vddd} 390n {vddd} 390.1n 0)

@@ -10,7 +10,7 @@ NAMES = ["outp", "outn", "clr", "started", "stopped", "ovr_lv"]
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("reset")
     data = tacmeas.read_wrdata(os.path.join(folder, "reset.dat"), NAMES)
     time = data["time"]
     out = data["outp"] - data["outn"]

@@ -34,7 +34,7 @@ xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn net_bufp amp_bufp net_bufn amp
 + dithp dithn shift_off shift_offb tac_buffer
 xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 xrxa vdda 0 rxin rxin ib_rxa pd pdb rxa tac_rx
 xrxb vdda 0 rxin rxin ib_rxb pd pdb rxb tac_rx
 vrxin rxin 0 1.2

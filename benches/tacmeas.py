@@ -590,6 +590,13 @@ def read_log(folder):
         return log.read()
 
 
+def checked_folder(source):
+    """A post script's run folder, once its run log shows no operating point from the fallback."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    check_operating_points(read_log(folder), source)
+    return folder
+
+
 def check_operating_points(text, source):
     """Fail if any operating point of a run came from ngspice's transient fallback.
 
@@ -598,6 +605,19 @@ def check_operating_points(text, source):
     """
     if FALLBACK_NOTE in text:
         raise MeasurementError(f"{source}: an operating point fell back to a transient")
+
+
+def idle_point_figures(text, vddd):
+    """Whether the IDLE bench's operating point fell back to a transient (1) or came from the circuit
+    (0), with its differential output. A point with a capture flag set, or without finite values,
+    is no IDLE point and fails."""
+    if not vddd > 0:
+        raise MeasurementError("the logic supply is not a positive number")
+    found = printed_figures(text, ["point_diff_mv", "point_started_v", "point_stopped_v", "point_ovr_v"], "idle")
+    for name in ("started", "stopped", "ovr"):
+        if found[f"point_{name}_v"] > 0.5 * vddd:
+            raise MeasurementError(f"{name} is high at the IDLE operating point")
+    return {"fallback_points": int(FALLBACK_NOTE in text), "diff_mv": found["point_diff_mv"]}
 
 
 RECEIVER_STATES = ["down_high", "down_low", "idle_high", "idle_low"]

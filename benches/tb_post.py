@@ -9,7 +9,7 @@ NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "strobe", "ov
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("tb")
     data = tacmeas.read_wrdata(os.path.join(folder, "tb.dat"), NAMES)
     vdd = float(data["vdda"][-1])
     vddd = float(data["vddd"][-1])

@@ -2,7 +2,7 @@ ginger-ramp wake-up
 .include cells/tac_top.sp
 .include benches/ramp.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * enable at 50 ns: power-up, boost for 400 ns, clr for 800 ns, as the state machine does
 .include benches/interface.inc

@@ -9,7 +9,7 @@ BASELINE_BEFORE_START = 5e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("wake")
     data = tacmeas.read_wrdata(os.path.join(folder, "wake.dat"),
                                ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn"])
     time = data["time"]

@@ -4,9 +4,9 @@
 * A ratioed stage with no latch: the input nMOS overpowers an always-on pMOS load. It draws
 * the load current only while its line is high, and the shared foot is open in power-down,
 * where the load holds outb high.
-.subckt tac_dac_shift in out outb foot vdda vss
-xmin outb in foot vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u      ; 1.08 V gate drive must sink 10x the load
-xmld outb vss vdda vdda sg13_hv_pmos w=0.3u l=10u ad=0.09p as=0.09p pd=1.18u ps=1.18u     ; a few uA, outb rises in about 10 ns
+.subckt tac_dac_shift in out outb foot vdda vss wn=2u wl=0.3u
+xmin outb in foot vss sg13_hv_nmos w={wn} l=0.45u ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+xmld outb vss vdda vdda sg13_hv_pmos w={wl} l=10u ad={wl*0.29u} as={wl*0.29u} pd={2*(wl+0.29u)} ps={2*(wl+0.29u)}
 xinn out outb vss vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xinp out outb vdda vdda sg13_hv_pmos w=1u l=0.4u ad=0.29p as=0.29p pd=2.58u ps=2.58u      ; low threshold shortens the gap while outb rises
 .ends tac_dac_shift
@@ -36,6 +36,8 @@ xbres bg ib vssa rppd w=1u l=77u b=0                                            
 xbflt bg bgf vssa rppd w=1u l=77u b=0                                                       ; 20 kohm, corner near 1.3 MHz
 
 * code shifters
+* A unit's line sinks 66 uA at 1.08 V, ss -40 C, against a load of 3 to 5 uA, and outb rises
+* in about 10 ns. Only the split of a constant current between dithp and dithn hangs on outb.
 xfoot foot pdb vssa vssa sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u      ; shared by the 13 shifters, open in power-down
 xlt0 dac_t0 t0 t0b foot vdda vssa tac_dac_shift
 xlt1 dac_t1 t1 t1b foot vdda vssa tac_dac_shift
@@ -70,7 +72,10 @@ xub1 vdda bgf ib b1 b1b dithp dithn tac_dac_unit w=2.09u wc=2u ws=0.5u
 xub0 vdda bgf ib b0 b0b dithp dithn tac_dac_unit w=1u wc=1u ws=0.5u                         ; LSB, 0.72 uA, 5 um2 holds its mismatch near 1%
 
 * calibration shifter for the buffer's fixed shift
-xloff shift_off_lv shift_off shift_offb foot vdda vssa tac_dac_shift
+* shift_offb turns 0.62 mA of shift on and off, so its load is ten times a code shifter's. With the
+* code shifters' few uA the node sits near the solver's gmin, the shift switches inside gmin
+* stepping, and the operating point fails. Its line is high only in calibration.
+xloff shift_off_lv shift_off shift_offb foot vdda vssa tac_dac_shift wn=20u wl=3u   ; 30 to 47 uA of load
 
 * power-down clamps
 xpd_bgf bgf pdb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u

@@ -2,7 +2,7 @@ ginger-ramp arm-to-start setup
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * 5 ns conversions from the IDLE point, each started a set delay after arm rises at the pin
 * Two references come 100 ns after arm, then delays of 5, 3, 2, 1, 0.5, 0.2 and 0 ns, so that every

@@ -18,7 +18,7 @@ NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "arm", "clr",
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("armsetup")
     data = tacmeas.read_wrdata(os.path.join(folder, "armsetup.dat"), NAMES)
     time = data["time"]
     vddd = float(max(data["clr"]))

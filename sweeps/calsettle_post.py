@@ -13,7 +13,7 @@ FINAL_BEFORE_S = 5e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("calsettle")
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     data = tacmeas.read_wrdata(os.path.join(folder, "calsettle.dat"), ["diff", "shift_off_lv"])
     time = data["time"]

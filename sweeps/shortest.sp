@@ -2,7 +2,7 @@ ginger-ramp shortest converting interval
 .include cells/tac_top.sp
 .include benches/idle.inc
 .include benches/harness.inc
-.include benches/dac_mid.inc
+.include benches/dac_lines.inc
 
 * conversions of 1 and 3 ns for the line, then 0 to 0.8 ns, one every 120 ns from the IDLE point
 * An interval that aborts runs until the comparator trips, so clr comes 60 ns after each start.

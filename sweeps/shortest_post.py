@@ -15,7 +15,7 @@ NAMES = ["start_p", "start_n", "stop_p", "stop_n", "outp", "outn", "clr", "start
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = tacmeas.checked_folder("shortest")
     data = tacmeas.read_wrdata(os.path.join(folder, "shortest.dat"), NAMES)
     time = data["time"]
     vddd = float(max(data["clr"]))

@@ -743,6 +743,73 @@ class Receiver(unittest.TestCase):
             tacmeas.receiver_figures(receiver_log([0.4, 1.2, 0.3, 0.9], flags=1.1))
 
 
+def idle_log(diff="-620.539", flag="5.9e-08"):
+    return (f"Note: Dynamic gmin stepping completed\npoint_diff_mv = {diff}\npoint_started_v = {flag}\n"
+            f"point_stopped_v = 5.9e-08\npoint_ovr_v = 5.9e-08\n")
+
+
+class IdlePoint(unittest.TestCase):
+    def test_known_run(self):
+        figures = tacmeas.idle_point_figures(read_case("idle_tt.log"), 1.2)
+        self.assertEqual(figures["fallback_points"], 0)
+        self.assertAlmostEqual(figures["diff_mv"], -620.539, places=3)
+
+    def test_fallback_counts(self):
+        figures = tacmeas.idle_point_figures(read_case("idle_fallback.log"), 1.08)
+        self.assertEqual(figures["fallback_points"], 1)
+        self.assertAlmostEqual(figures["diff_mv"], -632.444, places=3)
+
+    def test_set_flag_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.idle_point_figures(idle_log(flag="1.1"), 1.2)
+
+    def test_flag_against_its_own_supply(self):
+        # 0.7 V is high for a 1.08 V supply and low for 1.6 V
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.idle_point_figures(idle_log(flag="0.7"), 1.08)
+        self.assertEqual(tacmeas.idle_point_figures(idle_log(flag="0.7"), 1.6)["fallback_points"], 0)
+
+    def test_failed_point_fails(self):
+        # a failed transient leaves the echoed values empty
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.idle_point_figures(idle_log(diff=""), 1.2)
+
+    def test_nan_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.idle_point_figures(idle_log(diff="nan"), 1.2)
+
+    def test_missing_supply_fails(self):
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.idle_point_figures(idle_log(), float("nan"))
+
+
+class CheckedFolder(unittest.TestCase):
+    def folder_with_log(self, folder, text):
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            log.write(text)
+        os.environ["SIGNOFF_DIR"] = folder
+
+    def tearDown(self):
+        os.environ.pop("SIGNOFF_DIR", None)
+
+    def test_clean_log_gives_the_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.folder_with_log(folder, read_case("idle_tt.log"))
+            self.assertEqual(tacmeas.checked_folder("idle"), folder)
+
+    def test_fallback_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.folder_with_log(folder, read_case("idle_fallback.log"))
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.checked_folder("idle")
+
+    def test_missing_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.checked_folder("idle")
+
+
 def powerdown_log(set_ua, clear_ua, set_v=3.6, clear_v=0.0, supply=3.6):
     return (f"supply_v = {supply}\nidd_set_ua = {set_ua}\nlatch_set_v = {set_v}\n"
             f"idd_clear_ua = {clear_ua}\nlatch_clear_v = {clear_v}\n")
@@ -910,8 +977,10 @@ class DacTransfer(unittest.TestCase):
         with self.assertRaises(tacmeas.MeasurementError):
             tacmeas.check_dac_steps(lines[:-1], shift_off[:-1], 0.6)
 
-    def dac_run(self, folder, steps=None, settle=True):
+    def dac_run(self, folder, steps=None, settle=True, log="Note: Dynamic gmin stepping completed\n"):
         steps = steps or dac_unit_steps(0.294e-3)
+        with open(os.path.join(folder, "run.log"), "w") as run_log:
+            run_log.write(log)
         names = len(tacmeas.DAC_LINES)
         index = np.arange(len(tacmeas.DAC_STEP_CODES), dtype=float)
         columns = [np.array(steps), np.full(index.size, 0.6), np.full(index.size, 200e-6)]
@@ -932,6 +1001,12 @@ class DacTransfer(unittest.TestCase):
         script = os.path.join(os.path.dirname(__file__), "..", "benches", "dac_post.py")
         return subprocess.run([sys.executable, script], capture_output=True, text=True,
                               env=dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="3.3", SIGNOFF_VDDD="1.2"))
+
+    def test_post_script_fails_on_a_fallback(self):
+        with tempfile.TemporaryDirectory() as folder:
+            done = self.dac_run(folder, log="Note: Transient op started\n")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("fell back", done.stderr)
 
     def test_post_script_known_run(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -4,7 +4,7 @@ ginger-ramp model whole-chain run: three intervals from the IDLE point
 .include "tac_top.sp"
 .include "$ROOT/benches/idle.inc"
 .include "$ROOT/benches/harness.inc"
-.include "$ROOT/benches/dac_mid.inc"
+.include "$ROOT/benches/dac_lines.inc"
 
 * intervals of 2, 10 and 18 ns
 * Each result is sampled 25 ns after its stop, cleared 27 ns after it for 50 ns, and the next start

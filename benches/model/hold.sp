@@ -35,7 +35,7 @@ xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp 
 + shift_off shift_offb tac_buffer
 xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
-.include "$ROOT/benches/dac_mid.inc"
+.include "$ROOT/benches/dac_lines.inc"
 cload ovr 0 10f
 rholdp intp vgp 1g noisy=0
 rholdn intn vgn 1g noisy=0

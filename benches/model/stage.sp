@@ -29,7 +29,7 @@ xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp 
 xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
 ibdac ib_dac 0 {ib_buf_a}
-.include "$ROOT/benches/dac_mid.inc"
+.include "$ROOT/benches/dac_lines.inc"
 cload ovr 0 10f
 
 * switch drives recorded in the capture run, with the start edge moved to 5 ns and the stop edge to 23 ns
