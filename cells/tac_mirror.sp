@@ -161,6 +161,15 @@ xbqr vdda pq_s vssa rppd w=2u l=115u b=0 m=10
 xbptn pgbst boost pgf vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=20.58u            ; 1 kohm with the pMOS, against 12 pF
 xbptp pgbst boostb pgf vdda sg13_hv_pmos w=10u l=0.4u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
+* pMOS boost stacks parked at vdda while boost is low
+* Each stack's inner node otherwise sits between two off devices, held by leakage alone, and
+* with the mirror alone at ff_3v6_m40 the operating point did not solve.
+xpk_pr pr_c boost vdda vdda sg13_hv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpk_pbn pbn_c boost vdda vdda sg13_hv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpk_pba pba_c boost vdda vdda sg13_hv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpk_pbst pbst_c boost vdda vdda sg13_hv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpk_pq pq_c boost vdda vdda sg13_hv_pmos w=0.5u l=0.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
 * filter switch control
 * The filter resistors open as soon as boost rises, so that the 12 pF lines do
 * not starve the 20 uA diodes, and close about 50 ns after boost falls, once the

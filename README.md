@@ -78,7 +78,7 @@ The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DA
 
 The same machine gives CPU times that move by about 10% from run to run, so the CPU time of this work was compared side by side. The clean-clone `.ci/run` of 44d7303 and that of e5962d8, the commit before the abort bench, the power-down bench without vddd, the longer RESET, ready after arm and the interdigitated core, ran at the same time on one 8-core machine on 2026-12-21 and took 11,489 and 12,001 user CPU-seconds, both ending in SIGNOFF PASS. The new benches abort (five runs) and pd_novddd (one run) cost about 600 CPU-seconds, and four changes save more than that: the receiver bench solves operating points of three blocks in place of 2 us of transient on the whole macro, the core configuration simulates the extraction with merged fingers, the wake bench takes steps of up to 2 ns, and the model bench runs its whole-chain run beside its block runs, which shortens its wall time by a third. On a machine with 2 cores the run needs about 12,700 / 2 s, some 106 minutes, inside the 120 minutes at which CI stops.
 
-Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, the model bench compares the model with the whole chain on three intervals, and the abort bench converts twice around one abort. tb simulates the wake-up because the state machine in d_cosim starts from reset.
+Every transient bench except tb and wake starts from the IDLE operating point (benches/idle.inc) in place of 1 to 2 us of wake-up. Its post script fails unless started, stopped and ovr_lv are low before the first edge, because the capture latches can settle set while the log still reports a converged point. The idle bench solves that point alone at dither codes 0, 128 and 255, at every corner and in four mismatch samples, and its rows count the points that came from ngspice's transient fallback, which must be none. Every post script, and every block run of the model bench, fails when its log shows a point from the fallback. inl converts its ten intervals 92 ns apart, the 20 ns trip case runs alone in the short fullscale bench, the model bench compares the model with the whole chain on three intervals, and the abort bench converts twice around one abort. tb simulates the wake-up because the state machine in d_cosim starts from reset.
 
 The table gives the user CPU time of one run of each bench, measured with /usr/bin/time around `signoff sim` at the corner named, four benches at a time, on commit 44d7303 on 2026-12-21. The rows of model and pd come from the later runs named in them, described below the table. Every ngspice run is single-threaded. The model bench runs two at once for part of its run, and the flow runs on two threads.
 
@@ -160,7 +160,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make setup` | Installs the system and Python packages that the build and benches use |
 | `make cosim` | Builds the state machine into a Verilator library for d_cosim |
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
-| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `pd`, `pd_novddd`, `rx`) at `CORNER`, and `pd_novddd` at ff_3v6_125 unless `CORNER` is given |
+| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `idle`, `pd`, `pd_novddd`, `rx`) at `CORNER`, and `pd_novddd` at ff_3v6_125 unless `CORNER` is given |
 | `make dac CORNER=ff_3v6_125` | Dithering DAC bench: every code's value from the units' operating points, range, steps, settling of the worst step, power and calibration output |
 | `make test` | Unit tests and sign-off of every configuration |
 | `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model, dithering and calibration included) and the reset test in Icarus, and fails on any failing check or unknown output |

@@ -239,7 +239,7 @@ tac_dac adds a known offset to every result, so that the external ADC's nonlinea
 
 The DAC current enters each buffer half between R_F and a 204 Ohm rppd R_dith at the output, so the dither is R_dith times the current and settles at the buffer loop's speed. C_F stays across R_F alone. R_F is 1.94 kOhm, so R_F + R_dith keeps the shift, and the input copy network copies the new R_F. The unit current of 0.72 uA (184 uA in all) gives 75 mV from code 0 to 255 at 0.74 mW. A smaller R_dith would need more current than the 1 mW budget allows, and a larger one lowers the buffer's phase margin and adds its own noise, which C_F does not filter.
 
-The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed stages with no latch, which draw a few uA while their line is high and nothing in power-down. While shift_off_lv is high, the cascode gates of the rising half's fixed shift units are pulled to vdda, so that with the integrators in reset the output is the dither alone about 0 V differential and the common-mode loop holds vcm.
+The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed stages with no latch, which draw a few uA while their line is high and nothing in power-down. The stage of shift_off_lv has ten times the load and the pull-down and draws 30 to 47 uA while shift_off_lv is high, in calibration alone, because its output switches 0.62 mA of shift, and with a few uA the operating point of the macro did not solve (Design failures, tac_dac). While shift_off_lv is high, the cascode gates of the rising half's fixed shift units are pulled to vdda, so that with the integrators in reset the output is the dither alone about 0 V differential and the common-mode loop holds vcm.
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|

@@ -96,9 +96,13 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **A DC sweep of the code did not converge.** With cross-coupled shifters every flip of a latch failed Newton's method and fell back to gmin stepping, and with ratioed shifters each code change still took about 100 to 200 iterations in the units' pMOS stacks, so a sweep of the full bench cost 1 to 6 CPU-s a code. Where gmin stepping failed, ngspice's source stepping solved the point with the swept source at its DC value and returned the output of code 128 under another code. The bench now solves 17 operating points: code 0, then one more unit at each step up to 255, then codes 128 and 170 as checks and the two calibration points. Every code is built from the units' shares, and the post script fails if the sum misses a checked code by more than 0.05 LSB or if any point's lines do not hold its code. The shifters stayed ratioed, because they converge in fewer iterations and need no 1.2 V supply.
 
-**The stability bench's operating points fell back to a transient with the DAC in.** At rshunt = 1 TOhm the DAC's cascoded units stalled Newton's method, and the stab run at tt_3v3_27 took 496 CPU-s. At 10 GOhm, as in the IDLE benches, every point solves by dynamic gmin stepping and the run takes 253 CPU-s against 87 before the DAC. Still open: each operating point of a deck with the DAC costs gmin stepping.
+**The stability bench's operating points fell back to a transient with the DAC in.** At rshunt = 1 TOhm the DAC's cascoded units stalled Newton's method, and the stab run at tt_3v3_27 took 496 CPU-s. At 10 GOhm, as in the IDLE benches, every point solves by dynamic gmin stepping and the run took 253 CPU-s against 87 before the DAC. With the calibration shifter's larger load (below) the same run takes 88 CPU-s, and the reset bench 92 in place of 161 (stab and reset at tt_3v3_27, 2026-12-21).
 
-**The IDLE operating point of the inl bench, and later of every IDLE deck at ff_3v6_m40, no longer converged.** With the changed buffer, the mirror's DAC sink and the DAC in, dynamic and true gmin stepping, source stepping and the transient fallback all fail (run of 2026-12-21, after 74 CPU-s), while the reset bench's point at the same corner still solves by dynamic gmin stepping. On copies of the inl deck, 1 and 30 GOhm shunts, 400 Newton iterations, 50 gmin and source steps and node sets on the DAC's bias lines and units failed as well. With the DAC emptied the point still failed, and it solved by source stepping once either the mirror's DAC sink or the buffer's R_dith and shift switch was taken out, so the point lies at the edge of convergence rather than behind one device. The deck now draws each input pin's ten edges from one PWL source and its nine clr pulses from one, so that it has the same nodes as the reset bench, and its point then solved at tt_3v3_27 but failed at ff_3v6_m40, as did those of the reset, core and every other IDLE deck there (sign-off of the merged work, 2026-12-21), with NaN in the receivers. benches/idle.inc now selects the KLU solver and node sets of the buffer's and the reference's typical levels, and the IDLE points of inl, reset, abort, fullscale and core then solved by dynamic gmin stepping at all five corners (each deck cut to 0.2 ns of transient, 2026-12-21). KLU alone failed the inl point at tt_3v3_27, and node sets alone failed the core point at ff_3v6_m40. In the clean-clone `.ci/run` of 02889bd, three of the four mismatch samples of the inl bench at tt_3v3_27 then failed their point with KLU and the node sets (as they did with the earlier chain of pulse sources, a run of 2026-12-21), while the default solver had solved all four. Still open.
+**The IDLE operating point of the inl bench, and later of every IDLE deck at ff_3v6_m40, no longer converged.** With the changed buffer, the mirror's DAC sink and the DAC in, dynamic and true gmin stepping, source stepping and the transient fallback all fail (run of 2026-12-21, after 74 CPU-s), while the reset bench's point at the same corner still solves by dynamic gmin stepping. On copies of the inl deck, 1 and 30 GOhm shunts, 400 Newton iterations, 50 gmin and source steps and node sets on the DAC's bias lines and units failed as well. With the DAC emptied the point still failed, and it solved by source stepping once either the mirror's DAC sink or the buffer's R_dith and shift switch was taken out, so the point lies at the edge of convergence rather than behind one device. The deck now draws each input pin's ten edges from one PWL source and its nine clr pulses from one, so that it has the same nodes as the reset bench, and its point then solved at tt_3v3_27 but failed at ff_3v6_m40, as did those of the reset, core and every other IDLE deck there (sign-off of the merged work, 2026-12-21), with NaN in the receivers. benches/idle.inc now selects the KLU solver and node sets of the buffer's and the reference's typical levels, and the IDLE points of inl, reset, abort, fullscale and core then solved by dynamic gmin stepping at all five corners (each deck cut to 0.2 ns of transient, 2026-12-21). KLU alone failed the inl point at tt_3v3_27, and node sets alone failed the core point at ff_3v6_m40. In the clean-clone `.ci/run` of 02889bd, three of the four mismatch samples of the inl bench at tt_3v3_27 then failed their point with KLU and the node sets (as they did with the earlier chain of pulse sources, a run of 2026-12-21), while the default solver had solved all four. The cause is the next entry.
+
+**shift_offb rested on a conductance near the solver's gmin.** shift_offb pulls the cascode gates of the rising half's fixed shift units to vdda in calibration, and in IDLE only the 3 to 5 uA load of its ratioed shifter holds it high. Inside dynamic gmin stepping the solver puts a conductance of up to about 1e-6 S on every node, so that node sagged, and 0.62 mA of shift turned off and on again inside the homotopy. The IDLE point then failed at code 255 at tt_3v3_27 and at code 0 at ff_3v6_m40, with KLU and the node sets, and in three of the four inl mismatch samples (idle and inl benches on the circuits of 7719959, 2026-12-21). The calibration shifter now has ten times the load and the pull-down, 30 to 47 uA that flow only while shift_off_lv is high, in calibration. The idle bench then solves the point by dynamic gmin stepping at codes 0, 128 and 255, at the five corners and in the four mismatch samples of every corner, with the default solver and without node sets (75 points), and with KLU at the five corners and the four samples at tt_3v3_27 (27 points); the inl samples give 58.96 to 59.75 mV/ns and 0.030 to 0.034% FS (runs of 2026-12-21). The node sets are gone from benches/idle.inc, which keeps KLU because it took 2 to 26% less CPU time per point at three corners, and the DAC bench runs on the default solver, which needs gmin stepping at its first point alone. The code shifters keep their few uA, because their outb only splits a constant current between dithp and dithn, and every point above solved with them.
+
+**A keeper on outb did not help the solver.** A pMOS from vdda to outb driven by out holds outb once it is high and draws nothing while the line is high, but with it on every shifter (input nMOS 4 um, foot 16 um), and with it on the calibration shifter alone, the point at code 0 fell back to a transient and failed at tt_3v3_27, where it had solved without the keeper, and at ff_3v6_m40 (idle decks on copies, 2026-12-21). Inside gmin stepping outb sits low, out is high and the keeper is off, so it adds no drive until the weak load has already lifted outb past the inverter's threshold, and the keeper then snaps it up. The larger always-on load was kept.
 
 ## Whole circuit and benches
 
