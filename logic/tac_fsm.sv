@@ -7,6 +7,7 @@ module tac_fsm #(
     parameter int STROBE_CLOCKS      = 4,
     parameter int RESET_CLOCKS       = 10,
     parameter int ABORT_RESET_CLOCKS = 30,
+    parameter int CAL_ENTRY_CLOCKS   = 3,
     parameter int CAL_SETTLE_CLOCKS  = 120,
     parameter int CAL_STEP_CLOCKS    = 10
 ) (
@@ -42,7 +43,8 @@ module tac_fsm #(
         CAL_SETTLE = 4'd6,
         CAL_STEP   = 4'd7,
         CAL_DONE   = 4'd8,
-        CAL_EXIT   = 4'd9
+        CAL_EXIT   = 4'd9,
+        CAL_ENTRY  = 4'd10
     } state_t;
 
     // count wide enough for the longest phase
@@ -52,7 +54,8 @@ module tac_fsm #(
 
     localparam int COUNT_TOP = larger(larger(larger(WAKE_CLOCKS, BOOST_CLOCKS), larger(RESET_CLOCKS, ABORT_RESET_CLOCKS)),
                                       larger(larger(TIMEOUT_CLOCKS, STROBE_CLOCKS + 1),
-                                             larger(CAL_SETTLE_CLOCKS, CAL_STEP_CLOCKS + 1)));
+                                             larger(larger(CAL_SETTLE_CLOCKS, CAL_ENTRY_CLOCKS),
+                                                    CAL_STEP_CLOCKS + 1)));
     localparam int COUNT_BITS = $clog2(COUNT_TOP + 1);
     typedef logic [COUNT_BITS-1:0] count_t;
 
@@ -116,11 +119,26 @@ module tac_fsm #(
                 end
             end
 
-            // a start already taken goes first, and cal waits for its conversion
+            // A start already taken goes first. Before arm has risen no start can be pending, so cal
+            // enters calibration at once. Once armed, cal drops arm and waits in CAL_ENTRY, because a start
+            // that the latch took just before arm fell is still in the synchroniser.
             IDLE: begin
                 count_next = '0;
                 if (arm && started_seen) state_next = CONVERSION;
+                else if (cal && arm) state_next = CAL_ENTRY;
                 else if (cal) state_next = CAL_SETTLE;
+            end
+
+            // convert a start that arrives in time, otherwise calibrate, or return if cal has fallen
+            CAL_ENTRY: begin
+                if (started_seen) begin
+                    state_next = CONVERSION;
+                    count_next = '0;
+                end else if (count == count_t'(CAL_ENTRY_CLOCKS - 1)) begin
+                    if (cal) state_next = CAL_SETTLE;
+                    else state_next = IDLE;
+                    count_next = '0;
+                end
             end
 
             CONVERSION: begin
@@ -199,7 +217,8 @@ module tac_fsm #(
     // ready follows arm by one clock and falls with it, because a start less than about 1 ns after
     // arm rises can be missed or converted late by the start latch.
     // IDLE keeps clr high while cal is high, to avoid a one-clock release of the integrators on the
-    // way into calibration, and arm then waits for clr to fall.
+    // way into calibration, and arm then waits for clr to fall. CAL_ENTRY keeps the integrators
+    // released, so that a start taken before arm fell still converts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= OFF;
@@ -217,7 +236,8 @@ module tac_fsm #(
             state     <= state_next;
             count     <= count_next;
             powered   <= (state_next != OFF);
-            released  <= (state_next == IDLE && !cal) || (state_next == CONVERSION) || (state_next == HOLD);
+            released  <= (state_next == IDLE && !cal) || (state_next == CAL_ENTRY) || (state_next == CONVERSION)
+                      || (state_next == HOLD);
             boost     <= (state_next == WAKE) && (count_next < count_t'(BOOST_CLOCKS));
             arm       <= (state_next == IDLE) && released;
             ready     <= (state_next == IDLE) && (state == IDLE) && arm;

@@ -21,6 +21,7 @@ module tb_tac;
     localparam int  RESET_CLOCKS    = 10;
     localparam int  ABORT_RESET_CLOCKS = 30;
     localparam int  TIMEOUT_CLOCKS  = 12;
+    localparam int  CAL_ENTRY_CLOCKS = 3;
     localparam int  CAL_SETTLE_CLOCKS = 120;
     localparam int  CAL_STEP_CLOCKS = 10;
     localparam int  CODES           = 256;
@@ -547,18 +548,23 @@ module tb_tac;
     endtask
 
     // Check a conversion from its start to strobe, and the held result
+    task automatic expect_conversion(input real interval_ns);
+        expect_result(interval_ns);
+        check(arm_fall_edge == started_edge + SYNC_CLOCKS + 1,
+              $sformatf("arm falls on entering CONVERSION, %0d clocks after started (took %0d)",
+                        SYNC_CLOCKS + 1, arm_fall_edge - started_edge));
+        check(ready_fall_edge == arm_fall_edge, "ready falls with arm");
+    endtask
+
+    // Check strobe and the held result of a conversion, whenever arm fell
     // The stopped flag takes two clocks through the synchroniser and one into HOLD, and strobe follows 4 clocks later.
     // A start flag in the same clock as the stop flag delays HOLD by one clock, because CONVERSION comes first.
-    task automatic expect_conversion(input real interval_ns);
+    task automatic expect_result(input real interval_ns);
         int  strobe_edge;
         real result_mv;
         `WAIT_FOR(strobe === 1'b1, SYNC_CLOCKS + STROBE_CLOCKS + 6)
         check(strobe === 1'b1, "strobe rises after the stop");
         check(started_edge >= 0 && stopped_edge >= 0, "model raises started and stopped");
-        check(arm_fall_edge == started_edge + SYNC_CLOCKS + 1,
-              $sformatf("arm falls on entering CONVERSION, %0d clocks after started (took %0d)",
-                        SYNC_CLOCKS + 1, arm_fall_edge - started_edge));
-        check(ready_fall_edge == arm_fall_edge, "ready falls with arm");
         strobe_edge = stopped_edge + SYNC_CLOCKS + 1 + STROBE_CLOCKS + (started_edge == stopped_edge);
         check(strobe_rise_edge == strobe_edge,
               $sformatf("strobe %0d clocks after stopped (took %0d)",
@@ -996,8 +1002,8 @@ module tb_tac;
         end_case();
     endtask
 
-    // Step through the 256 calibration codes, each strobe taken after hold clocks, with starts sent on the way
-    task automatic calibrate_all(input int entry_edge);
+    // Step through the first calibration codes, each strobe taken after hold clocks, with starts sent on the way
+    task automatic calibrate(input int entry_edge, input int codes);
         int  set_edge, expected_edge, late, wrong_code, held_wrong, value_wrong, taken;
         real worst_mv, error_mv;
         late = 0;
@@ -1007,7 +1013,7 @@ module tb_tac;
         taken = 0;
         worst_mv = 0.0;
         set_edge = entry_edge + CAL_SETTLE_CLOCKS;
-        for (int code = 0; code < CODES; code++) begin
+        for (int code = 0; code < codes; code++) begin
             `WAIT_FOR(strobe === 1'b1, (code == 0 ? CAL_SETTLE_CLOCKS : 0) + CAL_STEP_CLOCKS + 4)
             if (strobe !== 1'b1) break;
             expected_edge = set_edge + CAL_STEP_CLOCKS;
@@ -1033,9 +1039,9 @@ module tb_tac;
             set_edge = strobe_fall_edge;
             taken++;
         end
-        check(taken == CODES, $sformatf("a strobe for each of the %0d codes (took %0d)", CODES, taken));
-        check(strobe_rises == CODES, $sformatf("one strobe for each code (saw %0d)", strobe_rises));
-        check(wrong_code == 0, $sformatf("codes 0 to 255 in order on dither, %0d wrong", wrong_code));
+        check(taken == codes, $sformatf("a strobe for each of the %0d codes (took %0d)", codes, taken));
+        check(strobe_rises == codes, $sformatf("one strobe for each code (saw %0d)", strobe_rises));
+        check(wrong_code == 0, $sformatf("codes 0 to %0d in order on dither, %0d wrong", codes - 1, wrong_code));
         check(late == 0, $sformatf("strobe %0d clocks after each code is set, and %0d more after entry, %0d wrong",
                                    CAL_STEP_CLOCKS, CAL_SETTLE_CLOCKS, late));
         check(held_wrong == 0, $sformatf("strobe and code held until reset_tac, %0d wrong", held_wrong));
@@ -1067,14 +1073,28 @@ module tb_tac;
     endtask
 
     // Raise cal in an armed IDLE and check the entry
+    // arm and ready fall on the clock that samples cal, and the integrators stay released until calibration
+    // begins, CAL_ENTRY_CLOCKS later.
     task automatic enter_calibration(output int entry_edge);
+        int cal_edge, bad;
         mark();
         @(negedge clk);
         cal = 1'b1;
-        entry_edge = cycle + 1;
+        cal_edge = cycle + 1;
+        bad = 0;
+        for (int step = 0; step < CAL_ENTRY_CLOCKS; step++) begin
+            @(negedge clk);
+            if (arm !== 1'b0 || ready !== 1'b0 || clr !== 1'b0 || shift_off !== 1'b0 || strobe !== 1'b0) bad++;
+        end
+        check(arm_fall_edge == cal_edge && ready_fall_edge == cal_edge,
+              "arm and ready fall on the clock that samples cal");
+        check(bad == 0, $sformatf("integrators released with nothing armed for %0d clocks, %0d clocks wrong",
+                                  CAL_ENTRY_CLOCKS, bad));
         @(negedge clk);
-        check(shift_off === 1'b1 && clr === 1'b1 && arm === 1'b0 && shift_off_rise_edge == entry_edge,
-              "shift_off and clr rise and arm falls on the clock that samples cal");
+        entry_edge = cal_edge + CAL_ENTRY_CLOCKS;
+        check(shift_off === 1'b1 && clr === 1'b1 && shift_off_rise_edge == entry_edge && clr_rise_edge == entry_edge,
+              $sformatf("shift_off and clr rise %0d clocks after the clock that samples cal (took %0d)",
+                        CAL_ENTRY_CLOCKS, shift_off_rise_edge - cal_edge));
         check(dither === 8'd0, "DAC at code 0");
         calibration_watch = 1'b1;
     endtask
@@ -1091,7 +1111,7 @@ module tb_tac;
         repeat (20) @(negedge clk);
         to_edge_phase();
         pulse_start();
-        calibrate_all(entry_edge);
+        calibrate(entry_edge, CODES);
 
         // hold after the last code, with a start and reset_tac on the way
         mark();
@@ -1194,6 +1214,106 @@ module tb_tac;
         calibration_watch = 1'b1;
         repeat (10) @(negedge clk);
         leave_calibration(code_before);
+        end_case();
+    endtask
+
+    // A start taken up to three clocks before the clock that samples cal converts, and calibration follows
+    task automatic case_start_before_cal();
+        int         cal_edge, request_edge, entry_edge, arm_fall_expected;
+        real        interval_ns;
+        logic [7:0] code_strobed;
+        begin_case("start_before_cal");
+        for (int lead = 0; lead <= 3; lead++) begin
+            expect_armed();
+            interval_ns = 6.0 + 3.0 * lead;
+
+            // start, its stop, and cal high at the clock lead clocks after the one that first samples started
+            mark();
+            to_edge_phase();
+            pulse_start();
+            fork
+                begin
+                    #(interval_ns);
+                    pulse_stop();
+                end
+            join_none
+            repeat (lead + 1) @(negedge clk);
+            cal = 1'b1;
+            cal_edge = cycle + 1;
+            expect_result(interval_ns);
+            check(shift_off === 1'b0 && shift_off_rise_edge == -1,
+                  $sformatf("start %0d clocks before cal converts before calibration", lead));
+            arm_fall_expected = started_edge + SYNC_CLOCKS + 1;
+            if (cal_edge < arm_fall_expected) arm_fall_expected = cal_edge;
+            check(arm_fall_edge == arm_fall_expected && ready_fall_edge == arm_fall_edge,
+                  $sformatf("arm and ready fall %0d clocks after started, at cal or CONVERSION (took %0d)",
+                            arm_fall_expected - started_edge, arm_fall_edge - started_edge));
+            code_strobed = dither;
+
+            // reset_tac, RESET and one clock of IDLE, then calibration from code 0
+            @(negedge clk);
+            reset_tac = 1'b1;
+            request_edge = cycle + 1;
+            @(negedge clk);
+            reset_tac = 1'b0;
+            `WAIT_FOR(shift_off === 1'b1, RESET_CLOCKS + 4)
+            check(shift_off_rise_edge == request_edge + RESET_CLOCKS + 1,
+                  $sformatf("calibration %0d clocks after reset_tac (took %0d)", RESET_CLOCKS + 1,
+                            shift_off_rise_edge - request_edge));
+            check(clr === 1'b1 && clr_rise_edge == request_edge && clr_fall_edge == -1 && arm_rise_edge == -1,
+                  "clr held from RESET into calibration, no arm");
+            check(code_changes == 1 && code_change_edge == request_edge + 1, "dither code stepped in RESET");
+            calibration_watch = 1'b1;
+            entry_edge = shift_off_rise_edge;
+            mark();
+            calibrate(entry_edge, 3);
+            leave_calibration(successors_known ? next_code[code_strobed] : 8'(MID_SCALE));
+        end
+        end_case();
+    endtask
+
+    task automatic case_cal_without_start();
+        int         cal_edge, entry_edge;
+        logic [7:0] code_before;
+        begin_case("cal_without_start");
+        expect_armed();
+        code_before = dither;
+
+        // a start just after arm falls is not taken, and calibration follows the wait
+        mark();
+        @(negedge clk);
+        cal = 1'b1;
+        cal_edge = cycle + 1;
+        to_edge_phase();
+        pulse_start();
+        `WAIT_FOR(shift_off === 1'b1, CAL_ENTRY_CLOCKS + 2)
+        check(shift_off === 1'b1 && shift_off_rise_edge == cal_edge + CAL_ENTRY_CLOCKS && clr_rise_edge == shift_off_rise_edge,
+              $sformatf("calibration %0d clocks after the clock that samples cal (took %0d)", CAL_ENTRY_CLOCKS,
+                        shift_off_rise_edge - cal_edge));
+        check(arm_fall_edge == cal_edge && ready_fall_edge == cal_edge, "arm and ready fall on the clock that samples cal");
+        check(started === 1'b0 && started_edge == -1, "start after arm fell not taken");
+        calibration_watch = 1'b1;
+        entry_edge = shift_off_rise_edge;
+        calibrate(entry_edge, 2);
+        leave_calibration(code_before);
+
+        // cal high for one clock: arm back at the end of the wait, with no clr and no calibration
+        mark();
+        @(negedge clk);
+        cal = 1'b1;
+        cal_edge = cycle + 1;
+        @(negedge clk);
+        cal = 1'b0;
+        `WAIT_FOR(arm === 1'b1, CAL_ENTRY_CLOCKS + 2)
+        check(arm_fall_edge == cal_edge && arm_rise_edge == cal_edge + CAL_ENTRY_CLOCKS,
+              $sformatf("arm low for %0d clocks after a short cal (took %0d)", CAL_ENTRY_CLOCKS,
+                        arm_rise_edge - arm_fall_edge));
+        check(clr_rises == 0 && shift_off_rise_edge == -1 && strobe_rises == 0, "no clr, calibration or strobe");
+        expect_ready();
+        check(code_changes == 0 && dither === code_before, "dither code held");
+        convert(10.0);
+        expect_conversion(10.0);
+        release_result();
         end_case();
     endtask
 
@@ -1358,6 +1478,8 @@ module tb_tac;
         case_calibration();
         case_calibration_abandoned();
         case_cal_outside_idle();
+        case_start_before_cal();
+        case_cal_without_start();
         case_en_fall_calibration();
         case_dac_lines();
         case_en_low_in_off();

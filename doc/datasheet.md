@@ -16,7 +16,7 @@ The macro adds a known offset, the dither, to every result, so that the nonlinea
 
 With dith_en high the state machine steps the code once per conversion, aborted ones included, on the first clock of RESET, so the code never changes in IDLE, CONVERSION or HOLD. The code follows an 8-bit maximal-length LFSR with the zero state inserted. Every code comes once in 256 conversions, and because each step shifts a new bit in at the top, a short run of conversions of one interval spreads over the whole dither range (any 8 consecutive codes span at least a quarter of it). dither[7:0] shows the code on the DAC and is valid while strobe is high, when it is the code of the result being strobed. After rst_n the code is mid-scale (128). dith_en is sampled on the first clock of each RESET, and with dith_en low that RESET sets mid-scale, where the code then stays.
 
-Calibration measures the value of every code, so that a lookup table removes the DAC's own nonlinearity. You raise cal with the macro in IDLE, and the state machine enters calibration on the next clock, unless a start has already been taken, whose conversion then ends first. cal raised in any other state waits for IDLE, and clr then stays high through IDLE, so the integrators are never released on the way in. In calibration clr stays high, arm and ready stay low, overrange is never raised and start edges are ignored. shift_off removes the buffer's fixed shift, so that the output is the dither alone near 0 V differential, the centre of the ADC's range. After CAL_SETTLE_CLOCKS the DAC steps through the codes 0 to 255 in order. Each code is set, and strobe rises CAL_STEP_CLOCKS later with dither showing the code. strobe stays high until you assert reset_tac, falls on the clock that samples it, and the next code is set on that same clock. After code 255 the macro holds with no strobe while cal stays high. When cal falls, at any point, shift_off falls, clr stays high for another CAL_SETTLE_CLOCKS while the buffer recovers, and IDLE follows with arm one clock later. The dither sequence then continues from the code it had before calibration. en low ends calibration in OFF.
+Calibration measures the value of every code, so that a lookup table removes the DAC's own nonlinearity. You raise cal with the macro in IDLE. If arm is high, arm and ready fall on the clock that samples cal, so no new start is taken, and the state machine waits CAL_ENTRY_CLOCKS (3 clocks, 15 ns) with the integrators still released. A start that the latch took before arm fell at its data raises started before the next clock edge, passes the two-stage synchroniser within those 3 clocks and converts first, with strobe 4 clocks after stopped is seen as usual. After you assert reset_tac, RESET runs its 10 clocks and calibration begins after one clock of IDLE, with clr held high throughout. With no start, clr and shift_off rise 3 clocks after the clock that samples cal. If cal is low again on the last of those clocks and no start has come, IDLE resumes with arm on that clock and ready one clock later. In IDLE before arm has risen no start can be pending, so calibration begins on the next clock. cal raised in any other state waits for IDLE, and clr then stays high through IDLE, so the integrators are never released on the way in. In calibration clr stays high, arm and ready stay low, overrange is never raised and start edges are ignored. shift_off removes the buffer's fixed shift, so that the output is the dither alone near 0 V differential, the centre of the ADC's range. After CAL_SETTLE_CLOCKS the DAC steps through the codes 0 to 255 in order. Each code is set, and strobe rises CAL_STEP_CLOCKS later with dither showing the code. strobe stays high until you assert reset_tac, falls on the clock that samples it, and the next code is set on that same clock. After code 255 the macro holds with no strobe while cal stays high. When cal falls, at any point, shift_off falls, clr stays high for another CAL_SETTLE_CLOCKS while the buffer recovers, and IDLE follows with arm one clock later. The dither sequence then continues from the code it had before calibration. en low ends calibration in OFF.
 
 ## Ports
 
@@ -49,9 +49,10 @@ Calibration measures the value of every code, so that a lookup table removes the
 | RESET | 10 clocks (50 ns), 30 clocks (150 ns) after an over-range abort or a timeout |
 | CONVERSION timeout | 12 clocks |
 | Dither code step | On the first clock of RESET |
+| Calibration entry from an armed IDLE, CAL_ENTRY_CLOCKS | 3 clocks (15 ns) from the clock that samples cal, with arm and ready low from that clock |
 | Calibration settling, CAL_SETTLE_CLOCKS | 120 clocks (600 ns) after entry, and again after cal falls |
 | Calibration code to strobe, CAL_STEP_CLOCKS | 10 clocks (50 ns) |
-| First calibration strobe | 130 clocks (650 ns) after the clock that samples cal |
+| First calibration strobe | 133 clocks (665 ns) after the clock that samples cal in an armed IDLE |
 | Shortest converting interval | 0.6 ns (ss_3v0_125), 0.4 ns typical |
 | Dead time, stop edge to ready with reset_tac one clock after strobe | 105 ns (model bench at tt_3v3_27 on 2026-12-21), plus the ADC's hold time |
 
@@ -209,17 +210,19 @@ The models of the testbench take their dither from a table of the project's own 
 
 - 256 conversions of intervals spread from 1 to 18.9 ns with dith_en high. Each code comes once, the sequence is back at its start after 256, and every run of 8 codes spans at least a quarter of the range. At each strobe the result less the table's value for dither lies within 0.05 mV of the undithered line.
 - Conversions with dith_en low, which hold the code at mid-scale from the next RESET, and the step to mid-scale's successor once dith_en is high again.
-- A whole calibration from IDLE, with starts sent while it settles, during a strobe and after the last code, and each strobe held for 0 to 3 clocks before reset_tac. It checks codes 0 to 255 in order, each strobe 10 clocks after its code is set (130 after entry for code 0), strobe and code held until reset_tac, the output at cal_centre_mv plus each code's dither within 0.05 mV, no strobe after code 255, and on cal low the 120 clocks of clr, arm one clock later and conversions that continue the sequence from the code before calibration.
+- A whole calibration from IDLE, with starts sent while it settles, during a strobe and after the last code, and each strobe held for 0 to 3 clocks before reset_tac. It checks that arm and ready fall on the clock that samples cal while clr and shift_off stay low for 3 clocks, then codes 0 to 255 in order, each strobe 10 clocks after its code is set (130 after entry for code 0), strobe and code held until reset_tac, the output at cal_centre_mv plus each code's dither within 0.05 mV, no strobe after code 255, and on cal low the 120 clocks of clr, arm one clock later and conversions that continue the sequence from the code before calibration.
+- A start 0, 1, 2 and 3 clocks before the clock that samples cal, counted from the clock that first samples its started flag, with intervals of 6 to 15 ns. Each must convert with its strobe and result as in a normal conversion and no clr, with arm and ready falling on the clock that samples cal or on entering CONVERSION, whichever comes first. Calibration must then follow reset_tac after RESET and one clock of IDLE, with strobes of codes 0 to 2 and a return to the successor of the converted code.
+- cal with no start and a start 1.3 ns after arm falls, which is not taken, with calibration 3 clocks after the clock that samples cal, and cal high for one clock, after which arm returns at the end of the 3 clocks with no clr, no calibration and the dither code held.
 - cal falling while the DAC settles and while a strobe is high, cal raised in CONVERSION (calibration follows the strobe, RESET and one clock of IDLE, with clr held throughout) and in OFF (calibration follows the wake-up), and en falling in calibration.
 - The probe model on lines of the testbench's own, which must add the table's value for code 101 and report a thermometer code with a gap.
 
 Around every conversion it checks that the code holds from the start to strobe and steps once, on the first clock of RESET, to the successor that the 256 conversions recorded. At every clock the DAC lines must be the thermometer and binary split of dither, and at every strobe they must decode to it. Outside calibration the code may change only on the first clock of RESET or under rst_n. Throughout calibration clr and shift_off must be high, and arm, ready, overrange and the model's capture flags low.
 
-The testbench prints each case and counts failing checks (row logic_failures). Its run takes about 2 s of Icarus. The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output, the DAC lines and dither included, at every clock edge during reset and through a wake-up, a conversion, an abort, a calibration of two codes and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 171 checks when scripts/logic.sh runs it on a patched copy (2026-12-21).
+The testbench prints each case and counts failing checks (row logic_failures). Its run takes about 2 s of Icarus. The reset test (logic/tb_reset.sv) holds every input unknown until rst_n rises and fails on any unknown or high-impedance output, the DAC lines and dither included, at every clock edge during reset and through a wake-up, a conversion, an abort, a calibration of two codes and a power-down after it (row logic_reset_unknowns). A planted slip that takes the stop flag from the first synchroniser stage (tests/faults/fsm_early_strobe.patch) fails 175 checks when scripts/logic.sh runs it on a patched copy (2026-12-21).
 
 tests/test_model_table.py compiles the model with a probe in Icarus and checks the nominal dither at both ends and at mid-scale, the weight of the binary lines, the table's value for three codes, the report of an invalid thermometer code, and that a garbled line, a missing code, a repeated code or a missing file stops the simulation.
 
-`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. With dithering and calibration the routed block holds 49 flip-flops (yosys encodes the ten states one-hot) on a 139.74 um square die with 4,937 um2 of cells, with 0.579 ns of setup slack at the slow corner, 0.115 ns of hold slack at the fast corner, no routing violation and 0.062 uW of leakage at the typical corner (`make pnr` on 2026-12-21). The worst setup path runs from reset_tac, which has 3 ns of the clock after its 2 ns input delay, through the next-state logic. Before dithering the block held 28 flip-flops on a 113.08 um square die with 1.222 ns of setup slack (the pnr bench in the clean-clone `.ci/run` of 44d7303).
+`make pnr` sends tac_fsm through the kit's stock OpenROAD flow (flow/ and scripts/pnr.sh) at 200 MHz with a 5% derate, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries at once, and then times the routed design at each library alone with OpenSTA. Both corners use the flow's one extraction at nominal RC. The flow's own LVS step fails as installed on this machine and is left out. With dithering, calibration and its entry state CAL_ENTRY the routed block holds 50 flip-flops (yosys encodes the eleven states one-hot) on a 143.73 um square die with 5,320 um2 of cells after synthesis, with 0.677 ns of setup slack at the slow corner, 0.126 ns of hold slack at the fast corner, no routing violation and 0.066 uW of leakage at the typical corner (`make pnr` on 2026-12-21). The worst setup path runs from reset_tac, which has 3 ns of the clock after its 2 ns input delay, through the next-state logic into strobe. Before CAL_ENTRY the block held 49 flip-flops on a 139.74 um square die with 0.579 ns of setup slack and 0.115 ns of hold slack. Before dithering the block held 28 flip-flops on a 113.08 um square die with 1.222 ns of setup slack (the pnr bench in the clean-clone `.ci/run` of 44d7303).
 
 ## Blocks
 

@@ -186,6 +186,8 @@ At the slow corner the rppd and cap_cmim sit 10% high, so the pin filter's time 
 
 **The logic testbench took 11.5 s once the models dithered.** With the default refresh of 0.1 ns, each model stepped through every settling of the DAC (96 ns) and of the shift (624 ns) as well as through each conversion. The testbench's models now refresh every 1 ns, as in the model bench, and the run takes about 2 s with the same largest errors (0.0002 mV for the dithered conversions, 0.0036 mV in calibration), because the checks read held results and settled levels.
 
+**A start taken just before cal was lost.** In IDLE the state machine entered calibration on cal unless started_seen was already high, and started_seen follows the start latch by two synchroniser clocks. A start whose flag was first sampled on the clock that sampled cal or on the clock before was cleared by clr on the way into CAL_SETTLE, with no strobe and no overrange, and the next strobe was calibration code 0 (logic testbench case start_before_cal run on the state machine of ab9e3a1, 2026-12-21: 24 failing checks at leads 0 and 1, none at leads 2 and 3). cal in an armed IDLE now drops arm and ready on the clock that samples it and waits 3 clocks in CAL_ENTRY with the integrators released, then converts a start that has come through the synchroniser, or enters calibration.
+
 ## State machine flow
 
 **The asynchronous inputs were reported as unconstrained.** With only a maximum delay on rst_n, started, stopped and ovr, the timing check listed them as missing input delays and the first synchroniser stages as unconstrained. A zero input delay on those ports clears the report, and the maximum delay still bounds them.
