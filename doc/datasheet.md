@@ -382,4 +382,4 @@ An earlier run of the same sweep, before the IDLE benches' node shunt was lowere
 
 ## Changes from the 5 V reference
 
-The reference design integrates on a 5 V process around a 1.9 V bandgap level with 1 V per side. On 3.3 V sg13_hv MOS the headroom is halved, so the integrator swings 0.6 V per side around vdda/2 and the full scale is 1.2 V differential. The two buffer halves take complementary input pairs, because intp rises and intn falls and one pair type would clip at vdda 3.0 V. The npn13G2 stands only about 1.6 V from collector to emitter, so each receiver's collectors are cascoded by 3.3 V nMOS, whose gate bias follows Vbe and holds every Vce near 1 V in both input states and in power-down. The logic moves to 1.2 V standard cells behind level shifters, while the start and stop latches stay at 3.3 V, so that no logic supply noise enters the timing path. The macro has no bandgap of its own, so the over-range threshold is a ratio of vdda. The ratio is 0.25 and not the planned 0.227, because at vdda 3.0 V with the capacitors 10% low a full-scale conversion would otherwise abort. The co-integrated dithering DAC of the reference is left for later work.
+The reference design integrates on a 5 V process around a 1.9 V bandgap level with 1 V per side. On 3.3 V sg13_hv MOS the headroom is halved, so the integrator swings 0.6 V per side around vdda/2 and the full scale is 1.2 V differential. The two buffer halves take complementary input pairs, because intp rises and intn falls and one pair type would clip at vdda 3.0 V. The npn13G2 stands only about 1.6 V from collector to emitter, so each receiver's collectors are cascoded by 3.3 V nMOS, whose gate bias follows Vbe and holds every Vce near 1 V in both input states and in power-down. The logic moves to 1.2 V standard cells behind level shifters, while the start and stop latches stay at 3.3 V, so that no logic supply noise enters the timing path. The macro has no bandgap of its own, so the over-range threshold is a ratio of vdda. The ratio is 0.25 and not the planned 0.227, because at vdda 3.0 V with the capacitors 10% low a full-scale conversion would otherwise abort. The co-integrated dithering DAC of the reference returns, scaled to the 1.2 V range: 75 mV from code 0 to 255, 1/16 of full scale, through a resistor in each buffer half's feedback path (Dithering DAC).
