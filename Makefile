@@ -34,9 +34,6 @@ tb: $(COSIM) $(CORE_NETLIST)
 inl reset abort fullscale stab wake noise pd pd_novddd rx dac idle: $(CORE_NETLIST)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the detector's node rests on leakage alone, and its operating point solves only at 125 C
-pd_novddd: CORNER = ff_3v6_125
-
 # unit tests of the measurements, then sign-off
 test: $(COSIM) $(CORE_NETLIST)
 	$(PYTHON) tests/run_unit.py

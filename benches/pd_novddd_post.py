@@ -7,7 +7,7 @@ import tacmeas
 
 def main():
     text = tacmeas.read_log(os.environ.get("SIGNOFF_DIR", "."))
-    tacmeas.print_figures(tacmeas.powerdown_figures(text))
+    tacmeas.print_figures(tacmeas.powerdown_novddd_figures(text))
 
 
 if __name__ == "__main__":

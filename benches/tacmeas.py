@@ -637,18 +637,49 @@ def receiver_figures(text):
     return {"vce_max_v": max(found[f"vce_{state}_v"] for state in RECEIVER_STATES)}
 
 
-def powerdown_figures(text):
-    """Larger vdda current of the two boost latch states without vddd, each from a converged operating
-    point, with the latch found in the state it was started in."""
+# power-down without vddd: the run's end, the largest change of the vdda current over its last
+# microsecond as a fraction of the current, and whether each up-shifter's out is set without vddd
+NOVDDD_END_S = 100.02e-6
+NOVDDD_DRIFT_MAX = 0.02
+NOVDDD_SHIFTERS = {"arm": False, "clr": True, "pd": True, "bst": False}
+
+
+def powerdown_novddd_figures(text):
+    """vdda current of the macro without vddd, read once it has settled, with the detector's node high
+    and every up-shifter's latch at full rails in the state that keeps the macro powered down."""
     check_operating_points(text, "pd_novddd")
-    names = ["supply_v", "idd_set_ua", "idd_clear_ua", "latch_set_v", "latch_clear_v"]
-    found = printed_figures(text, names, "pd_novddd")
-    half = 0.5 * found["supply_v"]
-    if found["latch_set_v"] < half:
-        raise MeasurementError("the boost shifter's latch did not stay set")
-    if found["latch_clear_v"] > half:
-        raise MeasurementError("the boost shifter's latch did not stay cleared")
-    return {"idd_ua": max(found["idd_set_ua"], found["idd_clear_ua"])}
+    names = ["supply_v", "end_s", "idd_ua", "idd_before_ua", "iref_ua", "nolog_v"]
+    for shifter in NOVDDD_SHIFTERS:
+        names += [f"{shifter}_x_v", f"{shifter}_xb_v"]
+    try:
+        found = printed_figures(text, names, "pd_novddd")
+    except ValueError as error:
+        raise MeasurementError(f"pd_novddd printed a garbled figure: {error}") from error
+    if not all(math.isfinite(value) for value in found.values()):
+        raise MeasurementError("pd_novddd printed a figure that is not finite")
+
+    # the run must reach its end, and the current must have settled there
+    supply = found["supply_v"]
+    if not supply > 0:
+        raise MeasurementError("the analog supply is not a positive number")
+    if found["end_s"] < NOVDDD_END_S * (1 - 1e-6):
+        raise MeasurementError(f"the run stopped at {found['end_s']:g} s, before {NOVDDD_END_S:g} s")
+    current = found["idd_ua"]
+    if not current > 0:
+        raise MeasurementError(f"the vdda current is {current:g} uA, not a positive number")
+    drift = abs(current - found["idd_before_ua"]) / current
+    if drift > NOVDDD_DRIFT_MAX:
+        raise MeasurementError(f"the vdda current still moved by {drift:.1%} over the last microsecond")
+
+    # detector asserted and every latch at full rails in its own state
+    if found["nolog_v"] < 0.9 * supply:
+        raise MeasurementError(f"the detector's node is at {found['nolog_v']:g} V, not at vdda")
+    for shifter, set_high in NOVDDD_SHIFTERS.items():
+        high, low = (f"{shifter}_xb_v", f"{shifter}_x_v") if set_high else (f"{shifter}_x_v", f"{shifter}_xb_v")
+        if found[high] < 0.9 * supply or found[low] > 0.1 * supply:
+            raise MeasurementError(f"the {shifter} shifter's latch is not in its state without vddd "
+                                   f"(x {found[f'{shifter}_x_v']:g} V, xb {found[f'{shifter}_xb_v']:g} V)")
+    return {"idd_ua": current, "iref_ua": found["iref_ua"], "drift_pct": 100 * drift}
 
 
 # dithering DAC: the code of each operating point of the DAC bench's step sequence, and whether

@@ -56,7 +56,8 @@ xj1 m1 yb vdd vss tac_ctrl_inv wn=4u wp=8u
 .ends tac_ctrl_drive
 
 * 1.2 V to 3.3 V level shifter
-.subckt tac_ctrl_up in out outb vdda vddd vss
+* Without vddd both pull-downs are off, so seth (out high) or setl (out low) sets the latch instead.
+.subckt tac_ctrl_up in out outb vdda vddd vss seth setl
 xmni inb in vss vss sg13_lv_nmos w=0.74u l=0.13u ad=0.21p as=0.21p pd=2.06u ps=2.06u
 xmpi inb in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ad=0.32p as=0.32p pd=2.82u ps=2.82u
 xmn1 x in vss vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u ; 1.08 V gate drive must beat the pMOS
@@ -65,6 +66,11 @@ xmp1 x xb vdda vdda sg13_hv_pmos w=0.3u l=0.8u ad=0.09p as=0.09p pd=1.18u ps=1.1
 xmp2 xb x vdda vdda sg13_hv_pmos w=0.3u l=0.8u ad=0.09p as=0.09p pd=1.18u ps=1.18u
 xo1 xb outb vdda vss tac_ctrl_inv
 xo2 outb out vdda vss tac_ctrl_inv
+
+* set the latch while vddd is absent
+xmsh x seth vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; full vdda gate drive beats the weak pMOS, small load on x
+xmsl xb setl vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; the same load on xb
+xmsi inb seth vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; holds xmn2 off while out is set high
 .ends tac_ctrl_up
 
 * 3.3 V to 1.2 V level shifter
@@ -79,20 +85,26 @@ xmp2 out x vddd vddd sg13_lv_pmos w=1.12u l=0.13u ad=0.32p as=0.32p pd=2.82u ps=
 + started stopped ovr_lv
 
 * detect a missing logic supply
-* Leakage of the wide off pMOS holds nolog high while vddd is absent, and costs only leakage otherwise.
-xmdp nolog vdda vdda vdda sg13_hv_pmos w=10u l=0.4u ad=2.9p as=2.9p pd=20.6u ps=20.6u ; off, leakage pull-up
-xmdn nolog vddd vssa vssa sg13_hv_nmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; narrow, so the pull-up leakage wins without vddd
+* Without vddd the long pMOS holds nolog at vdda with tens of nA against any load on the node. With
+* vddd present its gate sits at vddd, xmdn sinks its current and the keeper is off. As its channel
+* forms, the long pMOS draws charge from nolog, so the capacitor lifts nolog with vdda past xinolog's
+* threshold and the keeper takes it the rest of the way.
+xmdp nolog vddd vdda vdda sg13_hv_pmos w=0.3u l=320u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; 17 to 39 nA without vddd, 17 to 53 nA into xmdn with it
+xcdp vdda nolog cap_cmim w=14.1u l=14.1u ; 300 fF, nolog at 1.9 V or more when a 20 ns ramp of vdda ends
+xmdk nolog nologb vdda vdda sg13_hv_pmos w=0.3u l=40u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; keeper of 0.4 to 1.2 uA
+xmdn nolog vddd vssa vssa sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; empties xcdp and the long channel in about 10 ns once vddd is up
 
 * shift the state machine's outputs up
-xuarm arm arm_h armb_h vdda vddd vssa tac_ctrl_up
-xuclr clr clr_s clrb_s vdda vddd vssa tac_ctrl_up
-xupd pd_lv pd_s pdb_s vdda vddd vssa tac_ctrl_up
-xubst boost_lv boost_s boostb_s vdda vddd vssa tac_ctrl_up
+* Without vddd the clr and pd latches are set and the arm and boost latches cleared.
+xuarm arm arm_h armb_h vdda vddd vssa vssa nolog tac_ctrl_up
+xuclr clr clr_s clrb_s vdda vddd vssa nolog vssa tac_ctrl_up
+xupd pd_lv pd_s pdb_s vdda vddd vssa nolog vssa tac_ctrl_up
+xubst boost_lv boost_s boostb_s vdda vddd vssa vssa nolog tac_ctrl_up
 
 * force clear and power-down, and hold boost off, without vddd
 xnclr clrb_s nologb clr_h vdda vssa tac_ctrl_nand2
 xnpd pdb_s nologb pd_h vdda vssa tac_ctrl_nand2
-xinolog nolog nologb vdda vssa tac_ctrl_inv
+xinolog nolog nologb vdda vssa tac_ctrl_inv wn=4u wp=0.5u ; trips at 0.8 to 1.0 V, so that the keeper takes nolog early
 xiclr clr_h clrb_h vdda vssa tac_ctrl_inv
 xipd1 pd_h pdb vdda vssa tac_ctrl_inv wn=2u wp=4u
 xipd2 pdb pd vdda vssa tac_ctrl_inv wn=2u wp=4u

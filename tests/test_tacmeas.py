@@ -810,40 +810,89 @@ class CheckedFolder(unittest.TestCase):
                 tacmeas.checked_folder("idle")
 
 
-def powerdown_log(set_ua, clear_ua, set_v=3.6, clear_v=0.0, supply=3.6):
-    return (f"supply_v = {supply}\nidd_set_ua = {set_ua}\nlatch_set_v = {set_v}\n"
-            f"idd_clear_ua = {clear_ua}\nlatch_clear_v = {clear_v}\n")
+def novddd_log(idd=0.2434, before=0.2435, supply=3.6, end=100.02e-6, nolog=3.6, latches=None):
+    """A pd_novddd run log with every latch in its state without vddd unless latches says otherwise."""
+    states = {"arm": False, "clr": True, "pd": True, "bst": False}
+    states.update(latches or {})
+    lines = [f"supply_v = {supply}", f"end_s = {end}", f"idd_ua = {idd}", f"idd_before_ua = {before}",
+             "iref_ua = 20", f"nolog_v = {nolog}"]
+    for shifter, high in states.items():
+        lines += [f"{shifter}_x_v = {0.0 if high else supply}", f"{shifter}_xb_v = {supply if high else 0.0}"]
+    return "\n".join(lines) + "\n"
 
 
 class PowerDownWithoutLogic(unittest.TestCase):
-    def test_known_run_with_the_boost_fault(self):
-        figures = tacmeas.powerdown_figures(read_case("pd_novddd_boost_fault.log"))
-        self.assertAlmostEqual(figures["idd_ua"], 1329.61, places=2)
+    def test_known_run(self):
+        figures = tacmeas.powerdown_novddd_figures(read_case("pd_novddd_ff.log"))
+        self.assertAlmostEqual(figures["idd_ua"], 0.243415, places=6)
+        self.assertAlmostEqual(figures["iref_ua"], 20.0)
+        self.assertAlmostEqual(figures["drift_pct"], 100 * 0.000015 / 0.243415, places=4)
 
-    def test_larger_state_in_either_order(self):
-        self.assertEqual(tacmeas.powerdown_figures(powerdown_log(0.21, 0.4))["idd_ua"], 0.4)
-        self.assertEqual(tacmeas.powerdown_figures(powerdown_log(0.4, 0.21))["idd_ua"], 0.4)
+    def test_sign_of_the_current(self):
+        self.assertAlmostEqual(tacmeas.powerdown_novddd_figures(novddd_log(0.5, 0.5))["idd_ua"], 0.5)
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_novddd_figures(novddd_log(-0.5, -0.5))
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_novddd_figures(novddd_log(0.0, 0.0))
 
-    def test_latch_that_fell_back_fails(self):
+    def test_current_still_moving_fails_either_way(self):
+        self.assertLess(tacmeas.powerdown_novddd_figures(novddd_log(1.0, 1.015))["drift_pct"], 2)
+        self.assertLess(tacmeas.powerdown_novddd_figures(novddd_log(1.0, 0.985))["drift_pct"], 2)
+        for before in (1.03, 0.97, 2.0, 0.5):
+            with self.assertRaises(tacmeas.MeasurementError):
+                tacmeas.powerdown_novddd_figures(novddd_log(1.0, before))
+
+    def test_run_that_stopped_early_fails(self):
         with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.powerdown_figures(powerdown_log(0.2, 0.2, set_v=0.1))
+            tacmeas.powerdown_novddd_figures(novddd_log(end=3.6e-9))
+
+    def test_detector_node_low_fails(self):
         with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.powerdown_figures(powerdown_log(0.2, 0.2, clear_v=3.5))
+            tacmeas.powerdown_novddd_figures(novddd_log(nolog=1.2))
+
+    def test_each_latch_in_the_wrong_state_fails(self):
+        for shifter, high in {"arm": False, "clr": True, "pd": True, "bst": False}.items():
+            with self.subTest(shifter=shifter):
+                with self.assertRaises(tacmeas.MeasurementError):
+                    tacmeas.powerdown_novddd_figures(novddd_log(latches={shifter: not high}))
+
+    def test_latch_between_the_rails_fails(self):
+        text = novddd_log().replace("bst_x_v = 3.6", "bst_x_v = 2.0")
+        with self.assertRaises(tacmeas.MeasurementError):
+            tacmeas.powerdown_novddd_figures(text)
 
     def test_fallback_operating_point_fails(self):
-        text = "Note: Transient op started\n" + powerdown_log(0.2, 0.2)
         with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.powerdown_figures(text)
+            tacmeas.powerdown_novddd_figures("Note: Transient op started\n" + novddd_log())
 
-    def test_missing_current_fails(self):
-        text = powerdown_log(0.2, 0.2).replace("idd_clear_ua = 0.2\n", "")
-        with self.assertRaises(tacmeas.MeasurementError):
-            tacmeas.powerdown_figures(text)
+    def test_missing_figure_fails(self):
+        for name in ("idd_ua", "idd_before_ua", "end_s", "pd_xb_v"):
+            with self.subTest(name=name):
+                text = "\n".join(line for line in novddd_log().splitlines() if not line.startswith(name + " "))
+                with self.assertRaises(tacmeas.MeasurementError):
+                    tacmeas.powerdown_novddd_figures(text)
 
-    def test_missing_log_fails(self):
+    def test_garbled_figure_fails(self):
+        for garbled in ("idd_ua = 0.2.4", "idd_ua = nan", "idd_ua = -"):
+            with self.subTest(line=garbled):
+                text = novddd_log().replace("idd_ua = 0.2434", garbled)
+                with self.assertRaises(tacmeas.MeasurementError):
+                    tacmeas.powerdown_novddd_figures(text)
+
+    def test_post_script_prints_the_known_run_and_fails_without_a_log(self):
+        script = os.path.join(os.path.dirname(__file__), "..", "benches", "pd_novddd_post.py")
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(tacmeas.MeasurementError):
-                tacmeas.read_log(folder)
+            done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=folder),
+                                  capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("measurement failed", done.stderr)
+            self.assertNotIn("idd_ua", done.stdout)
+            with open(os.path.join(folder, "run.log"), "w") as log:
+                log.write(read_case("pd_novddd_ff.log"))
+            done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=folder),
+                                  capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0)
+            self.assertIn("idd_ua = 0.243415", done.stdout)
 
 
 if __name__ == "__main__":
