@@ -90,7 +90,7 @@ xmp2 out x vddd vddd sg13_lv_pmos w=1.12u l=0.13u ad=0.32p as=0.32p pd=2.82u ps=
 * forms, the long pMOS draws charge from nolog, so the capacitor lifts nolog with vdda past xinolog's
 * threshold and the keeper takes it the rest of the way.
 xmdp nolog vddd vdda vdda sg13_hv_pmos w=0.3u l=320u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; 17 to 39 nA without vddd, 17 to 53 nA into xmdn with it
-xcdp vdda nolog cap_cmim w=14.1u l=14.1u ; 300 fF, nolog at 1.9 V or more when a 20 ns ramp of vdda ends
+xcdp vdda nolog cap_cmim w=14.1u l=14.1u ; 300 fF, nolog near 1.9 V when a 20 ns ramp of vdda ends
 xmdk nolog nologb vdda vdda sg13_hv_pmos w=0.3u l=40u ad=0.09p as=0.09p pd=1.18u ps=1.18u ; keeper of 0.4 to 1.2 uA
 xmdn nolog vddd vssa vssa sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u ; empties xcdp and the long channel in about 10 ns once vddd is up
 

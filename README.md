@@ -95,7 +95,7 @@ The table gives the user CPU time of one run of each bench, measured with /usr/b
 | stab | 5 | 87 s (tt_3v3_27) |
 | core (tac_core.toml) | 5 | 77 s (tt_3v3_27) |
 | fullscale | 10 (two ff corners at 3.0 V, four mismatch samples at each) | 52 s (ff_3v6_m40) |
-| pd_novddd | 1 | 31 s (ff_3v6_125) |
+| pd_novddd | 5 | 23 s (ss_3v0_m40, commit efa90c3, 2026-12-21) |
 | pd | 1 | 17 s (ff_3v6_125, commit 460b328, 2026-12-21) |
 | rx | 5, and 5 more for the planted receiver fault | 10 s (tt_3v3_27) |
 | logic | 1, and 1 more for the planted logic fault | 2 s |
@@ -160,7 +160,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | `make setup` | Installs the system and Python packages that the build and benches use |
 | `make cosim` | Builds the state machine into a Verilator library for d_cosim |
 | `make tb CORNER=ss_3v0_m40` | Whole-circuit transient with the state machine in d_cosim |
-| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `idle`, `pd`, `pd_novddd`, `rx`) at `CORNER`, and `pd_novddd` at ff_3v6_125 unless `CORNER` is given |
+| `make stab`, `make wake`, `make noise` | Stability, wake-up and noise benches (also `inl`, `reset`, `abort`, `fullscale`, `idle`, `pd`, `pd_novddd`, `rx`) at `CORNER` |
 | `make dac CORNER=ff_3v6_125` | Dithering DAC bench: every code's value from the units' operating points, range, steps, settling of the worst step, power and calibration output |
 | `make test` | Unit tests and sign-off of every configuration |
 | `make logic` | Runs the self-checking logic testbench (tac_fsm with the real-number model, dithering and calibration included) and the reset test in Icarus, and fails on any failing check or unknown output |

@@ -61,9 +61,21 @@ The logic testbench checks each of these clocks in every sequence it drives (see
 
 Bring up vddd no later than vdda, and hold rst_n low until both supplies are within their ranges. The state machine then starts in OFF with pd and clr asserted, and you enable the macro with en as described above.
 
-If vdda is up while vddd is absent, the level shifters from the state machine have no input, and each of their latches can come up in either state. A detector in tac_ctrl sees that vddd is missing and asserts pd and clr and holds boost off, whatever the latches hold, so the macro stays powered down with both capture latches cleared. Once its nodes have settled, the macro draws 0.21 uA from vdda at ff_3v6_125 with the boost latch set or cleared (row powerdown_novddd, at most 5 uA, in the clean-clone `.ci/run` of 44d7303). With vddd absent the shifters' latches also settle through leakage alone, so right after vdda rises they sit between the rails and tac_ctrl draws current. After a 20 ns ramp at ff_3v6_125 it drew 0.23 mA at first and 0.43 mA 20 us later (a transient on the circuits of feb7260, 2026-12-21), and because leakage falls steeply with temperature, the cold corners take longer still. If your system can raise vdda before vddd, you must budget for that current.
+If vdda is up while vddd is absent, the level shifters from the state machine have no input. A detector in tac_ctrl sees that vddd is missing, sets the clr and pd shifters' latches, clears the arm and boost latches, and asserts pd and clr and holds boost off at the gates after them, so the macro stays powered down with both capture latches cleared and no shifter conducting. A long pMOS of 17 to 39 nA holds the detector's node at vdda. While vddd is present, the same pMOS passes 17 to 53 nA to ground through the detector, about 32 nA of the 0.44 uA that the powered-down macro draws at ff_3v6_125 (pd bench on the circuits of efa90c3, 2026-12-21, against 0.41 uA on those of ab9e3a1).
 
-If vddd fails while the macro is enabled, the macro powers down and the conversion in progress is lost. When vddd returns, reset the state machine with rst_n and enable the macro again, which repeats the wake-up.
+The table gives the vdda current 100 us after a 20 ns ramp of vdda from 0 V, with vddd, every state machine output and the DAC lines at 0 V, and the inputs ramped to their idle levels with vdda (pd_novddd bench, row powerdown_novddd at most 5 uA, runs on the circuits of efa90c3 on 2026-12-21). The current is the mean over the 100th microsecond after the ramp, and the change is that mean against the microsecond before it. At every corner the 20 uA reference current flows into the power-down clamp beside it.
+
+| Corner | vdda current without vddd | Change over the last microsecond |
+|---|---|---|
+| tt_3v3_27 | 1.04 nA | 0.19% |
+| ss_3v0_m40 | 0.14 nA | 1.0% |
+| ss_3v0_125 | 45.2 nA | 0.05% |
+| ff_3v6_m40 | 4.29 nA | 0.03% |
+| ff_3v6_125 | 0.243 uA | 0.006% |
+
+At -40 C nodes of the powered-down blocks still charge through leakage at 100 us, so the current there falls about as 1/t. Right after vdda rises, the detector's node climbs to vdda while the inverter after it conducts. At ff_3v6_125 the macro draws 73 uA 10 ns after the ramp and 1.3 uA after 1 us, and at ss_3v0_m40 18 uA and 0.1 uA (the pd_novddd deck with every node saved, same circuits and date). If your system can raise vdda before vddd, budget for that current.
+
+If vddd fails while the macro is enabled, the detector asserts pd 1.9 to 6.8 us after vddd reaches 0 V (a transient of tac_ctrl alone with vdda held and vddd falling to 0 V in 1 us, at the five corners, on the circuits of efa90c3, 2026-12-21). The macro then powers down and the conversion in progress is lost. When vddd returns, reset the state machine with rst_n and enable the macro again, which repeats the wake-up.
 
 ## Performance
 

@@ -12,7 +12,13 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **Boost stayed on without vddd.** With vdda up and vddd at 0 V, each level shifter's latch keeps whichever state it reaches. The missing-supply detector forced pd and clr, but boost came straight from its shifter, so with that latch set the start-up injector on iref fought the power-down clamp. The pd_novddd bench read 1,329.6 uA from vdda at ff_3v6_125. The inverter after the boost shifter is now a NAND with nologb, sized for the same drive, and the bench reads 0.210 uA with the latch set and 0.209 uA with it cleared. arm needs no such gate, because its only load is the start flip-flop's data input and clr holds both capture latches cleared.
 
-**The level shifters draw current for tens of microseconds after vdda rises without vddd.** With vddd at 0 V both pull-downs of each 1.2 to 3.3 V shifter are off, so after a 20 ns vdda ramp from 0 V each latch came up with both nodes high, and its output side decays only through leakage. Its output inverter conducts meanwhile. At ff_3v6_125 tac_ctrl drew 0.23 mA after the ramp and 0.43 mA after 20 us, when the output sides were still near 2.0 V, with pd asserted and boost held off throughout (a transient of the receivers, tac_ctrl and the mirror on the circuits of feb7260, 2026-12-21). Leakage falls steeply with temperature, so the cold corners settle more slowly. Bringing up vddd no later than vdda avoids it. Still open.
+**The level shifters drew current for tens of microseconds after vdda rose without vddd.** With vddd at 0 V both pull-downs of each 1.2 to 3.3 V shifter are off, so after a 20 ns vdda ramp from 0 V each latch came up with both nodes high, and its output side decayed only through leakage while its output inverter conducted. At ff_3v6_125 tac_ctrl drew 0.23 mA after the ramp and 0.43 mA after 20 us (a transient of the receivers, tac_ctrl and the mirror on the circuits of feb7260, 2026-12-21). The missing-supply detector's node, which rested on leakage as well, now has a pull-up of its own, and in each shifter an nMOS gated by that node pulls one latch node to ground while vddd is absent. The clr and pd latches are set, the arm and boost latches are cleared, and a third nMOS holds the opposing pull-down of the set latches off. In the pd_novddd bench every latch is at its rails by the end of the ramp at all five corners, and the macro draws at most 0.24 uA 100 us later (ff_3v6_125, runs on the circuits of efa90c3, 2026-12-21).
+
+**A long-channel pull-up left the detector's node between the rails for microseconds.** The first pull-up, four 80 um pMOS in series with their gates on vddd, draws the charge of its own channel from the node as that channel forms. After a 20 ns vdda ramp at ff_3v6_125 the node sat at 1.3 V for 1 us, where the inverter after it conducted and the macro drew 78 uA, then fell to 0.23 V and came near vdda only about 4 us after the ramp (transients of the pd_novddd deck with every node saved, 2026-12-21). A keeper on the node, with the inverter skewed to trip at 0.8 to 1.0 V, still waited for the pull-up. A capacitor from vdda to the node now lifts it past that threshold during the ramp, and the keeper takes it to vdda. At 100 fF the node reached 2.1 V at ss_3v0_m40, but with the single 320 um device of the next entry it was pulled to -0.39 V at ff_3v6_125, so the capacitor is 300 fF, which leaves the node at 1.86 to 1.93 V when the ramp ends at ff_3v6_125, ff_3v6_m40 and ss_3v0_m40. The macro then draws 73 uA 10 ns after the ramp and 1.3 uA 1 us after it at ff_3v6_125, and 18 uA and 0.1 uA at ss_3v0_m40.
+
+**Four long pMOS in series stopped the transient at ff_3v6_m40.** The pd_novddd run ended with "timestep too small" on the node between the first two devices 2.4 ns into the ramp (2026-12-21). The pull-up is one 0.3/320 um device, which runs at every corner.
+
+**The detector released pd 50 ns late when both supplies rose together.** With a 1/1 um sense nMOS, the detector's node needed 80 ns after the 20 ns ramp of both supplies to discharge the capacitor and the long pMOS's channel, so the wake bench's boost began late and its gain error at ss_3v0_125 rose from 0.168% to 0.214% (wake bench, 2026-12-21). The sense nMOS is now 4/0.45 um, the node is low 10 ns after the ramp, and the gain error is 0.167% at ss_3v0_125 and 0.0015% at tt_3v3_27 (wake bench on the circuits of efa90c3, 2026-12-21).
 
 ## tac_rx
 
@@ -120,13 +126,17 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **The first operating-point receiver deck read one state four times.** Its control section chose each state's inputs and pd with `if $name eq 'high'`, which ngspice does not evaluate as a string comparison, so every state took the same branch. The deck now compares the names with strcmp.
 
-**A 10 GOhm node shunt pulled the missing-supply detector's node down.** With the shunt of the IDLE decks, the detector's node of the pd_novddd bench settled at 3.04 V in place of 3.60 V at ff_3v6_125, and the macro read 3.26 uA in place of 0.21 uA, because the leakage that holds the node up is about 0.3 nA, which the shunt matches at 3.04 V. The bench has no shunt and holds the node at vdda while the operating point is solved.
+**A 10 GOhm node shunt pulled the missing-supply detector's node down.** With the shunt of the IDLE decks, the detector's node of the pd_novddd bench settled at 3.04 V in place of 3.60 V at ff_3v6_125, and the macro read 3.26 uA in place of 0.21 uA, because the leakage that holds the node up is about 0.3 nA, which the shunt matches at 3.04 V. The bench had no shunt and held the node at vdda while its operating point was solved, until it became a transient from 0 V supplies (below).
 
-**The powered-down macro's operating point needs source stepping without vddd.** With nothing but leakage on the detector's node, gmin stepping failed and source stepping took 47 CPU-seconds for one macro at ff_3v6_125. Held at vdda while the point is solved, the node lets gmin stepping converge in about 14 s, and the pd_novddd figure moves by 5 nA.
+**The powered-down macro's operating point needs source stepping without vddd.** With nothing but leakage on the detector's node, gmin stepping failed and source stepping took 47 CPU-seconds for one macro at ff_3v6_125. Held at vdda while the point was solved, the node let gmin stepping converge in about 14 s, and the pd_novddd figure moved by 5 nA.
 
 **make extract failed in a clean clone once the core configuration named the merged netlist.** signoff/tac_core.toml simulates the copy with merged fingers, and `signoff extract` refuses a configuration whose extracted netlist is missing, which it is before the first extraction. The configuration names the copy through a variable, merged, and `make extract` sets it empty.
 
-**The power-down bench without vddd solves only at 125 C.** At tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 its operating point fails even with the detector's node held, because the detector's node and the shifters' inputs rest on sub-pA leakage there. It solves at ss_3v0_125 (0.035 uA) and ff_3v6_125 (0.21 uA), and its row sits at ff_3v6_125, where the specification sets power-down, so `make pd_novddd` runs there unless you name a corner. Still open.
+**The power-down bench without vddd solved only at 125 C.** At tt_3v3_27, ss_3v0_m40 and ff_3v6_m40 its operating point failed even with the detector's node held, because the detector's node and the shifters' inputs rested on sub-pA leakage there. The detector's node now has a pull-up of 17 to 39 nA, each shifter's latch is set by that node, and the bench runs as a transient from 0 V supplies with uic, so it needs no operating point and no held node. It runs at all five corners in about 22 CPU-s each, and its row covers every corner.
+
+**Inputs held at their idle levels from the start stopped the power-down transient at ss_3v0_m40.** With vdda still near 0.5 V, bases at 1.1 and 1.3 V drove the cold npn13G2 of the start receiver into "timestep too small" 3.6 ns into the ramp (2026-12-21). The bench ramps the inputs to their idle levels with vdda.
+
+**The vdda current without vddd falls about as 1/t at -40 C.** Nodes of the powered-down blocks charge through leakage alone, so at ss_3v0_m40 the current was 1.4 nA 10 us after the ramp, still falling by 11% a microsecond, and 0.14 nA at 100 us, falling by 1% a microsecond (pd_novddd deck, 2026-12-21). The bench reads the current over the 100th microsecond after the ramp, and its post fails if it moved by more than 2% over that microsecond.
 
 **Longer steps in the reset bench moved its settling time by 0.5 ns.** With steps of up to 2 ns in place of 0.2 ns, the reset bench read 25.10 ns in place of 25.58 ns at tt_3v3_27 (reset bench on the extracted core, 2026-12-21). The truncation error then sets the steps in the tail of the reset, and they grow to 1 to 2 ns while the output is still a few mV from its baseline, so the tail came out 0.9 mV low 25 ns after clr rose. The figure rests on steps of 0.2 ns through the whole settling, and ngspice has no largest step for part of a run, so the reset and core benches keep 0.2 ns. ngspice's interp option, tried to keep the 0.2 ns grid with the longer steps, wrote 789 rows in place of 3,200 and put the clr edge in the wrong place, so the held value read as the baseline. Neither is used.
 
