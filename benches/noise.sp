@@ -22,12 +22,14 @@ vst st 0 {vdd}
 vstb stb 0 0
 vsp sp 0 {vdd}
 vspb spb 0 0
+* clr low in HOLD, so the pin filters are in
+vclrb_h clrb_h 0 {vdd}
 xmirror vdda 0 iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac vref vth
 + tac_mirror
 xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn vgp vgp vgn vgn tac_integrator
 xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
 xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp dithn
-+ shift_off shift_offb tac_buffer
++ shift_off shift_offb clrb_h tac_buffer
 xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
 .include benches/dac_lines.inc

@@ -26,11 +26,12 @@ rstopn stopn stop_n 50
 
 * receivers, capture and mirror, joined as in tac_top
 * The integrator, comparator and buffer play no part in the receivers' bias. The mirror's other
-* outputs end on sources at their working levels, and ovr stays low.
+* outputs end on sources at their working levels, ovr stays low, and clrb_h, which only switches
+* the buffer's pin filters, is left open.
 xrxstart vdda 0 start_p start_n ib_rxa pd pdb start tac_rx
 xrxstop vdda 0 stop_p stop_n ib_rxb pd pdb stop tac_rx
 xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
-+ started stopped ovr_lv tac_ctrl
++ started stopped ovr_lv clrb_h tac_ctrl
 xmirror vdda 0 iref pd pdb boost boostb vg vg vg vg ibias ibias ibias ib_rxa ib_rxb ibias vref vth
 + tac_mirror
 vvg vg 0 {vdd/2}

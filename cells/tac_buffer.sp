@@ -146,7 +146,7 @@ cw_gn gn 0 10f
 .ends tac_buffer_fall
 
 .subckt tac_buffer vdda vssa intp intn vcm ib pd pdb outp outn fbp fbp_amp fbn fbn_amp cmc cmc_amp
-+ dithp dithn shift_off shift_offb
++ dithp dithn shift_off shift_offb clrb_h
 * bias lines
 xb0 ib ib vdda vdda sg13_hv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u  ; 20 uA diode, 1 uA/um
 xb1 bn ib vdda vdda sg13_hv_pmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
@@ -180,8 +180,27 @@ xd7 dmid dlyn vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=
 xd8 ib byp bf vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * two halves
-xrise vdda vssa intp fbp fbp_amp outp dithp bpf bpc bps bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
-xfall vdda vssa intn fbn fbn_amp outn dithn ib bpt bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
+xrise vdda vssa intp fbp fbp_amp drvp dithp bpf bpc bps bn bnc bf cmg abpr abnr pd pdb tac_buffer_rise
+xfall vdda vssa intn fbn fbn_amp drvn dithn ib bpt bpc bnf bnc bf cmg abpf abnf pd pdb tac_buffer_fall
+
+* pin filters
+* Each half's loop closes at its output stage (drvp, drvn), and the RC beyond it takes the OTA noise
+* above the loop off the held result. With the ADC's 2 pF on each pin the pole sits near 110 MHz. No
+* DC current flows in the resistors, because the sense network hangs on drvp and drvn.
+xrfp drvp outp vssa rppd w=2u l=2.82u  ; 400 Ohm, the most that leaves the held result within 0.03 mV of the unfiltered one 25 ns after stop at ss_3v0_125
+xrfn drvn outn vssa rppd w=2u l=2.82u
+xcfp outp vssa cap_cmim w=31.6u l=31.6u  ; 1.5 pF, more raises the reset overshoot at ff_3v6_125, which the buffer drives in RESET
+xcfn outn vssa cap_cmim w=31.6u l=31.6u
+
+* filter bypass while clr is high
+* The weak pull-down lets the switch gates fall over about 10 ns, so most of the channel charge
+* returns to the output stage and the pins move by under 0.8 mV. The switches are open about 9 ns
+* after clr falls at ss_3v0_125, and their charge on the pins has decayed through the resistors
+* long before a strobe.
+xsd0 bypass clrb_h vssa vssa sg13_hv_nmos w=1u l=8u ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; long L for the slow fall
+xsd1 bypass clrb_h vdda vdda sg13_hv_pmos w=4u l=0.4u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xswp drvp bypass outp vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=20.58u  ; 150 to 340 Ohm, halves the filter's resistance in RESET
+xswn drvn bypass outn vssa sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
 * fixed shift removed in calibration
 * Pulling the cascode gates of the bf-driven units to vdda leaves the rising half with the 15
@@ -190,8 +209,8 @@ xso0 bps shift_off bpc vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u 
 xso1 bps shift_offb vdda vdda sg13_hv_pmos w=2u l=0.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * common-mode sense
-xrs1 outp cms vssa rppd w=1u l=77u  ; 20 kOhm
-xrs2 outn cms vssa rppd w=1u l=77u
+xrs1 drvp cms vssa rppd w=1u l=77u  ; 20 kOhm
+xrs2 drvn cms vssa rppd w=1u l=77u
 
 * common-mode error amplifier
 xe0 et ib vdda vdda sg13_hv_pmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u  ; 20 uA tail slews cz within 150 ns
@@ -224,4 +243,7 @@ cw_cms cms 0 10f
 cw_cmc cmc 0 10f
 cw_cmg cmg 0 40f
 cw_bps bps 0 20f
+cw_outp outp 0 20f
+cw_outn outn 0 20f
+cw_bypass bypass 0 20f
 .ends tac_buffer

@@ -76,7 +76,7 @@ xmp2 out x vddd vddd sg13_lv_pmos w=1.12u l=0.13u ad=0.32p as=0.32p pd=2.82u ps=
 .ends tac_ctrl_down
 
 .subckt tac_ctrl vdda vssa vddd vssd start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
-+ started stopped ovr_lv
++ started stopped ovr_lv clrb_h
 
 * detect a missing logic supply
 * Leakage of the wide off pMOS holds nolog high while vddd is absent, and costs only leakage otherwise.

@@ -17,7 +17,7 @@ xrxstop vdda vssa stop_p stop_n ib_rxb pd pdb stop tac_rx
 
 * capture and level shifters
 xctrl vdda vssa vddd vssd start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
-+ started stopped ovr_lv tac_ctrl
++ started stopped ovr_lv clrb_h tac_ctrl
 
 * currents, bias and references
 xmirror vdda vssa iref pd pdb boost boostb i_p i_n i_pr i_nr ib_int ib_cmp ib_buf ib_rxa ib_rxb ib_dac
@@ -32,7 +32,7 @@ xcmp vdda vssa intp vth ib_cmp pd pdb ovr tac_orcomp
 
 * output buffer
 xbuf vdda vssa intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp dithn shift_off
-+ shift_offb tac_buffer
++ shift_offb clrb_h tac_buffer
 
 * dithering DAC
 xdac vdda vssa ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6

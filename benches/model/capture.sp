@@ -31,17 +31,19 @@ rstopn stopns stop_n 50
 xrxstart vdda 0 start_p start_n ib_rxa pd pdb start tac_rx
 xrxstop vdda 0 stop_p stop_n ib_rxb pd pdb stop tac_rx
 xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
-+ started stopped ovr_lv tac_ctrl
++ started stopped ovr_lv clrb_h tac_ctrl
 vovr ovr 0 0
 xload st stb sp spb vdda chan switch_loads
+xbypass clrb_h vdda bypass_loads
 
 * a second capture with no stop, forced by the comparator output at 13 ns
 vfstart fstart 0 pwl(0 0 8n 0 8.15n {vdd})
 vfstop fstop 0 0
 vfovr fovr 0 pwl(0 0 13n 0 13.15n {vdd})
 xfctrl vdda 0 vddd 0 fstart fstop fovr arm clr pd_lv boost_lv fst fstb fsp fspb fpd fpdb fboost fboostb
-+ fstarted fstopped fovr_lv tac_ctrl
++ fstarted fstopped fovr_lv fclrb_h tac_ctrl
 xfload fst fstb fsp fspb vdda chan switch_loads
+xfbypass fclrb_h vdda bypass_loads
 
 * thresholds for the control section
 .csparam half_supply={vdd/2}

@@ -25,12 +25,15 @@ coutn outn 0 2p
 xint vdda 0 vref st stb sp spb i_p i_n i_pr i_nr ib_int pd pdb intp intn vgp vgp vgn vgn tac_integrator
 xcmp vdda 0 intp vth ib_cmp pd pdb ovr tac_orcomp
 xbuf vdda 0 intp intn vcm ib_buf pd pdb outp outn fbp fbp fbn fbn cmc cmc dithp dithn
-+ shift_off shift_offb tac_buffer
++ shift_off shift_offb clrb_h tac_buffer
 xdac vdda 0 ib_dac pd pdb dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 shift_off_lv dithp dithn shift_off shift_offb tac_dac
 ibdac ib_dac 0 {ib_buf_a}
 .include "$ROOT/benches/dac_lines.inc"
 cload ovr 0 10f
+
+* clr low from IDLE through HOLD, so the pin filters are in
+vclrb_h clrb_h 0 {vdd}
 
 * switch drives recorded in the capture run, with the start edge moved to 5 ns and the stop edge to 23 ns
 .include "drives.inc"

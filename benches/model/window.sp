@@ -22,8 +22,9 @@ vstart start 0 pwl(0 0 8n 0 8.15n {vdd})
 vstop stop 0 pwl(0 0 {8n + interval} 0 {8.15n + interval} {vdd})
 vovr ovr 0 0
 xctrl vdda 0 vddd 0 start stop ovr arm clr pd_lv boost_lv st stb sp spb pd pdb boost boostb
-+ started stopped ovr_lv tac_ctrl
++ started stopped ovr_lv clrb_h tac_ctrl
 xload st stb sp spb vdda chan switch_loads
+xbypass clrb_h vdda bypass_loads
 
 * halve the interval range five times: 0 ns never converts, 2 ns always does
 * A stop that is missed leaves sp low, and one that is taken raises it within a few ns. The edges set
