@@ -27,7 +27,7 @@ Calibration measures the value of every code, so that a lookup table removes the
 | start_p, start_n, stop_p, stop_n | input | differential | Edges through 50 ohm, 100 ps 10-90%, common mode 1.2 V, 200 mV on each pin |
 | iref | input | analog | 20 uA sunk by the macro, clamped to vssa in power-down |
 | vcm | input | analog | The ADC's common mode, 0.6 V |
-| outp, outn | output | analog | -0.6 V (0 ns) to +0.6 V (20 ns) differential about vcm, into 2 pF per pin |
+| outp, outn | output | analog | -0.6 V (0 ns) to +0.6 V (20 ns) differential about vcm, into 2 pF per pin, through the pin filter (see Output pin filter) |
 | clk, rst_n | input | 1.2 V | 200 MHz clock, asynchronous active-low reset |
 | en | input | 1.2 V | Enable, low is power-down |
 | reset_tac | input | 1.2 V | The ADC has taken the sample |
@@ -114,6 +114,30 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
 At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
+
+The table above predates the output pin filter. The figures with it follow.
+
+## Output pin filter
+
+Each output pin is filtered outside the buffer's loop. The loop of each half closes at its output stage, and 400 Ohm of rppd runs from there to the pin, with 1.5 pF of cap_cmim from the pin to vssa. With the ADC's 2 pF the pole lies near 110 MHz, above the buffer's loop (34 to 78 MHz unity-gain frequency over the corners), so the filter takes off part of the hold noise that the loop leaves. No DC current flows in the resistors, because the common-mode loop senses the output stages, and the filter draws no static current.
+
+While clr is high, in RESET, OFF, WAKE and calibration, a 10 um nMOS shorts each resistor, so the reset returns at the buffer's own speed and the buffer drives the filter capacitors and the ADC directly. When clr falls, a long nMOS pulls the switch gates down over about 10 ns, so that most of the channel charge returns to the output stage. The switches are open about 9 ns after clr falls at ss_3v0_125, and the charge left on the pins decays through the resistors long before a strobe. After clr falls the output stays within 0.78 mV of its IDLE level (ff_3v6_125, 0.60 mV at tt_3v3_27). Against the same circuit with the switches held open, the switches move the held results of the inl bench's ten intervals, each started 10 ns after clr falls, by at most 0.017 mV at tt_3v3_27 and 0.032 mV at ss_3v0_125 (runs of 2026-12-21). The filter is in place in IDLE, CONVERSION and HOLD.
+
+The pole is as low as the held result allows. The buffer's own return after the stop still moves by several mV 10 to 15 ns after it, and the filter's lag adds to that tail, so a lower pole leaves the result unsettled when the ADC samples it. With 400 Ohm the held result 25 ns after the stop edge lies within 0.023 mV of that of the macro without the filter at the slow corners. The pole also rests on your ADC's input capacitance: more than 2 pF per pin lowers the noise and slows the held result. Calibration strobes come while clr is high, so the calibration table is read without the filter.
+
+The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, with the extracted core as in the table above and without mismatch samples. The last column compares each held result with the reset bench of ab9e3a1, before the filter, at the same corner.
+
+| Corner | Jitter at 19 ns, estimate (noise) | Reset settling to 1 mV (reset) | Reset overshoot (reset) | Buffer phase margin, filter in and bypassed (stab) | Held result 25 ns after stop, against no filter (reset) |
+|---|---|---|---|---|---|
+| tt_3v3_27 | 4.47 ps | 27.0 ns | 0.60 mV | 70.2 and 69.0 deg | 0.019 mV low |
+| ss_3v0_m40 |  | 28.2 ns | 0.52 mV | 72.5 and 71.1 deg | 0.019 mV low |
+| ss_3v0_125 | 5.25 ps | 33.6 ns | 0.41 mV | 71.7 and 70.9 deg | 0.023 mV low |
+| ff_3v6_m40 |  | 22.8 ns | 0.43 mV | 67.6 and 65.8 deg | |
+| ff_3v6_125 |  | 29.3 ns | 1.43 mV | 65.0 and 63.9 deg | |
+
+Without the filter the same benches gave 5.76 and 6.77 ps of jitter and a reset overshoot of 1.09 mV at ff_3v6_125 (the table above), and 32.7 ns of reset settling at ss_3v0_125 (reset bench of ab9e3a1, 2026-12-21). At tt_3v3_27 the hold noise falls from 334 to 256 uV, of which 100 uV lies below 1 MHz, where the filter does nothing, and the jitter estimate splits into 4.30 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. The stretch row of 4 ps stays missed (Design failures, Attempts on the jitter stretch row). The rppd of the filter makes its noise in .noise: a lone rppd into 1 pF gave 64.3 uV at tt_3v3_27, the kT/C of 1 pF at 27 C (2026-12-21).
+
+The other rows hold with the filter in the same runs: gain 59.36 mV/ns and INL 0.031% FS at tt_3v3_27, 53.94 mV/ns and 0.029% FS at ss_3v0_125, 65.95 mV/ns and 0.032% FS at ff_3v6_m40 (inl); 0.18 and 0.14 mV after an abort at tt_3v3_27 and ff_3v6_m40 (abort); 3 strobes, 1 abort, 59.40 mV/ns, 19.5 mW, dither scale 1.001 and residual 0.13 mV at tt_3v3_27 (tb); DAC settling 14.7 and 21.0 ns, calibration output 39.0 and 42.4 mV and range 75.0 and 81.1 mV at tt_3v3_27 and ss_3v0_125 (dac); core reset 18.4 ns at ss_3v0_125 (core); wake-up gain error 0.003% at tt_3v3_27 (wake); no trip at 3.0 V at ff_3v6_m40 (fullscale); 0.41 uA in power-down at ff_3v6_125 (pd); the model's gain within 0.019% of the chain's and a DNL gain of 9.38 from dithering at tt_3v3_27 (model).
 
 ## Main curves
 
@@ -230,7 +254,7 @@ tests/test_model_table.py compiles the model with a probe in Icarus and checks t
 | tac_mirror | Cascoded 12:1 mirror from the 20 uA reference for i_p and i_n, switched replicas, six 20 uA bias sinks (one for the DAC), filtered gate lines (24 pF in all) with boost precharge, and one gated rppd divider for vref = vdda/2 and vth = 0.75 vdda |
 | tac_integrator | Two identical nMOS-input folded-cascode OTAs, each with 8 pF of cap_cmim (six 29.8 um units) and an nMOS reset switch with half-size dummies, and the steering of all four currents between the virtual grounds, the outputs and the dumps. Drawn, see below |
 | tac_orcomp | nMOS-input comparator with cross-coupled loads for 13 mV of hysteresis, intp against vth |
-| tac_buffer | Two class-AB followers with rppd feedback, nMOS input on intp and pMOS input on intn, a fixed shift on the + side, a common-mode loop to vcm that drives 15 shift units in each half, a matching R_F and C_F network ahead of each non-inverting input, R_dith between R_F and each output for the dither, and a switch that removes the fixed shift for calibration |
+| tac_buffer | Two class-AB followers with rppd feedback, nMOS input on intp and pMOS input on intn, a fixed shift on the + side, a common-mode loop to vcm that drives 15 shift units in each half, a matching R_F and C_F network ahead of each non-inverting input, R_dith between R_F and each output for the dither, a switch that removes the fixed shift for calibration, and a pin filter at each output (400 Ohm of rppd, 1.5 pF of cap_cmim) whose resistor a 10 um nMOS shorts while clr is high |
 | tac_dac | 8-bit current-steering DAC of cascoded pMOS units, seven 32-LSB thermometer units and five binary units, each steered between the two halves' R_dith, with 1.2 to 3.3 V shifters for its 12 code lines and for shift_off_lv. See below |
 
 ## Dithering DAC
