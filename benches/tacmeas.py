@@ -271,9 +271,13 @@ def settle_time(time, value, baseline, begin, tolerance):
     return float(settled_at - begin), overshoot, settled
 
 
-def reset_figures(time, out, clr, after, vddd, tolerance):
-    """Settling of out back to its value at after, timed from the one rising clr edge that follows."""
-    baseline = sample(time, out, after)
+def reset_figures(time, out, clr, after, vddd, tolerance, baseline=None):
+    """Settling of out back to baseline, timed from the one rising clr edge after after.
+
+    The baseline is out at after unless it is given.
+    """
+    if baseline is None:
+        baseline = sample(time, out, after)
     clear = [t for t in crossings(time, clr, 0.5 * vddd) if t > after]
     if len(clear) != 1:
         raise MeasurementError(f"{len(clear)} clr edges after {after:g} s, expected one")

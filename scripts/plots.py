@@ -110,10 +110,13 @@ def reset():
     out = data["outp"] - data["outn"]
     baseline = tacmeas.sample(time, out, reset_post.BASELINE_AT)
     edges = tacmeas.crossings(time, data["clr"], 0.5 * max(data["clr"]))
-    clear = [t for t in edges if t > reset_post.BASELINE_AT][0]
-    window = time > clear - 5e-9
+    early = [t for t in edges if t > reset_post.BASELINE_AT][0]
+    held = [t for t in edges if t > reset_post.HELD_FROM][0]
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot((time[window] - clear) * 1e9, (out[window] - baseline) * 1e3)
+    for clear, end, label in ((early, reset_post.HELD_FROM, "clr 40 ns after the stop edge"),
+                              (held, time[-1], "clr after a 300 ns hold")):
+        window = (time > clear - 5e-9) & (time <= end)
+        axis.plot((time[window] - clear) * 1e9, (out[window] - baseline) * 1e3, label=label)
     axis.axhline(1, color="grey", linestyle="--")
     axis.axhline(-1, color="grey", linestyle="--")
     axis.axvline(40, color="grey", linestyle=":")
@@ -121,6 +124,7 @@ def reset():
     axis.set_xlabel("time after clr (ns)")
     axis.set_ylabel("outp - outn from baseline (mV)")
     axis.set_title("Reset from full scale, reset at tt_3v3_27")
+    axis.legend(fontsize=7)
     save(figure, "reset_tt.png")
 
 

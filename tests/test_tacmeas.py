@@ -310,6 +310,16 @@ class Reset(unittest.TestCase):
         self.assertAlmostEqual(figures["baseline_v"], 0.0, places=9)
         self.assertEqual(figures["settled"], 1)
 
+    def test_given_baseline(self):
+        time, out, clr = self.record()
+        out = out + 0.1
+        figures = tacmeas.reset_figures(time, out, clr, 50e-9, 1.2, 1e-3, baseline=0.1)
+        self.assertAlmostEqual(figures["settle_ns"], 10 * math.log(1200), delta=0.2)
+        self.assertAlmostEqual(figures["baseline_v"], 0.1, places=9)
+        # from the held level at 50 ns the output never returns
+        figures = tacmeas.reset_figures(time, out, clr, 50e-9, 1.2, 1e-3)
+        self.assertEqual(figures["settled"], 0)
+
     def test_two_clear_edges_fail(self):
         time, out, clr = self.record((100e-9, 200e-9))
         with self.assertRaises(tacmeas.MeasurementError):

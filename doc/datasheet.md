@@ -97,8 +97,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
 | Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
 | Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV | reset | 40 ns | 27.0 ns | 32.7 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot | reset | 2 mV | 0.25 mV | 1.09 mV (ff_3v6_125) | extracted core | met |
+| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 54.7 ns | 57.5 ns (ss_3v0_125) | extracted core | missed (pending) |
+| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0 mV | 0 mV at every corner | extracted core | met |
+| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 27.0 ns | 33.6 ns (ss_3v0_125) | extracted core | reported |
+| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.60 mV | 1.43 mV (ff_3v6_125) | extracted core | reported |
 | 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
@@ -128,7 +130,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 
 At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
 
-The table above predates the output pin filter. The figures with it follow.
+The table above predates the output pin filter. The figures with it follow. The four reset rows come from reset bench runs of 2026-12-22 on the circuits of 256a40c. The reset rows are missed in the macro's normal sequence: with reset_tac one clock after the strobe, clr rises 36 to 42 ns after the stop edge, while the mirror's bias lines still carry the stop's kick, and the output settles in 36.8 to 57.5 ns over the five corners. After a 300 ns hold it settles in 22.8 to 33.6 ns.
 
 ## Output pin filter
 
@@ -140,7 +142,7 @@ The pole is as low as the held result allows. The buffer's own return after the 
 
 The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, with the extracted core as in the table above and without mismatch samples. The last column compares each held result with the reset bench of ab9e3a1, before the filter, at the same corner.
 
-| Corner | Jitter at 19 ns, estimate (noise) | Reset settling to 1 mV (reset) | Reset overshoot (reset) | Buffer phase margin, filter in and bypassed (stab) | Held result 25 ns after stop, against no filter (reset) |
+| Corner | Jitter at 19 ns, estimate (noise) | Reset settling to 1 mV after a 300 ns hold (reset) | Reset overshoot after a 300 ns hold (reset) | Buffer phase margin, filter in and bypassed (stab) | Held result 25 ns after stop, against no filter (reset) |
 |---|---|---|---|---|---|
 | tt_3v3_27 | 4.47 ps | 27.0 ns | 0.60 mV | 70.2 and 69.0 deg | 0.019 mV low |
 | ss_3v0_m40 |  | 28.2 ns | 0.52 mV | 72.5 and 71.1 deg | 0.019 mV low |
@@ -403,8 +405,8 @@ The two references of each run agree within 0.028 mV. At tt_3v3_27 the start 0.2
 | Gain (48 to 72 mV/ns) | 59.43 | 59.43 | 65.95 | 66.03 | 53.99 |
 | INL (0.1% FS) | 0.028 | 0.030 | 0.041 | 0.038 | 0.029 |
 | Pedestal (mV) | -591.5 | -595.2 | -538.4 | -533.0 | -657.4 |
-| Reset settling (40 ns) | 25.5 | 26.1 | 28.4 | 24.0 | 26.9 |
-| Reset overshoot (2 mV) | 0.13 | 0.15 | 1.16 | 0.06 | 0.19 |
+| Reset settling after a 300 ns hold (40 ns) | 25.5 | 26.1 | 28.4 | 24.0 | 26.9 |
+| Reset overshoot after a 300 ns hold (2 mV) | 0.13 | 0.15 | 1.16 | 0.06 | 0.19 |
 | Trips in 20 ns (0) | 0 | 0 | 0 | 0, and 0 at 3.0 V | 0 |
 | Least distance of intp below vth (mV) | 224.5 | 226.4 | 83.3 | 236.8, and 83.8 at 3.0 V | 201.4 |
 | Wake-up gain error (1%) | 0.010 | 0.012 | 0.009 | 0.006 | 0.081 |
