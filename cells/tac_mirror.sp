@@ -78,6 +78,14 @@ xnr_c i_nr ncasb nnr_c vssa sg13_hv_nmos w=240u l=1u ng=12 ad=69.6p as=69.6p pd=
 xpr npr_c pgb vdda vdda sg13_hv_pmos w=288u l=1u ng=12 ad=83.52p as=83.52p pd=576.58u ps=576.58u              ; 12x bias unit
 xpr_c i_pr pcasb npr_c vdda sg13_hv_pmos w=576u l=1u ng=12 ad=167.04p as=167.04p pd=1152.58u ps=1152.58u
 
+* replica cascode neutralisers
+* Each replica output follows intp or intn through its switch and returns to the dump at stop, so
+* the cascode's gate-drain overlap kicks pcasb and ncasb, which need about 60 ns to return. A
+* half-width copy of each cascode, source and drain joined on the other replica's output, which
+* swings the opposite way, puts the opposite charge on the same line.
+xneu_p i_nr pcasb i_nr vdda sg13_hv_pmos w=288u l=1u ng=6 ad=83.52p as=83.52p pd=576.58u ps=576.58u    ; two overlaps of half xpr_c's width, off while i_nr stays below pcasb
+xneu_n i_pr ncasb i_pr vssa sg13_hv_nmos w=120u l=1u ng=6 ad=34.8p as=34.8p pd=240.58u ps=240.58u      ; two overlaps of half xnr_c's width, off while i_pr stays above ncasb
+
 * bias sinks
 xint nint_c ngb vssa vssa sg13_hv_nmos w=10u l=1u ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xint_c ib_int ncasb nint_c vssa sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u

@@ -147,3 +147,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - CI growth blocks every later block
      - The receiver bench, which the receiver fault reruns at five corners, solves operating points of three blocks in place of 2 us of transient on the whole macro (65 to 8 CPU-s a run). The core configuration simulates the extraction with merged fingers (141 to 86 CPU-s a core run). The wake bench takes steps of up to 2 ns (237 to 139 CPU-s). The model bench runs its whole-chain run beside its block runs, a third less wall time a run. The README reports the clean-clone run's CPU time and wall time and each bench's CPU time.
      - The clean-clone .ci/run of 44d7303 took 32.8 minutes and 12,664 CPU-seconds alone on an 8-core machine on 2026-12-21, with the new benches abort and pd_novddd. Run side by side on one machine the same day, 44d7303 took 11,489 CPU-seconds and e5962d8 12,001. The 30 minutes that CI aims at are missed by 2.8 minutes, most of it in the buffer fault's model runs. Open as an aim.
+   * - 28
+     - Cleared 40 ns after stop, as after the first strobe, the reset took 57.5 ns (ss_3v0_125): the stop kicks the replicas' cascode lines.
+     - Reset row missed
+     - Opposite-swing cascode copies cancel the kick.
+     - reset, 2026-12-22: 32.8 ns, 1.85 mV. Met.

@@ -35,10 +35,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
 | Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
 | Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 54.7 ns | 57.5 ns (ss_3v0_125) | extracted core | missed (pending) |
-| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0 mV | 0 mV at every corner | extracted core | met |
-| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 27.0 ns | 33.6 ns (ss_3v0_125) | extracted core | reported |
-| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.60 mV | 1.43 mV (ff_3v6_125) | extracted core | reported |
+| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 26.3 ns | 32.8 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.68 mV | 1.85 mV (ff_3v6_125) | extracted core | met |
+| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 25.7 ns | 57.5 ns (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
+| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.85 mV | 2.22 mV (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
 | 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
@@ -66,7 +66,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Routing violations | pnr | 0 | 0 |  | routed | met |
 | Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-The reset rows are missed in the macro's normal sequence. With reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears there, 40 ns after its stop edge. The stop edge kicks the mirror's undegenerated bias lines, which return with a time constant of about 60 ns, so the output settles to 1 mV in 36.8 to 57.5 ns over the five corners. After a 300 ns hold the same reset settles in 22.8 to 33.6 ns. The four reset rows above come from reset bench runs of 2026-12-22 on the circuits of 256a40c at the five corners.
+The reset rows are judged in the macro's normal sequence: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. After a 300 ns hold the reset misses at ff_3v6_125, where the buffer's own undershoot and tail after slewing, and the pin filter's bypass kick when clr falls, are no longer hidden by that tail (Design failures, tac_buffer). signoff/pending lists it. The four reset rows come from reset bench runs of 2026-12-22 at the five corners on the circuits of this landing.
 
 The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
@@ -94,7 +94,7 @@ The table gives the user CPU time of one run of each bench, measured with /usr/b
 | pnr | 1 | 172 s |
 | abort | 5 | 113 s (tt_3v3_27) |
 | wake | 5 | 108 s (tt_3v3_27) |
-| reset | 5 | 95 s (tt_3v3_27) |
+| reset | 5 | 67 s (tt_3v3_27, alone, on the circuits of this landing, 2026-12-22) |
 | noise | 2 | 93 s (tt_3v3_27) |
 | stab | 5 | 87 s (tt_3v3_27) |
 | core (tac_core.toml) | 5 | 77 s (tt_3v3_27) |

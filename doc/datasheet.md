@@ -97,10 +97,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
 | Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
 | Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 54.7 ns | 57.5 ns (ss_3v0_125) | extracted core | missed (pending) |
-| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0 mV | 0 mV at every corner | extracted core | met |
-| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 27.0 ns | 33.6 ns (ss_3v0_125) | extracted core | reported |
-| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.60 mV | 1.43 mV (ff_3v6_125) | extracted core | reported |
+| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 26.3 ns | 32.8 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.68 mV | 1.85 mV (ff_3v6_125) | extracted core | met |
+| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 25.7 ns | 57.5 ns (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
+| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.85 mV | 2.22 mV (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
 | 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
@@ -130,7 +130,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 
 At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
 
-The table above predates the output pin filter. The figures with it follow. The four reset rows come from reset bench runs of 2026-12-22 on the circuits of 256a40c. The reset rows are missed in the macro's normal sequence: with reset_tac one clock after the strobe, clr rises 36 to 42 ns after the stop edge, while the mirror's bias lines still carry the stop's kick, and the output settles in 36.8 to 57.5 ns over the five corners. After a 300 ns hold it settles in 22.8 to 33.6 ns.
+The table above predates the output pin filter. The figures with it follow. The four reset rows come from reset bench runs of 2026-12-22 at the five corners on the circuits of this landing, with the mirror's cascode neutralisers. The reset rows are judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe. After a 300 ns hold the reset overshoots by 2.22 mV and settles in 57.5 ns at ff_3v6_125 (22 to 32 ns and 0.67 to 0.85 mV at the other corners), so a reset that follows a long hold is not within the specification at that corner.
 
 ## Output pin filter
 
@@ -268,7 +268,7 @@ tests/test_model_table.py compiles the model with a probe in Icarus and checks t
 |---|---|
 | tac_rx | npn13G2 pair on a 400 uA nMOS tail, collectors cascoded by sg13_hv nMOS whose gate sits at Vgs + Vbe + 0.5 V, folded by pMOS diodes into a push-pull CMOS output |
 | tac_ctrl | Rising-edge flip-flops with dominant clear for start and stop (the start flip-flop holds once set, the stop flip-flop takes its data from the start flip-flop), over-range gating after start, matched switch drivers, 1.2 to 3.3 V level shifters and back, and a leakage detector that asserts pd and clr and holds boost off while vddd is absent |
-| tac_mirror | Cascoded 12:1 mirror from the 20 uA reference for i_p and i_n, switched replicas, six 20 uA bias sinks (one for the DAC), filtered gate lines (24 pF in all) with boost precharge, and one gated rppd divider for vref = vdda/2 and vth = 0.75 vdda |
+| tac_mirror | Cascoded 12:1 mirror from the 20 uA reference for i_p and i_n, switched replicas whose cascode gate lines carry neutralising half-width cascode copies on the opposite replica, six 20 uA bias sinks (one for the DAC), filtered gate lines (24 pF in all) with boost precharge, and one gated rppd divider for vref = vdda/2 and vth = 0.75 vdda |
 | tac_integrator | Two identical nMOS-input folded-cascode OTAs, each with 8 pF of cap_cmim (six 29.8 um units) and an nMOS reset switch with half-size dummies, and the steering of all four currents between the virtual grounds, the outputs and the dumps. Drawn, see below |
 | tac_orcomp | nMOS-input comparator with cross-coupled loads for 13 mV of hysteresis, intp against vth |
 | tac_buffer | Two class-AB followers with rppd feedback, nMOS input on intp and pMOS input on intn, a fixed shift on the + side, a common-mode loop to vcm that drives 15 shift units in each half, a matching R_F and C_F network ahead of each non-inverting input, R_dith between R_F and each output for the dither, a switch that removes the fixed shift for calibration, and a pin filter at each output (400 Ohm of rppd, 1.5 pF of cap_cmim) whose resistor a 10 um nMOS shorts while clr is high |

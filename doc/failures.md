@@ -50,6 +50,10 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **Replicas lost 20% of their current after reset.** In hold the replicas were dumped to a rail, so their outputs stepped by 1.5 V at reset and kicked the shared cascode gate lines, and the replica devices sat 16 to 60 mV from triode. The replica cascode offsets are now larger (0.33 and 0.35 V), and the integrator keeps every output near its working voltage in hold (below).
 
+**A reset that followed the first strobe did not settle in 40 ns.** With reset_tac one clock after the earliest strobe, the state machine raises clr about 40 ns after the stop edge. Each replica output follows intp or intn through its switch while the currents integrate and returns to the dump at stop, so the gate-drain overlap of its cascode (xpr_c, xnr_c) moved pcasb by up to 37 mV and ncasb by 30 mV in a 20 ns conversion. Those lines sit behind the 17 kOhm cascode resistors and return with a time constant of 35 to 60 ns, so 40 ns into RESET pcasb still lay 2.3 mV and pgb 0.7 mV from their IDLE levels at tt_3v3_27, the replica currents differed from the conversion currents, and the OTAs' virtual grounds lay 1.3 to 1.7 mV apart over the corners. Cleared 40 ns after its stop edge, the reset settled in 36.8 to 57.5 ns (ss_3v0_125), against 22.8 to 33.6 ns after a 300 ns hold, which was all the reset bench had tried (reset bench on the circuits of 256a40c, 2026-12-22). Each line now carries a half-width copy of its cascode with source and drain joined on the other replica's output, which swings the opposite way, so the two overlap charges cancel. 40 ns into RESET the four bias lines lie within 0.3 mV and intp - intn within 0.07 mV of IDLE at every corner, and the reset settles in 22.0 to 32.8 ns with at most 1.85 mV of overshoot (ff_3v6_125).
+
+**Capacitors in place of the cascode copies left the cancellation to the corners.** Ideal capacitors of 150 and 70 fF from pcasb and ncasb to the opposite replica outputs overcancelled (pcasb 0.54 mV past IDLE 40 ns into RESET at tt_3v3_27), and 120 and 58 fF cancelled within 0.05 mV at tt_3v3_27 and ss_3v0_125. cap_cmim of those values (8.9 and 6.16 um squares) left pcasb 0.29 mV high at ss_3v0_m40 and 0.35 mV low at ff_3v6_125, and intp - intn 0.2 mV off, because the MOS overlap and the MIM capacitance follow different corners. The MOS copies follow the cascodes' own overlap and leave intp - intn within 0.07 mV (reset bench runs on copies, 2026-12-22).
+
 ## tac_integrator
 
 **Pedestal over 60 mV at ss_3v0_125.** The CMOS reset switch was 133 ohm there, and its pMOS added capacitance. An nMOS-only switch of 100 um gives 40 ohm at the typical corner.
@@ -95,6 +99,8 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 **The pin filter's bypass kicked the reset result by 6.8 mV when clr fell.** The first cut shorted each pin filter's resistor with a 40 um nMOS and took the pin side of its channel charge with a half-size dummy. clrb_h follows clr_h through an inverter, so the dummies turned on before the switches opened, drew their charge through the switches from the output stage, and the switches' own charge landed on the pins: 19 mV on outp and 13 mV on outn, which differ because the pins sit 0.58 V apart in IDLE. The reset bench read 56.9 ns and 6.81 mV at tt_3v3_27 (822 Ohm and 1.5 pF, 2026-12-21). The dummies are gone, and each switch is 10 um with its gate pulled down by a long nMOS, so that the gate falls over several ns and most of the charge returns to the output stage, which the loop holds. With 400 Ohm, a 0.5/6 um pull-down on 20 um switches took 14 ns to open them at ff_3v6_125 and opened them 3 ns apart, which left a 1.23 mV kick and 65.8 ns there; 1/4 um on 10 um switches left 0.83 mV at ss_3v0_125. With 1/8 um the pins move by at most 0.78 mV after clr falls (ff_3v6_125), and the switches are open about 9 ns after clr falls at ss_3v0_125 (reset benches with 400 Ohm, 2026-12-21).
 
 **A 55 MHz pin filter left the held result 1.24 mV short 25 ns after the stop.** With 822 Ohm and 1.5 pF the jitter estimate at tt_3v3_27 fell to 4.01 ps, but 25 ns after the stop edge the held result lay 0.21 mV (tt_3v3_27) and 1.24 mV (ss_3v0_125) below that of the circuit without the filter (reset bench, both circuits, 2026-12-21). The buffer's own return after the stop still moves by several mV 10 to 15 ns after it, with a time constant near 3 ns at ss_3v0_125, and the filter adds its own lag to that tail, so a pole near or below the buffer's loop cannot settle before the ADC samples. 520 Ohm left 0.085 mV at ss_3v0_125 and 400 Ohm leaves 0.023 mV, so the resistor is 400 Ohm and the pole sits near 110 MHz. The stretch row stays missed (Attempts on the jitter stretch row).
+
+**Without the bias-line tail the buffer's own reset undershoot shows at ff_3v6_125.** Before the neutralisers of tac_mirror, the kick that the replicas' outputs gave their cascode lines at stop and again at reset left intp - intn 0.45 mV high 40 ns into RESET at ff_3v6_125, and that tail hid part of the buffer's own return. The integrators now return within 0.07 mV, and both buffer halves slew for about 15 ns at 45 to 55 mV/ns after the reset switches close, so at ff_3v6_125 the output dips 1.85 mV below its IDLE level 26 ns after clr when clr comes 40 ns after the stop edge, and 2.22 mV after a 300 ns hold, and then keeps a tail of -0.5 to -0.7 mV for some 60 ns. When clr falls, the bypass switches of the pin filters open, outn's first, and move the output by +0.6 and then -0.4 mV. After the 300 ns hold that kick takes the output out of the 1 mV band until 57.5 ns after clr (reset bench on the circuits of the neutralisers, 2026-12-22). The reset rows, judged 40 ns after the stop edge, are met at every corner. Still open for the long hold at ff_3v6_125, after the attempts in Attempts on the reset after a long hold.
 
 ## tac_dac
 
@@ -161,6 +167,20 @@ Attempts 1 to 3 were run on the buffer alone with a full-scale step back to vref
 | 5 | Falling-half compensation 1.1 times larger, on the whole chain with balanced common-mode units (kept) | 1.70 mV, settling in 28 ns (31 ns at ss_3v0_125) |
 
 A ramped gate removes the overshoot, but it cannot return both sides together. The falling side's switch conducts as soon as stb exceeds intn + Vt, while the rising side's waits for vref + Vt, so intn returns 3 to 6 ns before intp. The output common mode then swings by up to 140 mV, the common-mode loop needs 50 to 100 ns to recover, and 10 to 15% of the excursion appears between the outputs as a 2 to 4 mV tail. With the old 17 and 15 common-mode units, the first ramp gave 0.64 mV and 38 ns at ff_3v6_125, because the unbalanced units happened to cancel most of that tail.
+
+## Attempts on the reset after a long hold
+
+Each attempt was run at ff_3v6_125 with the neutralisers of tac_mirror, on copies of the circuits, with the reset bench cleared 40 ns after the stop edge and after a 300 ns hold, on 2026-12-22. With no change the first case gives 1.85 mV and 30.6 ns, and the held case 2.22 mV and 57.5 ns. None was kept.
+
+| Attempt | Change | 40 ns after the stop edge | After a 300 ns hold |
+|---|---|---|---|
+| 1 | Falling-half compensation 1.3 and 1.4 times the rising half's, in place of 1.2 | 1.06 mV but 57.6 ns, and 1.22 mV but 58.0 ns: the tail grows to -0.66 and -0.82 mV 49 ns after clr and the bypass kick crosses the band | 1.39 mV but 58.0 ns (1.3 times) |
+| 2 | Falling-half tail 1.1 and 1.2 times wider, towards equal slew rates | 3.04 and 4.89 mV | |
+| 3 | Rising-half compensation 1.1 and 1.2 times larger, towards equal slew rates | 2.16 and 2.23 mV, tail -0.41 to -0.46 mV | 2.49 mV and 57.4 ns (1.1 times) |
+| 4 | Bypass gate pull-down of 1/16 and 1/24 um in place of 1/8 um | | kick -0.12 and -0.07 mV, but 2.41 mV and 65.2 ns, and 2.33 mV and 32.9 ns |
+| 5 | Attempt 1 at 1.3 times with outn's bypass switch 13 um in place of 10 | 1.00 mV and 29.5 ns, with the kick 0.005 mV inside the band | |
+
+Faster or slower halves trade the dip against the tail, and no setting meets both. Holding vref, the common-mode line cmg or the rising half's folding-source line bpf with 1 uF, as diagnostics, left the differential tail at -0.49 to -0.65 mV 40 ns after clr, so the tail is each half's own return from slewing through R_F and C_F and not a bias line. A reset that does not slew the buffer, as the plan asks, is the route left.
 
 ## Attempts on the jitter stretch row
 
