@@ -66,7 +66,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Routing violations | pnr | 0 | 0 |  | routed | met |
 | Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-The reset rows are judged in the macro's normal sequence: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. After a 300 ns hold the reset misses at ff_3v6_125, where the buffer's own undershoot and tail after slewing, and the pin filter's bypass kick when clr falls, are no longer hidden by that tail (Design failures, tac_buffer). signoff/pending lists it. The four reset rows come from reset bench runs of 2026-12-22 at the five corners on the circuits of this landing.
+The reset rows are judged in the macro's normal sequence: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. After a 300 ns hold the reset misses at ff_3v6_125, where the buffer's own undershoot and tail after slewing, and the pin filter's bypass kick when clr falls, are no longer hidden by that tail (Design failures, tac_buffer). signoff/pending lists it. The four reset rows come from the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22.
 
 The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
@@ -74,11 +74,13 @@ The dithering DAC spans 68 to 82 mV over the corners against the 75 mV target, a
 
 After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines. ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr.
 
-Each of the five planted faults is caught in the `.ci/run` of 02889bd: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.6 to 17.4% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 171 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. signoff/pending lists the missed jitter stretch row, which gates nothing, the two mismatch rows of the inl bench whose samples give no operating point, and the CI's time.
+Each of the five planted faults is caught in the `.ci/run` of 02889bd: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.6 to 17.4% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 171 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. In the clean-clone `.ci/run` of 4b5cf42 the four faults of tac.toml and the one of tac_core.toml are caught, the buffer's Miller capacitor on reset_settle, and both configurations end in SIGNOFF PASS with every mismatch sample solved. signoff/pending lists the missed jitter stretch row, which gates nothing, and the reset after a 300 ns hold at ff_3v6_125, which no row judges.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took 2,316 s (38.6 minutes) of wall time and 15,012 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is 19% above the 12,664 CPU-seconds of 44d7303 alone on this machine, and above the 12,001 that e5962d8, the commit before the abort and power-down repairs, took side by side with 44d7303 on 2026-12-21. This landing's run of e5962d8 side by side with it failed in the package set-up, where both runs took the package manager's lock at once, and was not repeated. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew, and signoff/pending lists it. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
+The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
+
+The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took 2,316 s (38.6 minutes) of wall time and 15,012 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is 19% above the 12,664 CPU-seconds of 44d7303 alone on this machine, and above the 12,001 that e5962d8, the commit before the abort and power-down repairs, took side by side with 44d7303 on 2026-12-21. This landing's run of e5962d8 side by side with it failed in the package set-up, where both runs took the package manager's lock at once, and was not repeated. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew in that run. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
 
 The same machine gives CPU times that move by about 10% from run to run, so the CPU time of this work was compared side by side. The clean-clone `.ci/run` of 44d7303 and that of e5962d8, the commit before the abort bench, the power-down bench without vddd, the longer RESET, ready after arm and the interdigitated core, ran at the same time on one 8-core machine on 2026-12-21 and took 11,489 and 12,001 user CPU-seconds, both ending in SIGNOFF PASS. The new benches abort (five runs) and pd_novddd (one run) cost about 600 CPU-seconds, and four changes save more than that: the receiver bench solves operating points of three blocks in place of 2 us of transient on the whole macro, the core configuration simulates the extraction with merged fingers, the wake bench takes steps of up to 2 ns, and the model bench runs its whole-chain run beside its block runs, which shortens its wall time by a third. On a machine with 2 cores the run needs about 12,700 / 2 s, some 106 minutes, inside the 120 minutes at which CI stops.
 

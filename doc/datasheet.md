@@ -130,7 +130,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 
 At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
 
-The table above predates the output pin filter. The figures with it follow. The four reset rows come from reset bench runs of 2026-12-22 at the five corners on the circuits of this landing, with the mirror's cascode neutralisers. The reset rows are judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe. After a 300 ns hold the reset overshoots by 2.22 mV and settles in 57.5 ns at ff_3v6_125 (22 to 32 ns and 0.67 to 0.85 mV at the other corners), so a reset that follows a long hold is not within the specification at that corner.
+The table above predates the output pin filter. The figures with it follow. The four reset rows come from the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22, with the mirror's cascode neutralisers. The reset rows are judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe. After a 300 ns hold the reset overshoots by 2.22 mV and settles in 57.5 ns at ff_3v6_125 (22 to 32 ns and 0.67 to 0.85 mV at the other corners), so a reset that follows a long hold is not within the specification at that corner.
 
 ## Output pin filter
 
@@ -156,7 +156,7 @@ The other rows hold with the filter in the same runs: gain 59.36 mV/ns and INL 0
 
 ## Main curves
 
-The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake, noise and model in the same `.ci/run`.
+The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake, noise and model in the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22.
 
 ![Whole-circuit sequence](plots/tb_tt.png)
 
