@@ -152,3 +152,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Reset row missed
      - Opposite-swing cascode copies cancel the kick.
      - reset, 2026-12-22: 32.8 ns, 1.85 mV. Met.
+   * - 29
+     - The documents gave the DAC bench's calibration output, with intp and intn held equal, as the macro's. The integrators' offset in reset, 12 to 38 mV, adds to it.
+     - Misleads the reader
+     - The documents say so.
+     - Datasheet, README.

@@ -14,7 +14,7 @@ ginger-ramp is a time-to-amplitude converter (TAC) hard macro on IHP SG13G2 for 
               --> tac_dac level shifters (dac_t0..6, dac_b0..4, shift_off_lv)
 ```
 
-An 8-bit dithering DAC (tac_dac) adds a known offset of up to 75 mV peak to peak to every result, stepped once per conversion by the state machine, so that the ADC's own nonlinearity averages out over many conversions of one interval, as in the reference's Sections II and III-D. A calibration phase strobes the output of every code with the integrators in reset and the fixed shift removed, so that your digital side can build the table that it subtracts.
+An 8-bit dithering DAC (tac_dac) adds a known offset of up to 75 mV peak to peak to every result, stepped once per conversion by the state machine, so that the ADC's own nonlinearity averages out over many conversions of one interval, as in the reference's Sections II and III-D. A calibration phase strobes the output of every code with the integrators in reset and the fixed shift removed, so that your digital side can build the table that it subtracts. The calibration output figures below come from the DAC bench, which holds intp and intn equal. In the macro the offset that the integrators hold in reset, 12 to 38 mV over the five corners (IDLE point of the reset deck, 2026-12-22), adds to them.
 
 ## Results
 
@@ -55,7 +55,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.057 to 0.089 LSB |  | schematic | met |
 | DAC settling to 0.5 LSB (project) | dac | 50 ns | 13.9 ns | 20.7 ns (ss_3v0_125) | schematic | met |
 | DAC power (project) | dac | 1 mW | 0.735 mW |  | schematic | met |
-| Calibration output, largest of codes 0 and 255 (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
+| Calibration output, largest of codes 0 and 255, DAC bench with intp and intn held equal (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
 | Model gain against the transistors | model | 2% | 0.029% | 0.138% (ss_3v0_125) | model against extracted core | met |
 | Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.027 (tt_3v3_27) to 0.049 (ss_3v0_125) | model | reported |
 | DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.38 | 8.72 (ff_3v6_m40) | model | met |

@@ -16,7 +16,7 @@ The macro adds a known offset, the dither, to every result, so that the nonlinea
 
 With dith_en high the state machine steps the code once per conversion, aborted ones included, on the first clock of RESET, so the code never changes in IDLE, CONVERSION or HOLD. The code follows an 8-bit maximal-length LFSR with the zero state inserted. Every code comes once in 256 conversions, and because each step shifts a new bit in at the top, a short run of conversions of one interval spreads over the whole dither range (any 8 consecutive codes span at least a quarter of it). dither[7:0] shows the code on the DAC and is valid while strobe is high, when it is the code of the result being strobed. After rst_n the code is mid-scale (128). dith_en is sampled on the first clock of each RESET, and with dith_en low that RESET sets mid-scale, where the code then stays.
 
-Calibration measures the value of every code, so that a lookup table removes the DAC's own nonlinearity. You raise cal with the macro in IDLE. If arm is high, arm and ready fall on the clock that samples cal, so no new start is taken, and the state machine waits CAL_ENTRY_CLOCKS (3 clocks, 15 ns) with the integrators still released. A start that the latch took before arm fell at its data raises started before the next clock edge, passes the two-stage synchroniser within those 3 clocks and converts first, with strobe 4 clocks after stopped is seen as usual. After you assert reset_tac, RESET runs its 10 clocks and calibration begins after one clock of IDLE, with clr held high throughout. With no start, clr and shift_off rise 3 clocks after the clock that samples cal. If cal is low again on the last of those clocks and no start has come, IDLE resumes with arm on that clock and ready one clock later. In IDLE before arm has risen no start can be pending, so calibration begins on the next clock. cal raised in any other state waits for IDLE, and clr then stays high through IDLE, so the integrators are never released on the way in. In calibration clr stays high, arm and ready stay low, overrange is never raised and start edges are ignored. shift_off removes the buffer's fixed shift, so that the output is the dither alone near 0 V differential, the centre of the ADC's range. After CAL_SETTLE_CLOCKS the DAC steps through the codes 0 to 255 in order. Each code is set, and strobe rises CAL_STEP_CLOCKS later with dither showing the code. strobe stays high until you assert reset_tac, falls on the clock that samples it, and the next code is set on that same clock. After code 255 the macro holds with no strobe while cal stays high. When cal falls, at any point, shift_off falls, clr stays high for another CAL_SETTLE_CLOCKS while the buffer recovers, and IDLE follows with arm one clock later. The dither sequence then continues from the code it had before calibration. en low ends calibration in OFF.
+Calibration measures the value of every code, so that a lookup table removes the DAC's own nonlinearity. You raise cal with the macro in IDLE. If arm is high, arm and ready fall on the clock that samples cal, so no new start is taken, and the state machine waits CAL_ENTRY_CLOCKS (3 clocks, 15 ns) with the integrators still released. A start that the latch took before arm fell at its data raises started before the next clock edge, passes the two-stage synchroniser within those 3 clocks and converts first, with strobe 4 clocks after stopped is seen as usual. After you assert reset_tac, RESET runs its 10 clocks and calibration begins after one clock of IDLE, with clr held high throughout. With no start, clr and shift_off rise 3 clocks after the clock that samples cal. If cal is low again on the last of those clocks and no start has come, IDLE resumes with arm on that clock and ready one clock later. In IDLE before arm has risen no start can be pending, so calibration begins on the next clock. cal raised in any other state waits for IDLE, and clr then stays high through IDLE, so the integrators are never released on the way in. In calibration clr stays high, arm and ready stay low, overrange is never raised and start edges are ignored. shift_off removes the buffer's fixed shift, so that the output is the dither plus the offset that the integrators hold in reset, near 0 V differential, the centre of the ADC's range. After CAL_SETTLE_CLOCKS the DAC steps through the codes 0 to 255 in order. Each code is set, and strobe rises CAL_STEP_CLOCKS later with dither showing the code. strobe stays high until you assert reset_tac, falls on the clock that samples it, and the next code is set on that same clock. After code 255 the macro holds with no strobe while cal stays high. When cal falls, at any point, shift_off falls, clr stays high for another CAL_SETTLE_CLOCKS while the buffer recovers, and IDLE follows with arm one clock later. The dither sequence then continues from the code it had before calibration. en low ends calibration in OFF.
 
 ## Ports
 
@@ -117,7 +117,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.057 to 0.089 LSB |  | schematic | met |
 | DAC settling to 0.5 LSB (project) | dac | 50 ns | 13.9 ns | 20.7 ns (ss_3v0_125) | schematic | met |
 | DAC power (project) | dac | 1 mW | 0.735 mW |  | schematic | met |
-| Calibration output, largest of codes 0 and 255 (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
+| Calibration output, largest of codes 0 and 255, DAC bench with intp and intn held equal (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
 | Model gain against the transistors | model | 2% | 0.029% | 0.138% (ss_3v0_125) | model against extracted core | met |
 | Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.027 (tt_3v3_27) to 0.049 (ss_3v0_125) | model | reported |
 | DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.38 | 8.72 (ff_3v6_m40) | model | met |
@@ -152,7 +152,7 @@ The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, 
 
 Without the filter the same benches gave 5.76 and 6.77 ps of jitter and a reset overshoot of 1.09 mV at ff_3v6_125 (the table above), and 32.7 ns of reset settling at ss_3v0_125 (reset bench of ab9e3a1, 2026-12-21). At tt_3v3_27 the hold noise falls from 334 to 256 uV, of which 100 uV lies below 1 MHz, where the filter does nothing, and the jitter estimate splits into 4.30 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. The stretch row of 4 ps stays missed (Design failures, Attempts on the jitter stretch row). The rppd of the filter makes its noise in .noise: a lone rppd into 1 pF gave 64.3 uV at tt_3v3_27, the kT/C of 1 pF at 27 C (2026-12-21).
 
-The other rows hold with the filter in the same runs: gain 59.36 mV/ns and INL 0.031% FS at tt_3v3_27, 53.94 mV/ns and 0.029% FS at ss_3v0_125, 65.95 mV/ns and 0.032% FS at ff_3v6_m40 (inl); 0.18 and 0.14 mV after an abort at tt_3v3_27 and ff_3v6_m40 (abort); 3 strobes, 1 abort, 59.40 mV/ns, 19.5 mW, dither scale 1.001 and residual 0.13 mV at tt_3v3_27 (tb); DAC settling 14.7 and 21.0 ns, calibration output 39.0 and 42.4 mV and range 75.0 and 81.1 mV at tt_3v3_27 and ss_3v0_125 (dac); core reset 18.4 ns at ss_3v0_125 (core); wake-up gain error 0.003% at tt_3v3_27 (wake); no trip at 3.0 V at ff_3v6_m40 (fullscale); 0.41 uA in power-down at ff_3v6_125 (pd); the model's gain within 0.019% of the chain's and a DNL gain of 9.38 from dithering at tt_3v3_27 (model).
+The other rows hold with the filter in the same runs: gain 59.36 mV/ns and INL 0.031% FS at tt_3v3_27, 53.94 mV/ns and 0.029% FS at ss_3v0_125, 65.95 mV/ns and 0.032% FS at ff_3v6_m40 (inl); 0.18 and 0.14 mV after an abort at tt_3v3_27 and ff_3v6_m40 (abort); 3 strobes, 1 abort, 59.40 mV/ns, 19.5 mW, dither scale 1.001 and residual 0.13 mV at tt_3v3_27 (tb); DAC settling 14.7 and 21.0 ns, calibration output 39.0 and 42.4 mV (DAC bench with intp and intn held equal, to which the integrators' offset in reset adds in the macro) and range 75.0 and 81.1 mV at tt_3v3_27 and ss_3v0_125 (dac); core reset 18.4 ns at ss_3v0_125 (core); wake-up gain error 0.003% at tt_3v3_27 (wake); no trip at 3.0 V at ff_3v6_m40 (fullscale); 0.41 uA in power-down at ff_3v6_125 (pd); the model's gain within 0.019% of the chain's and a DNL gain of 9.38 from dithering at tt_3v3_27 (model).
 
 ## Main curves
 
@@ -174,7 +174,7 @@ logic/tac_model.sv models the analog macro with the ports of tac_top. Supplies, 
 
 - The held result outp - outn is pedestal_mv + gain_mv_per_ns T + 4 inl_bow_mv s (1 - s) + D, where T is the interval plus a seeded Gaussian timing error of jitter_ps rms, s = T / 20 ns and D is the dither. While a conversion runs, outp - outn follows the same line.
 - D is the value of the code on dac_therm and dac_bin, which settles as exp(-t / dac_tau_ns) after a code change. The values come from the file named by dac_table, one "code value_mv" line for each of the 256 codes (lines that begin with # are skipped), or without a file from (code - 127.5) dither_span_mv / 255. A file that is missing or has a line that does not parse, a missing code or a repeated one stops the simulation. Thermometer lines that are not a thermometer code are an error that the model reports and counts (code_errors), and the last valid code stays.
-- shift_off moves the level of the buffer from pedestal_mv to cal_centre_mv as exp(-t / shift_tau_ns), so in calibration, with clr high, outp - outn is cal_centre_mv + D.
+- shift_off moves the level of the buffer from pedestal_mv to cal_centre_mv as exp(-t / shift_tau_ns), so in calibration, with clr high, outp - outn is cal_centre_mv + D. cal_centre_mv comes from the DAC bench's circuit, with intp and intn held equal, and leaves out the integrators' offset in reset, which the macro adds.
 - intp ramps at ramp_mv_per_ns, so the comparator trips trip_threshold_mv / ramp_mv_per_ns + trip_delay_ns after the start and forces the stop forced_stop_delay_ns later.
 - The start latch sets on a start edge only while arm is high and has been for at least arm_setup_ns, holds once set, and ignores a second start. A start inside the setup is missed. The stop latch sets only when the start latch has been set for at least shortest_interval_ns, and clr dominates both.
 - On clr the integrators' part of the result decays as exp(-t / reset_tau_ns), so the output returns to the pedestal plus D.
@@ -226,7 +226,7 @@ The code density is computed from the model's transfer and the code edges of a 1
 | Shortest converting interval (ns) | 0.44 | 0.44 | 0.62 | 0.31 | 0.44 |
 | Jitter, model (ps) | 5.75 | 5.62 | 6.78 | 4.94 | 5.89 |
 | DAC range, model's DAC run (mV) | 74.99 | 81.38 | 81.12 | 69.14 | 68.12 |
-| Calibration centre (mV) | 1.6 | 1.4 | 2.0 | 1.9 | 4.2 |
+| Calibration centre, DAC bench without the integrators' offset in reset (mV) | 1.6 | 1.4 | 2.0 | 1.9 | 4.2 |
 | Dithered result less its code's value (mV) | 0.0002 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
 | DNL, ideal 10-bit ADC (% LSB, reported) | 0.027 | 0.031 | 0.049 | 0.029 | 0.037 |
 | DNL, ADC of 0.25 LSB rms (% LSB) | 25.15 | 24.99 | 25.01 | 25.07 | 25.07 |
@@ -280,7 +280,7 @@ tac_dac adds a known offset to every result, so that the external ADC's nonlinea
 
 The DAC current enters each buffer half between R_F and a 204 Ohm rppd R_dith at the output, so the dither is R_dith times the current and settles at the buffer loop's speed. C_F stays across R_F alone. R_F is 1.94 kOhm, so R_F + R_dith keeps the shift, and the input copy network copies the new R_F. The unit current of 0.72 uA (184 uA in all) gives 75 mV from code 0 to 255 at 0.74 mW. A smaller R_dith would need more current than the 1 mW budget allows, and a larger one lowers the buffer's phase margin and adds its own noise, which C_F does not filter.
 
-The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed stages with no latch, which draw a few uA while their line is high and nothing in power-down. The stage of shift_off_lv has ten times the load and the pull-down and draws 30 to 47 uA while shift_off_lv is high, in calibration alone, because its output switches 0.62 mA of shift, and with a few uA the operating point of the macro did not solve (Design failures, tac_dac). While shift_off_lv is high, the cascode gates of the rising half's fixed shift units are pulled to vdda, so that with the integrators in reset the output is the dither alone about 0 V differential and the common-mode loop holds vcm.
+The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed stages with no latch, which draw a few uA while their line is high and nothing in power-down. The stage of shift_off_lv has ten times the load and the pull-down and draws 30 to 47 uA while shift_off_lv is high, in calibration alone, because its output switches 0.62 mA of shift, and with a few uA the operating point of the macro did not solve (Design failures, tac_dac). While shift_off_lv is high, the cascode gates of the rising half's fixed shift units are pulled to vdda, so that with the integrators in reset the output is the dither plus the integrators' offset in reset, about 0 V differential, and the common-mode loop holds vcm.
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|
@@ -299,8 +299,10 @@ A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) i
 | Sum of units against codes 128 and 170 (LSB) | 0.0002 | 0.0027 | 0.0045 | 0.0012 | 0.0075 |
 | Settling to 0.5 LSB (ns) | 13.9 | 17.2 | 20.7 | 10.5 | 20.0 |
 | Power (mW) | 0.735 | 0.665 | 0.644 | 0.844 | 0.800 |
-| Calibration output, code 0 (mV) | -36.0 | -39.5 | -38.7 | -32.8 | -30.1 |
-| Calibration output, code 255 (mV) | 39.0 | 41.9 | 42.4 | 36.3 | 38.1 |
+| Calibration output, code 0, intp and intn held equal (mV) | -36.0 | -39.5 | -38.7 | -32.8 | -30.1 |
+| Calibration output, code 255, intp and intn held equal (mV) | 39.0 | 41.9 | 42.4 | 36.3 | 38.1 |
+
+The calibration outputs come from the DAC bench, which holds intp and intn both at vdda/2. In the macro the integrators sit in reset in calibration with the conversion currents through their reset switches, and the offset that they hold there, intp - intn of 12.4 to 37.7 mV over the five corners (19.9 mV at tt_3v3_27, 37.7 mV at ss_3v0_125, from the IDLE point of the reset deck with both saved, runs of 2026-12-22), adds to every code's output. The range and the steps are those of HOLD, so the table that calibration builds stays valid, and codes 0 and 255 stay inside the 100 mV of the calibration row (80.1 mV at most, code 255 at ss_3v0_125, as the sum of the two).
 
 With mismatch (four samples at tt_3v3_27) the worst step is 0.057 to 0.089 LSB and the range 75.14 to 76.98 mV.
 
