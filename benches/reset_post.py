@@ -21,14 +21,14 @@ def main():
     clr = data["clr"]
     vddd = float(max(clr))
     tacmeas.check_idle(data, BASELINE_AT, vddd)
+    baseline = tacmeas.sample(time, out, BASELINE_AT)
 
     print("reset: cleared 40 ns after the stop edge")
     first = time < HELD_FROM
     tacmeas.print_figures(tacmeas.reset_figures(time[first], out[first], clr[first], BASELINE_AT, vddd,
-                                                TOLERANCE_V))
+                                                TOLERANCE_V, baseline=baseline))
 
     print("reset: cleared after a 300 ns hold")
-    baseline = tacmeas.sample(time, out, BASELINE_AT)
     held = tacmeas.reset_figures(time, out, clr, HELD_FROM, vddd, TOLERANCE_V, baseline=baseline)
     tacmeas.print_figures({HELD_NAMES[name]: value for name, value in held.items() if name in HELD_NAMES})
 
