@@ -66,7 +66,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Routing violations | pnr | 0 | 0 |  | routed | met |
 | Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-The reset rows are judged in the macro's normal sequence: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. After a 300 ns hold the reset misses at ff_3v6_125, where the buffer's own undershoot and tail after slewing, and the pin filter's bypass kick when clr falls, are no longer hidden by that tail (Design failures, tac_buffer). signoff/pending lists it. The four reset rows come from the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22.
+The reset rows are judged in the macro's normal sequence: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. At 125 C with fast transistors the reset from full scale overshoots past 2 mV when clr comes 70 ns or more after the stop edge, and at 3.0 V it also misses 40 ns. Only the state machine's fastest sequence meets the reset rows there. After a 300 ns hold the reset overshoots by 2.22 mV and settles in 57.5 ns at ff_3v6_125. The cause is the buffer's own undershoot and tail after slewing, and the pin filter's bypass kick when clr falls, which the bias lines' tail hid before the neutralisers (Design failures, tac_buffer). signoff/pending lists it. The four reset rows come from the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22.
 
 The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
