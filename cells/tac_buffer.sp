@@ -6,6 +6,7 @@ xrin in inp vssa rppd w=2u l=14.73u  ; same R_F || C_F ahead of the gate cancels
 xcin in inp cap_cmim w=126.6u l=126.6u
 xdmf inp vdda vdda vdda sg13_hv_pmos w=60u l=0.5u ad=17.4p as=17.4p pd=120.58u ps=120.58u  ; off copy of the I_f cascode drain
 xdmc inp vdda vdda vdda sg13_hv_pmos w=109.25u l=0.5u ad=31.6825p as=31.6825p pd=219.08u ps=219.08u  ; off copy of the I_c cascode drains
+xctr inp vssa cap_cmim w=4.47u l=4.47u  ; 30 fF more: with the copies alone fb carried more, and each step left a tail of 0.35 mV a half with the R_F C_F time constant
 
 * input pair and tail
 xm0 tail bn vssa vssa sg13_hv_nmos w=40u l=1u ad=11.6p as=11.6p pd=80.58u ps=80.58u  ; 10x the 10 uA diode
@@ -80,6 +81,7 @@ cw_gn gn 0 10f
 xrin in inp vssa rppd w=2u l=14.73u  ; same R_F || C_F ahead of the gate cancels the C_F/Cp tail
 xcin in inp cap_cmim w=126.6u l=126.6u
 xdmc inp vdda vdda vdda sg13_hv_pmos w=86.25u l=0.5u ad=25.0125p as=25.0125p pd=173.08u ps=173.08u  ; off copy of the I_c cascode drain
+xctr inp vssa cap_cmim w=4.47u l=4.47u  ; 30 fF more, as in the rising half
 
 * input pair and tail
 xm0 tail bt vdda vdda sg13_hv_pmos w=100u l=1u ad=29p as=29p pd=200.58u ps=200.58u  ; 9x the bpt diode

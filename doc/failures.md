@@ -100,7 +100,7 @@ Each entry is a failure met while the first whole circuit was brought up, with i
 
 **A 55 MHz pin filter left the held result 1.24 mV short 25 ns after the stop.** With 822 Ohm and 1.5 pF the jitter estimate at tt_3v3_27 fell to 4.01 ps, but 25 ns after the stop edge the held result lay 0.21 mV (tt_3v3_27) and 1.24 mV (ss_3v0_125) below that of the circuit without the filter (reset bench, both circuits, 2026-12-21). The buffer's own return after the stop still moves by several mV 10 to 15 ns after it, with a time constant near 3 ns at ss_3v0_125, and the filter adds its own lag to that tail, so a pole near or below the buffer's loop cannot settle before the ADC samples. 520 Ohm left 0.085 mV at ss_3v0_125 and 400 Ohm leaves 0.023 mV, so the resistor is 400 Ohm and the pole sits near 110 MHz. The stretch row stays missed (Attempts on the jitter stretch row).
 
-**Without the bias-line tail the buffer's own reset undershoot shows at ff_3v6_125.** Before the neutralisers of tac_mirror, the kick that the replicas' outputs gave their cascode lines at stop and again at reset left intp - intn 0.45 mV high 40 ns into RESET at ff_3v6_125, and that tail hid part of the buffer's own return. The integrators now return within 0.07 mV, and both buffer halves slew for about 15 ns at 45 to 55 mV/ns after the reset switches close, so at ff_3v6_125 the output dips 1.85 mV below its IDLE level 26 ns after clr when clr comes 40 ns after the stop edge, and 2.22 mV after a 300 ns hold, and then keeps a tail of -0.5 to -0.7 mV for some 60 ns. When clr falls, the bypass switches of the pin filters open, outn's first, and move the output by +0.6 and then -0.4 mV. After the 300 ns hold that kick takes the output out of the 1 mV band until 57.5 ns after clr (reset bench on the circuits of the neutralisers, 2026-12-22). The reset rows, judged 40 ns after the stop edge, are met at every corner. Still open for the long hold at ff_3v6_125, after the attempts in Attempts on the reset after a long hold.
+**The input networks' copy of the inverting node fell 30 fF short, and every step left a tail.** Each buffer half's input network carries off copies of the devices on fb, so that the R_F C_F network and its copy divide alike against the node capacitance. fb still carried about 30 fF more than the copy, and after each step both halves returned with a tail of about 0.35 mV a half that decayed with R_F C_F (46 ns). When clr follows the stop edge soon, the conversion's tail and the reset's partly cancel, so the reset rows were met 40 ns after the stop edge at the five corners. After a 300 ns hold the reset's tail stood alone: 0.7 mV below the IDLE level 40 ns into RESET at ff_3v6_125, where it added to the buffer's undershoot after slewing (2.22 mV) and, with the pin filter's bypass kick when clr falls, took the output out of the 1 mV band until 57.5 ns. At ff_3v0_125 the reset took 59.3 ns and overshot by 2.21 mV after the hold, and took 58.3 ns even 40 ns after the stop edge. Before the neutralisers of tac_mirror, a bias-line tail of the other sign hid most of it (reset runs on the circuits of d97e905, 2026-12-22). Which device on fb carries the difference was not found: 30 fF of cap_cmim on either half's input moves the tail by 0.35 mV, and each half now carries 30 fF more on its input, which leaves -0.13 mV at ff_3v6_125, +0.26 mV at ss_3v0_125 and -0.45 mV at ff_3v0_125 45 to 49 ns into RESET after the hold. The reset then settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot at the five corners and the fourteen crossings of sweeps/crossed.toml, cleared 40 ns after the stop edge or after a 300 ns hold, and at ff_3v6_125, ss_3v0_125 and ff_3v0_125 also 36 and 42 ns after the stop edge and after holds of 70, 100 and 150 ns (the reset bench, and copies of it with clr moved, 2026-12-22). The trials that led here are in Attempts on the reset after a long hold.
 
 ## tac_dac
 
@@ -170,7 +170,7 @@ A ramped gate removes the overshoot, but it cannot return both sides together. T
 
 ## Attempts on the reset after a long hold
 
-Each attempt was run at ff_3v6_125 with the neutralisers of tac_mirror, on copies of the circuits, with the reset bench cleared 40 ns after the stop edge and after a 300 ns hold, on 2026-12-22. With no change the first case gives 1.85 mV and 30.6 ns, and the held case 2.22 mV and 57.5 ns. None was kept.
+Attempts 1 to 5 were run at ff_3v6_125 with the neutralisers of tac_mirror, on copies of the circuits, with the reset bench cleared 40 ns after the stop edge and after a 300 ns hold, on 2026-12-22. With no change the first case gives 1.85 mV and 30.6 ns, and the held case 2.22 mV and 57.5 ns. None was kept.
 
 | Attempt | Change | 40 ns after the stop edge | After a 300 ns hold |
 |---|---|---|---|
@@ -180,7 +180,17 @@ Each attempt was run at ff_3v6_125 with the neutralisers of tac_mirror, on copie
 | 4 | Bypass gate pull-down of 1/16 and 1/24 um in place of 1/8 um | | kick -0.12 and -0.07 mV, but 2.41 mV and 65.2 ns, and 2.33 mV and 32.9 ns |
 | 5 | Attempt 1 at 1.3 times with outn's bypass switch 13 um in place of 10 | 1.00 mV and 29.5 ns, with the kick 0.005 mV inside the band | |
 
-Faster or slower halves trade the dip against the tail, and no setting meets both. Holding vref, the common-mode line cmg or the rising half's folding-source line bpf with 1 uF, as diagnostics, left the differential tail at -0.49 to -0.65 mV 40 ns after clr, so the tail is each half's own return from slewing through R_F and C_F and not a bias line. A reset that does not slew the buffer, as the plan asks, is the route left.
+Faster or slower halves traded the dip against the tail, and no setting met both. Holding vref, the common-mode line cmg or the rising half's folding-source line bpf with 1 uF, as diagnostics, left the differential tail at -0.49 to -0.65 mV 40 ns after clr, so the tail was each half's own and not a bias line's.
+
+Attempts 6 to 8 built the reset that the plan asks for, one that returns each integrator along a slope below the buffer's slew rate. A current-limited device across each capacitor (an nMOS from intp to vgp, a pMOS in its own well from vgn to intn) took its gate from a replica diode on the virtual ground, whose current a matched source or sink took back, and a timer of about 25 ns, charged from the integrators' bias, held the start latch set, so that the strong switches closed and the currents returned only once the ramp had ended. Each ran on copies of the circuits at the corners named, on 2026-12-22.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 6 | Ramp devices for 30 mV/ns a side, the nMOS 0.8 um long, the timer at 26 to 32 ns | Overshoot at most 1.0 mV, but 42.1 ns at ff_3v6_125 and 51.6 ns at ss_3v0_125: the buffer tracks the ramp about 5 ns late at ss_3v0_125 and needs some 25 ns after the ramp ends |
+| 7 | The same for 50 mV/ns, the timer at 20 to 22 ns | 34.5 ns at ff_3v6_125 and 45.9 ns at ss_3v0_125; the gate charge of the ramp devices, returned into the virtual ground at turn-off, moved the OTA's offset for 15 ns |
+| 8 | The nMOS 0.45 um long, a third of the gate charge | 30.8 ns at ff_3v6_125 and 39.3 ns at ss_3v0_125, but after a 300 ns hold 57.4 ns at ff_3v6_125: without any slewing the output still sat 0.7 mV below its IDLE level, with the integrators within 0.1 mV of theirs |
+
+Attempt 8 showed that the tail after a long hold is not the buffer's return from slewing but a linear one, and the capacitor trials that followed (10 to 35 fF on each half's input) found it in the input networks' copy (tac_buffer, above). With the copy completed, the reset with slewing meets both rows at every corner and crossing, in less time than the slope-limited reset at ss_3v0_125, which the buffer's tracking delay holds above 39 ns, so the ramp devices were not kept. Earlier cuts of them met their own faults: replica currents into the OTA outputs shifted the reset level by 45 mV, a divider copy of vref for the replicas sat 40 mV off, and the conversion currents returned to the virtual grounds a few ns before the ramp devices conducted and integrated up by 0.15 V.
 
 ## Attempts on the jitter stretch row
 
