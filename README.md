@@ -35,10 +35,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
 | Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
 | Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 26.3 ns | 32.8 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.68 mV | 1.85 mV (ff_3v6_125) | extracted core | met |
-| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 25.7 ns | 57.5 ns (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
-| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.85 mV | 2.22 mV (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
+| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 27.7 ns | 34.7 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.33 mV | 1.12 mV (ff_3v6_125) | extracted core | met |
+| Reset settling to 1 mV after a 300 ns hold | reset | 40 ns | 27.7 ns | 34.2 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot after a 300 ns hold | reset | 2 mV | 0.31 mV | 1.20 mV (ff_3v6_125) | extracted core | met |
 | 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
@@ -66,7 +66,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Routing violations | pnr | 0 | 0 |  | routed | met |
 | Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-The reset rows are judged in the macro's normal sequence: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. At 125 C with fast transistors the reset from full scale overshoots past 2 mV when clr comes 70 ns or more after the stop edge, and at 3.0 V it also misses 40 ns. Only the state machine's fastest sequence meets the reset rows there. After a 300 ns hold the reset overshoots by 2.22 mV and settles in 57.5 ns at ff_3v6_125. The cause is the buffer's own undershoot and tail after slewing, and the pin filter's bypass kick when clr falls, which the bias lines' tail hid before the neutralisers (Design failures, tac_buffer). signoff/pending lists it. The four reset rows come from the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22.
+The reset rows are judged in the macro's normal sequence and after a long hold: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge and again after a 300 ns hold. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of `sweeps/crossed.toml` (reset runs on the circuits of df4789a, 2026-12-22), and the four reset rows come from those runs.
 
 The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
@@ -74,7 +74,7 @@ The dithering DAC spans 68 to 82 mV over the corners against the 75 mV target, a
 
 After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines. ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr.
 
-Each of the five planted faults is caught in the `.ci/run` of 02889bd: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.6 to 17.4% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 171 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. In the clean-clone `.ci/run` of 4b5cf42 the four faults of tac.toml and the one of tac_core.toml are caught, the buffer's Miller capacitor on reset_settle, and both configurations end in SIGNOFF PASS with every mismatch sample solved. signoff/pending lists the missed jitter stretch row, which gates nothing, and the reset after a 300 ns hold at ff_3v6_125, which no row judges.
+Each of the five planted faults is caught in the `.ci/run` of 02889bd: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.6 to 17.4% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 171 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. In the clean-clone `.ci/run` of 4b5cf42 the four faults of tac.toml and the one of tac_core.toml are caught, the buffer's Miller capacitor on reset_settle, and both configurations end in SIGNOFF PASS with every mismatch sample solved. signoff/pending lists the missed jitter stretch row, which gates nothing.
 
 ## Run time
 

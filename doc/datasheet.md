@@ -97,10 +97,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
 | Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
 | Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
-| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 26.3 ns | 32.8 ns (ss_3v0_125) | extracted core | met |
-| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.68 mV | 1.85 mV (ff_3v6_125) | extracted core | met |
-| Reset settling to 1 mV after a 300 ns hold (reported) | reset | 40 ns | 25.7 ns | 57.5 ns (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
-| Reset overshoot after a 300 ns hold (reported) | reset | 2 mV | 0.85 mV | 2.22 mV (ff_3v6_125) | extracted core | missed at ff_3v6_125 (pending, no row) |
+| Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 27.7 ns | 34.7 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.33 mV | 1.12 mV (ff_3v6_125) | extracted core | met |
+| Reset settling to 1 mV after a 300 ns hold | reset | 40 ns | 27.7 ns | 34.2 ns (ss_3v0_125) | extracted core | met |
+| Reset overshoot after a 300 ns hold | reset | 2 mV | 0.31 mV | 1.20 mV (ff_3v6_125) | extracted core | met |
 | 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
 | Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
 | Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
@@ -130,7 +130,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 
 At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
 
-The table above predates the output pin filter. The figures with it follow. The four reset rows come from the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22, with the mirror's cascode neutralisers. The reset rows are judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe. At 125 C with fast transistors the reset from full scale overshoots past 2 mV when clr comes 70 ns or more after the stop edge, and at 3.0 V it also misses 40 ns. Only the state machine's fastest sequence meets the reset rows there. After a 300 ns hold the reset overshoots by 2.22 mV and settles in 57.5 ns at ff_3v6_125 (22 to 32 ns and 0.67 to 0.85 mV at the other corners).
+The table above predates the output pin filter. The figures with it follow. The four reset rows come from `signoff sim` runs of the reset bench on the circuits of df4789a on 2026-12-22. The reset is judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe, and again after a 300 ns hold. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset from full scale settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of the crossed sweep (below). Copies of the bench with clr 36 and 42 ns after the stop edge and after holds of 70, 100 and 150 ns give 25.3 to 34.7 ns and at most 1.19 mV at ff_3v6_125, ss_3v0_125 and ff_3v0_125.
 
 ## Output pin filter
 
@@ -140,7 +140,7 @@ While clr is high, in RESET, OFF, WAKE and calibration, a 10 um nMOS shorts each
 
 The pole is as low as the held result allows. The buffer's own return after the stop still moves by several mV 10 to 15 ns after it, and the filter's lag adds to that tail, so a lower pole leaves the result unsettled when the ADC samples it. With 400 Ohm the held result 25 ns after the stop edge lies within 0.023 mV of that of the macro without the filter at the slow corners. The pole also rests on your ADC's input capacitance: more than 2 pF per pin lowers the noise and slows the held result. Calibration strobes come while clr is high, so the calibration table is read without the filter.
 
-The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, before the mirror's cascode neutralisers, with the extracted core as in the table above and without mismatch samples. The last column compares each held result with the reset bench of ab9e3a1, before the filter, at the same corner.
+The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, before the mirror's cascode neutralisers and the input networks' 30 fF, with the extracted core as in the table above and without mismatch samples. The last column compares each held result with the reset bench of ab9e3a1, before the filter, at the same corner.
 
 | Corner | Jitter at 19 ns, estimate (noise) | Reset settling to 1 mV after a 300 ns hold (reset) | Reset overshoot after a 300 ns hold (reset) | Buffer phase margin, filter in and bypassed (stab) | Held result 25 ns after stop, against no filter (reset) |
 |---|---|---|---|---|---|
@@ -392,7 +392,7 @@ The two references of each run agree within 0.028 mV. At tt_3v3_27 the start 0.2
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing. It has not been repeated since the interdigitated core, the boost gate without vddd, the longer RESET after an abort, the benches abort, pd_novddd and rx from operating points and the mirror's cascode neutralisers, so the table covers none of these.
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing. It has not been repeated since the interdigitated core, the boost gate without vddd, the longer RESET after an abort, the benches abort, pd_novddd and rx from operating points the mirror's cascode neutralisers and the input networks' 30 fF, so the table covers none of these.
 
 | Crossing | Process | vdda | Temperature | Passives and HBT | vddd |
 |---|---|---|---|---|---|
@@ -418,7 +418,7 @@ The two references of each run agree within 0.028 mV. At tt_3v3_27 the start 0.2
 | Phase margin, buffer (60 deg) | 72.9 | 72.6 | 67.5 | 70.6 | 71.7 |
 | Phase margin, common-mode loop (60 deg) | 70.5 | 70.9 | 70.7 | 70.2 | 71.8 |
 
-The reset rows above predate the neutralisers: the reset after a long hold now fails at ff_3v0_125.
+The reset rows above predate the neutralisers and the input networks' 30 fF. The reset bench alone was run again at every crossing on the circuits of df4789a on 2026-12-22, with the seven crossings of supply and temperature with typical, slow and fast MOS that the locked corners leave out (tt at 3.0 and 3.6 V, -40 and 125 C; ss at 3.6 V, -40 and 125 C; ff at 3.0 V, -40 C), and met both rows at each, cleared 40 ns after the stop edge and after a 300 ns hold: 25.1 to 30.7 ns (ss_3v6_125) and at most 1.22 mV (ff_3v0_125). The other benches have not been run at the seven new crossings.
 
 An earlier run of the same sweep, before the IDLE benches' node shunt was lowered from 1 TOhm to 10 GOhm, could not solve the IDLE operating point of inl, reset and fullscale at sf_3v3_27 (iref at nan). With the 10 GOhm shunt every crossing solves.
 
