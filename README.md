@@ -66,7 +66,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 | Routing violations | pnr | 0 | 0 |  | routed | met |
 | Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
 
-The reset rows are judged in the macro's normal sequence and after a long hold: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge and again after a 300 ns hold. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of `sweeps/crossed.toml` (reset runs on the circuits of df4789a, 2026-12-22), and the four reset rows come from those runs.
+The reset rows are judged in the macro's normal sequence and after a long hold: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge and again after a 300 ns hold. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of `sweeps/crossed.toml` (reset runs on the circuits of df4789a, 2026-12-22), and the clean-clone `.ci/run` of 5db9af1 gives the four reset rows with the same figures.
 
 The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
@@ -78,7 +78,7 @@ Each of the five planted faults is caught in the `.ci/run` of 02889bd: the recei
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. The clean-clone `.ci/run` of 49fa151, which changes documents alone, took 1,057 s (17.6 minutes) and 6,848 user CPU-seconds on the same machine on 2026-12-22, also ending in SIGNOFF PASS. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
+The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. The clean-clone `.ci/run` of 49fa151, which changes documents alone, took 1,057 s (17.6 minutes) and 6,848 user CPU-seconds on the same machine on 2026-12-22, also ending in SIGNOFF PASS. The clean-clone `.ci/run` of 5db9af1, with the input networks' 30 fF in tac_buffer and the reset rows after a long hold, took 1,068 s (17.8 minutes) and 6,618 user CPU-seconds on the same machine on 2026-12-22, and both configurations ended in SIGNOFF PASS: the two new rows read figures that the reset bench already printed, so they add no run. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
 
 The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took 2,316 s (38.6 minutes) of wall time and 15,012 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is 19% above the 12,664 CPU-seconds of 44d7303 alone on this machine, and above the 12,001 that e5962d8, the commit before the abort and power-down repairs, took side by side with 44d7303 on 2026-12-21. This landing's run of e5962d8 side by side with it failed in the package set-up, where both runs took the package manager's lock at once, and was not repeated. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew in that run. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
 

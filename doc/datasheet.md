@@ -130,7 +130,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 202
 
 At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
 
-The table above predates the output pin filter. The figures with it follow. The four reset rows come from `signoff sim` runs of the reset bench on the circuits of df4789a on 2026-12-22. The reset is judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe, and again after a 300 ns hold. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset from full scale settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of the crossed sweep (below). Copies of the bench with clr 36 and 42 ns after the stop edge and after holds of 70, 100 and 150 ns give 25.3 to 34.7 ns and at most 1.19 mV at ff_3v6_125, ss_3v0_125 and ff_3v0_125.
+The table above predates the output pin filter. The figures with it follow. The four reset rows come from the clean-clone `.ci/run` of 5db9af1 on 2026-12-22, and the `signoff sim` runs of the reset bench on the circuits of df4789a the same day gave the same figures. The reset is judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe, and again after a 300 ns hold. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset from full scale settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of the crossed sweep (below). Copies of the bench with clr 36 and 42 ns after the stop edge and after holds of 70, 100 and 150 ns give 25.3 to 34.7 ns and at most 1.19 mV at ff_3v6_125, ss_3v0_125 and ff_3v0_125.
 
 ## Output pin filter
 
@@ -156,7 +156,7 @@ The other rows hold with the filter in the same runs: gain 59.36 mV/ns and INL 0
 
 ## Main curves
 
-The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake, noise and model in the clean-clone `.ci/run` of 4b5cf42 on 2026-12-22.
+The plots were made by `make plots` (scripts/plots.py) from the typical-corner runs of tb, inl, reset, wake, noise and model in the clean-clone `.ci/run` of 5db9af1 on 2026-12-22.
 
 ![Whole-circuit sequence](plots/tb_tt.png)
 
