@@ -18,7 +18,7 @@ An 8-bit dithering DAC (tac_dac) adds a known offset of up to 75 mV peak to peak
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml; tac_core.toml ended in SIGNOFF PASS, and tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other six blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because six of the seven blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
+Every figure below, except the four reset rows, comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml; tac_core.toml ended in SIGNOFF PASS, and tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other six blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because six of the seven blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|

@@ -80,7 +80,7 @@ If vddd fails while the macro is enabled, the detector asserts pd 1.9 to 6.8 us 
 
 ## Performance
 
-Every figure below comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point. The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other six blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
+Every figure below, except the four reset rows, comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point. The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other six blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
