@@ -18,67 +18,69 @@ An 8-bit dithering DAC (tac_dac) adds a known offset of up to 75 mV peak to peak
 
 ## Results
 
-Every figure below, except the four reset rows, comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml; tac_core.toml ended in SIGNOFF PASS, and tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other six blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because six of the seven blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
+Every figure below comes from the clean-clone `.ci/run` of commit fc85b03 on 2026-12-22 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), simulated in ngspice 45, Icarus Verilog 13 and the OpenROAD flow. The analog benches simulate tac_integrator from its extracted layout (capacitance only, with the fingers of each device merged) and the other six blocks from their schematics with junction areas and estimated wire loads, which the Netlist column calls "extracted core". The receiver bench solves tac_rx, tac_ctrl and tac_mirror alone, all schematics. signoff's table calls these rows "on the schematic" because six of the seven blocks are schematics. The model rows compare the real-number model with a run of that same netlist. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows marked (project) are the project's own, beyond the specification.
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
-| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.39 mV/ns |  | extracted core | met |
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.90 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
+| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.32 mV/ns |  | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.32 mV/ns | 53.83 (ss_3v0_125) to 65.87 (ff_3v6_m40) | extracted core | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
 | Active power | tb | 26 mW | 19.5 mW |  | extracted core | met |
-| Strobed dither against its code's nominal value (project) | tb | 0.85 to 1.15 | 1.001 | 0.906 (ff_3v6_125) to 1.098 (ss_3v0_125) | extracted core | met |
-| Strobed result less its idle level, off the line (project) | tb | 1 mV | 0.138 mV | 0.242 mV (ff_3v6_125) | extracted core | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.94 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 58.96 mV/ns in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
-| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.047% FS (ff_3v6_125) | extracted core | met |
-| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
+| Strobed dither against its code's nominal value (project) | tb | 0.85 to 1.15 | 1.002 | 0.910 (ff_3v6_125) to 1.102 (ss_3v0_125) | extracted core | met |
+| Strobed result less its idle level, off the line (project) | tb | 1 mV | 0.068 mV | 0.271 mV (ss_3v0_m40) | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.29 mV/ns | 53.89 (ss_3v0_125) to 65.85 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 58.86 to 59.36 mV/ns |  | extracted core | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.026% FS | 0.044% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.027 to 0.031% FS |  | extracted core | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 4.46 ps | 5.25 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 4.46 ps |  | extracted core | missed (stretch) |
 | Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 27.7 ns | 34.7 ns (ss_3v0_125) | extracted core | met |
 | Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.33 mV | 1.12 mV (ff_3v6_125) | extracted core | met |
 | Reset settling to 1 mV after a 300 ns hold | reset | 40 ns | 27.7 ns | 34.2 ns (ss_3v0_125) | extracted core | met |
 | Reset overshoot after a 300 ns hold | reset | 2 mV | 0.31 mV | 1.20 mV (ff_3v6_125) | extracted core | met |
-| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
-| Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
-| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.22 uA (ff_3v6_125) | extracted core | met |
+| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.15 mV | 0.18 mV (ss_3v0_m40) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.021% | 0.20% (ss_3v0_m40) | extracted core | met |
+| Power-down current on vdda | pd | 5 uA |  | 0.46 uA (ff_3v6_125) | extracted core | met |
+| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.26 uA (ff_3v6_125) | extracted core | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
-| Phase margin, integrator | stab | 60 deg | 73.1 deg | 72.0 deg (ss_3v0_m40) | extracted core | met |
-| Phase margin, buffer | stab | 60 deg | 71.3 deg | 66.2 deg (ff_3v6_125) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 75.2 deg | 74.0 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, buffer, the worse of pin filter in and bypassed | stab | 60 deg | 69.0 deg | 63.9 deg (ff_3v6_125) | extracted core | met |
 | Phase margin, common-mode loop | stab | 60 deg | 78.2 deg | 76.5 deg (ff_3v6_m40) | extracted core | met |
 | Differential output per volt of vcm (project) | stab | 0.02 V/V | 38 uV/V | 0.000260 V/V (ff_3v6_125) | extracted core | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
 | The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
+| IDLE points from the transient fallback, codes 0, 128 and 255 (project) | idle | 0 | 0 | 0 at every corner and in 4 mismatch samples | extracted core | met |
 | Dither range, code 0 to 255 (project) | dac | 63.75 to 86.25 mV | 74.99 mV | 68.12 (ff_3v6_125) to 81.38 (ss_3v0_m40) | schematic | met |
 | Worst DAC step against its LSB (project) | dac | 0.5 LSB | 0.014 LSB | 0.124 LSB (ss_3v0_125) | schematic | met |
-| Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.057 to 0.089 LSB |  | schematic | met |
-| DAC settling to 0.5 LSB (project) | dac | 50 ns | 13.9 ns | 20.7 ns (ss_3v0_125) | schematic | met |
+| Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.103 to 0.171 LSB |  | schematic | met |
+| DAC settling to 0.5 LSB (project) | dac | 50 ns | 14.7 ns | 21.0 ns (ss_3v0_125) | schematic | met |
 | DAC power (project) | dac | 1 mW | 0.735 mW |  | schematic | met |
 | Calibration output, largest of codes 0 and 255, DAC bench with intp and intn held equal (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
-| Model gain against the transistors | model | 2% | 0.029% | 0.138% (ss_3v0_125) | model against extracted core | met |
-| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.027 (tt_3v3_27) to 0.049 (ss_3v0_125) | model | reported |
-| DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.38 | 8.72 (ff_3v6_m40) | model | met |
+| Model gain against the transistors | model | 2% | 0.109% | 0.243% (ss_3v0_m40) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.019 (ff_3v6_m40) to 0.057 (ss_3v0_125) | model | reported |
+| DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.37 | 8.72 (ff_3v6_m40) | model | met |
+| Integrator reset to 1 mV, core alone (tac_core.toml) | core | 40 ns | 17.1 ns | 20.1 ns (ss_3v0_125) | extracted core | met |
 | Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
-| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 0.579 ns (1.08 V, 125 C) | routed | met |
-| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.115 ns (1.32 V, -40 C) | routed | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 0.677 ns (1.08 V, 125 C) | routed | met |
+| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.126 ns (1.32 V, -40 C) | routed | met |
 | Routing violations | pnr | 0 | 0 |  | routed | met |
-| Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
+| Logic leakage (reported) | pnr | none | 0.066 uW (1.2 V, 25 C) |  | routed | reported |
 
-The reset rows are judged in the macro's normal sequence and after a long hold: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge and again after a 300 ns hold. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of `sweeps/crossed.toml` (reset runs on the circuits of df4789a, 2026-12-22), and the clean-clone `.ci/run` of 5db9af1 gives the four reset rows with the same figures.
+The reset rows are judged in the macro's normal sequence and after a long hold: with reset_tac one clock after the strobe, the state machine raises clr 36 to 42 ns after the stop edge, and the reset bench clears 40 ns after its stop edge and again after a 300 ns hold. Each replica's cascode in tac_mirror has a half-width copy with source and drain joined on the other replica's output, so that the stop edge leaves no tail on their bias lines. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of `sweeps/crossed.toml` (reset runs on the circuits of df4789a, 2026-12-22, which the table's run repeats at the five corners with the same figures).
 
-The jitter estimate at the typical corner splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. With the DAC in, the model bench's hold noise at tt_3v3_27 is 334 uV rms against 328 uV before it. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
+Each output pin has a filter outside the buffer's loop, 400 Ohm of rppd and 1.5 pF of cap_cmim, bypassed while clr is high (datasheet, Output pin filter). The jitter estimate at the typical corner splits into 4.30 ps from the hold noise of 255 uV rms, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 34% (5.25 ps), and the 4 ps stretch row is missed after three recorded attempts (Design failures, Attempts on the jitter stretch row). Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The drawn core interdigitates its two OTAs in common-centroid order, passes the kit's DRC deck with no error and matches its schematic in LVS.
 
-The dithering DAC spans 68 to 82 mV over the corners against the 75 mV target, and every step of its 255 lies within 0.13 LSB of its own LSB at every corner. In the whole-circuit tb with dith_en high, the three strobed results carry the codes 128, 64 and 16 of the state machine's sequence, each strobed result less the idle level before its start lies within 0.25 mV of one line, and the idle levels step by 0.91 to 1.10 times the codes' nominal dither, which follows the DAC's range at each corner. In the model, dithering with the calibration's table lowers the rms code-density DNL of a 10-bit ADC of 0.25 LSB rms by 8.7 to 11.2 times.
+The dithering DAC spans 68 to 82 mV over the corners against the 75 mV target, and every step of its 255 lies within 0.13 LSB of its own LSB at every corner. In the whole-circuit tb with dith_en high, the three strobed results carry the codes 128, 64 and 16 of the state machine's sequence, each strobed result less the idle level before its start lies within 0.28 mV of one line, and the idle levels step by 0.91 to 1.10 times the codes' nominal dither, which follows the DAC's range at each corner. In the model, dithering with the calibration's table lowers the rms code-density DNL of a 10-bit ADC of 0.25 LSB rms by 8.7 to 11.2 times.
 
 After an over-range abort the state machine holds clr for 150 ns in place of 50, because the excursion past the linear range leaves a tail in the bias lines. ready rises one clock after arm, which covers the start latch's setup of at most 1.0 ns (`make armsetup`). Without vddd, the missing-supply detector holds boost off as well as pd and clr.
 
-Each of the five planted faults is caught in the `.ci/run` of 02889bd: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (model_gain, 11.6 to 17.4% at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 171 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. In the clean-clone `.ci/run` of 4b5cf42 the four faults of tac.toml and the one of tac_core.toml are caught, the buffer's Miller capacitor on reset_settle, and both configurations end in SIGNOFF PASS with every mismatch sample solved. signoff/pending lists the missed jitter stretch row, which gates nothing.
+Each of the five planted faults is caught in the clean-clone `.ci/run` of fc85b03: the receiver's cascode gates on vdda (receiver_vce, up to 2.14 V at ff_3v6_m40, three of five corners outside), a Miller capacitor of the rising buffer half drawn ten times its area (reset_settle, 89.7 to 89.9 ns at the five corners), the state machine taking the stop flag from the first synchroniser stage (logic_failures, 175 failing checks), the DAC's 4-LSB unit drawn at the 8-LSB width (dac_step, 3.91 to 4.02 LSB at the five corners) and one capacitor unit of the core joined to the other side (LVS of tac_core.toml). The datasheet gives the model's figures at each corner, the DAC's figures at each corner, the interval range whose dithered results stay inside the ADC's span, the mismatch spread of the pedestal, the shortest interval that converts, the arm-to-start setup and the crossed corners. Every mismatch sample solves. signoff/pending lists the missed jitter stretch row, which gates nothing.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. The clean-clone `.ci/run` of 49fa151, which changes documents alone, took 1,057 s (17.6 minutes) and 6,848 user CPU-seconds on the same machine on 2026-12-22, also ending in SIGNOFF PASS. The clean-clone `.ci/run` of 5db9af1, with the input networks' 30 fF in tac_buffer and the reset rows after a long hold, took 1,068 s (17.8 minutes) and 6,618 user CPU-seconds on the same machine on 2026-12-22, and both configurations ended in SIGNOFF PASS: the two new rows read figures that the reset bench already printed, so they add no run. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
+The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. The clean-clone `.ci/run` of 49fa151, which changes documents alone, took 1,057 s (17.6 minutes) and 6,848 user CPU-seconds on the same machine on 2026-12-22, also ending in SIGNOFF PASS. The clean-clone `.ci/run` of 5db9af1, with the input networks' 30 fF in tac_buffer and the reset rows after a long hold, took 1,068 s (17.8 minutes) and 6,618 user CPU-seconds on the same machine on 2026-12-22, and both configurations ended in SIGNOFF PASS: the two new rows read figures that the reset bench already printed, so they add no run. The clean-clone `.ci/run` of fc85b03, which changes documents alone against 5db9af1, took 849 s (14.2 minutes) and 5,608 user CPU-seconds on that machine, and 1,045 s (17.4 minutes) and 6,942 user CPU-seconds on another 8-core machine of the same kind later on 2026-12-22, the run that the results tables give, both ending in SIGNOFF PASS in both configurations. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
 
 The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took 2,316 s (38.6 minutes) of wall time and 15,012 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is 19% above the 12,664 CPU-seconds of 44d7303 alone on this machine, and above the 12,001 that e5962d8, the commit before the abort and power-down repairs, took side by side with 44d7303 on 2026-12-21. This landing's run of e5962d8 side by side with it failed in the package set-up, where both runs took the package manager's lock at once, and was not repeated. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew in that run. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
 

@@ -80,57 +80,59 @@ If vddd fails while the macro is enabled, the detector asserts pd 1.9 to 6.8 us 
 
 ## Performance
 
-Every figure below, except the four reset rows, comes from the clean-clone `.ci/run` of commit 02889bd on 2026-12-21 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml). tac.toml's spec check failed on the two mismatch rows of the inl bench, whose samples 1 to 3 gave no operating point. The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other six blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
+Every figure below comes from the clean-clone `.ci/run` of commit fc85b03 on 2026-12-22 (`signoff run` of signoff/tac.toml and signoff/tac_core.toml, both ending in SIGNOFF PASS), with the output pin filter in. The analog benches simulate the extracted tac_integrator (capacitance only, with the fingers of each device merged) and the schematics of the other six blocks, which is what the Netlist column calls "extracted core". The receiver bench simulates the schematics of tac_rx, tac_ctrl and tac_mirror alone. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. Rows of the project's own configuration, beyond the specification, are marked (project).
 
 | Row | Bench | Limit | Typical | Worst (corner) | Netlist | State |
 |---|---|---|---|---|---|---|
-| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.39 mV/ns |  | extracted core | met |
-| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.39 mV/ns | 53.90 (ss_3v0_125) to 65.98 (ff_3v6_m40) | extracted core | met |
+| Whole-circuit gain, typical | tb | 48 to 72 mV/ns | 59.32 mV/ns |  | extracted core | met |
+| Whole-circuit gain | tb | 48 to 72 mV/ns | 59.32 mV/ns | 53.83 (ss_3v0_125) to 65.87 (ff_3v6_m40) | extracted core | met |
 | Valid conversions flagged | tb | 3 | 3 | 3 at every corner | extracted core | met |
 | Over-range aborts | tb | 1 | 1 | 1 at every corner | extracted core | met |
 | Active power | tb | 26 mW | 19.5 mW |  | extracted core | met |
-| Strobed dither against its code's nominal value (project) | tb | 0.85 to 1.15 | 1.001 | 0.906 (ff_3v6_125) to 1.098 (ss_3v0_125) | extracted core | met |
-| Strobed result less its idle level, off the line (project) | tb | 1 mV | 0.138 mV | 0.242 mV (ff_3v6_125) | extracted core | met |
-| Conversion gain | inl | 48 to 72 mV/ns | 59.36 mV/ns | 53.94 (ss_3v0_125) to 65.95 (ff_3v6_m40) | extracted core | met |
-| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 58.96 mV/ns in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
-| Integral nonlinearity | inl | 0.1% FS | 0.031% FS | 0.047% FS (ff_3v6_125) | extracted core | met |
-| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.034% FS in sample 4 |  | extracted core | open: samples 1 to 3 give no value (pending) |
-| Jitter at 19 ns (estimate) | noise | 8 ps | 5.76 ps | 6.77 ps (ss_3v0_125) | extracted core | met |
-| Jitter at 19 ns, stretch | noise | 4 ps | 5.76 ps |  | extracted core | missed (stretch) |
+| Strobed dither against its code's nominal value (project) | tb | 0.85 to 1.15 | 1.002 | 0.910 (ff_3v6_125) to 1.102 (ss_3v0_125) | extracted core | met |
+| Strobed result less its idle level, off the line (project) | tb | 1 mV | 0.068 mV | 0.271 mV (ss_3v0_m40) | extracted core | met |
+| Conversion gain | inl | 48 to 72 mV/ns | 59.29 mV/ns | 53.89 (ss_3v0_125) to 65.85 (ff_3v6_m40) | extracted core | met |
+| Conversion gain, 4 mismatch samples | inl | 48 to 72 mV/ns | 58.86 to 59.36 mV/ns |  | extracted core | met |
+| Integral nonlinearity | inl | 0.1% FS | 0.026% FS | 0.044% FS (ff_3v6_125) | extracted core | met |
+| Integral nonlinearity, 4 mismatch samples (project) | inl | 0.1% FS | 0.027 to 0.031% FS |  | extracted core | met |
+| Jitter at 19 ns (estimate) | noise | 8 ps | 4.46 ps | 5.25 ps (ss_3v0_125) | extracted core | met |
+| Jitter at 19 ns, stretch | noise | 4 ps | 4.46 ps |  | extracted core | missed (stretch) |
 | Reset settling to 1 mV, clr 40 ns after the stop edge | reset | 40 ns | 27.7 ns | 34.7 ns (ss_3v0_125) | extracted core | met |
 | Reset overshoot, clr 40 ns after the stop edge | reset | 2 mV | 0.33 mV | 1.12 mV (ff_3v6_125) | extracted core | met |
 | Reset settling to 1 mV after a 300 ns hold | reset | 40 ns | 27.7 ns | 34.2 ns (ss_3v0_125) | extracted core | met |
 | Reset overshoot after a 300 ns hold | reset | 2 mV | 0.31 mV | 1.20 mV (ff_3v6_125) | extracted core | met |
-| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.19 mV | 0.21 mV (ss_3v0_m40) | extracted core | met |
-| Wake-up gain error at 1 us | wake | 1% | 0.0013% | 0.17% (ss_3v0_125) | extracted core | met |
-| Power-down current on vdda | pd | 5 uA |  | 0.41 uA (ff_3v6_125) | extracted core | met |
-| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.22 uA (ff_3v6_125) | extracted core | met |
+| 1 ns on ready after an abort, against the same after a long idle (project) | abort | 0.6 mV | 0.15 mV | 0.18 mV (ss_3v0_m40) | extracted core | met |
+| Wake-up gain error at 1 us | wake | 1% | 0.021% | 0.20% (ss_3v0_m40) | extracted core | met |
+| Power-down current on vdda | pd | 5 uA |  | 0.46 uA (ff_3v6_125) | extracted core | met |
+| Power-down current on vdda with vddd at 0 V (project) | pd_novddd | 5 uA |  | 0.26 uA (ff_3v6_125) | extracted core | met |
 | Largest npn13G2 Vce | rx | 1.5 V | 0.88 V | 1.01 V (ss_3v0_m40) | schematic | met |
-| Phase margin, integrator | stab | 60 deg | 73.1 deg | 72.0 deg (ss_3v0_m40) | extracted core | met |
-| Phase margin, buffer | stab | 60 deg | 71.3 deg | 66.2 deg (ff_3v6_125) | extracted core | met |
+| Phase margin, integrator | stab | 60 deg | 75.2 deg | 74.0 deg (ss_3v0_m40) | extracted core | met |
+| Phase margin, buffer, the worse of pin filter in and bypassed | stab | 60 deg | 69.0 deg | 63.9 deg (ff_3v6_125) | extracted core | met |
 | Phase margin, common-mode loop | stab | 60 deg | 78.2 deg | 76.5 deg (ff_3v6_m40) | extracted core | met |
 | Differential output per volt of vcm (project) | stab | 0.02 V/V | 38 uV/V | 0.000260 V/V (ff_3v6_125) | extracted core | met |
 | No trip in a 20 ns conversion at 3.0 V, fast capacitors (project) | fullscale | 0 |  | 0 at ff_3v6_m40 and ff_3v6_125 | extracted core | met |
 | The same, 4 mismatch samples at each fast corner (project) | fullscale | 0 |  | 0 in all 8 samples | extracted core | met |
+| IDLE points from the transient fallback, codes 0, 128 and 255 (project) | idle | 0 | 0 | 0 at every corner and in 4 mismatch samples | extracted core | met |
 | Dither range, code 0 to 255 (project) | dac | 63.75 to 86.25 mV | 74.99 mV | 68.12 (ff_3v6_125) to 81.38 (ss_3v0_m40) | schematic | met |
 | Worst DAC step against its LSB (project) | dac | 0.5 LSB | 0.014 LSB | 0.124 LSB (ss_3v0_125) | schematic | met |
-| Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.057 to 0.089 LSB |  | schematic | met |
-| DAC settling to 0.5 LSB (project) | dac | 50 ns | 13.9 ns | 20.7 ns (ss_3v0_125) | schematic | met |
+| Worst DAC step, 4 mismatch samples (project) | dac | 0.5 LSB | 0.103 to 0.171 LSB |  | schematic | met |
+| DAC settling to 0.5 LSB (project) | dac | 50 ns | 14.7 ns | 21.0 ns (ss_3v0_125) | schematic | met |
 | DAC power (project) | dac | 1 mW | 0.735 mW |  | schematic | met |
 | Calibration output, largest of codes 0 and 255, DAC bench with intp and intn held equal (project) | dac | 100 mV | 39.0 mV | 42.4 mV (ss_3v0_125) | schematic | met |
-| Model gain against the transistors | model | 2% | 0.029% | 0.138% (ss_3v0_125) | model against extracted core | met |
-| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.027 (tt_3v3_27) to 0.049 (ss_3v0_125) | model | reported |
-| DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.38 | 8.72 (ff_3v6_m40) | model | met |
+| Model gain against the transistors | model | 2% | 0.109% | 0.243% (ss_3v0_m40) | model against extracted core | met |
+| Code-density DNL, ideal 10-bit ADC (reported) | model | none | 0.027% LSB | 0.019 (ff_3v6_m40) to 0.057 (ss_3v0_125) | model | reported |
+| DNL without dither over DNL with dither and table, ADC of 0.25 LSB rms (project) | model | at least 5 | 9.37 | 8.72 (ff_3v6_m40) | model | met |
+| Integrator reset to 1 mV, core alone (tac_core.toml) | core | 40 ns | 17.1 ns | 20.1 ns (ss_3v0_125) | extracted core | met |
 | Logic testbench failures | logic | 0 | 0 |  | RTL in Icarus | met |
 | Unknown outputs after reset | logic | 0 | 0 |  | RTL in Icarus | met |
-| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 0.579 ns (1.08 V, 125 C) | routed | met |
-| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.115 ns (1.32 V, -40 C) | routed | met |
+| Setup slack, slow corner, 5% derate | pnr | 0 ns |  | 0.677 ns (1.08 V, 125 C) | routed | met |
+| Hold slack, fast corner, 5% derate | pnr | 0 ns |  | 0.126 ns (1.32 V, -40 C) | routed | met |
 | Routing violations | pnr | 0 | 0 |  | routed | met |
-| Logic leakage (reported) | pnr | none | 0.062 uW (1.2 V, 25 C) |  | routed | reported |
+| Logic leakage (reported) | pnr | none | 0.066 uW (1.2 V, 25 C) |  | routed | reported |
 
-At the typical corner the jitter estimate splits into 5.63 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. At ss_3v0_125 the margin on the 8 ps row is 15% (6.77 ps). The stretch row of 4 ps is missed, and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. The mismatch rows of the inl bench are open: three of its four samples give no operating point (signoff/pending).
+At the typical corner the jitter estimate splits into 4.30 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. The hold noise is 255 uV rms, of which 100 uV lies below 1 MHz, where the pin filter does nothing. At ss_3v0_125 the margin on the 8 ps row is 34% (5.25 ps). The stretch row of 4 ps is missed (Design failures, Attempts on the jitter stretch row), and it gates nothing. Active power reaches 24.0 mW at ff_3v6_125, where the limit does not apply. Every mismatch sample solves its operating point.
 
-The table above predates the output pin filter. The figures with it follow. The four reset rows come from the clean-clone `.ci/run` of 5db9af1 on 2026-12-22, and the `signoff sim` runs of the reset bench on the circuits of df4789a the same day gave the same figures. The reset is judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe, and again after a 300 ns hold. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset from full scale settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of the crossed sweep (below). Copies of the bench with clr 36 and 42 ns after the stop edge and after holds of 70, 100 and 150 ns give 25.3 to 34.7 ns and at most 1.19 mV at ff_3v6_125, ss_3v0_125 and ff_3v0_125.
+The `signoff sim` runs of the reset bench on the circuits of df4789a gave the same reset figures as the table. The reset is judged with clr 40 ns after the stop edge, where the state machine raises it when reset_tac follows the earliest strobe, and again after a 300 ns hold. Each buffer half's input network carries 30 fF more than the off copies of its inverting node's devices, so that a step leaves no tail with the R_F C_F time constant (Design failures, tac_buffer). The reset from full scale settles in 23.0 to 34.7 ns with at most 1.22 mV of overshoot, in both cases, at the five corners and at the fourteen crossings of the crossed sweep (below). Copies of the bench with clr 36 and 42 ns after the stop edge and after holds of 70, 100 and 150 ns give 25.3 to 34.7 ns and at most 1.19 mV at ff_3v6_125, ss_3v0_125 and ff_3v0_125.
 
 ## Output pin filter
 
@@ -140,19 +142,17 @@ While clr is high, in RESET, OFF, WAKE and calibration, a 10 um nMOS shorts each
 
 The pole is as low as the held result allows. The buffer's own return after the stop still moves by several mV 10 to 15 ns after it, and the filter's lag adds to that tail, so a lower pole leaves the result unsettled when the ADC samples it. With 400 Ohm the held result 25 ns after the stop edge lies within 0.023 mV of that of the macro without the filter at the slow corners. The pole also rests on your ADC's input capacitance: more than 2 pF per pin lowers the noise and slows the held result. Calibration strobes come while clr is high, so the calibration table is read without the filter.
 
-The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, before the mirror's cascode neutralisers and the input networks' 30 fF, with the extracted core as in the table above and without mismatch samples. The last column compares each held result with the reset bench of ab9e3a1, before the filter, at the same corner.
+The Performance table gives the jitter, reset and phase margins with the filter in. The figures below come from `signoff sim` runs of commit 65eefca on 2026-12-21, before the mirror's cascode neutralisers and the input networks' 30 fF, with the extracted core and without mismatch samples, and compare the filter with the macro without it. The stability bench judges the worse of its two buffer margins, and the table gives both. The last column compares each held result with the reset bench of ab9e3a1, before the filter, at the same corner.
 
-| Corner | Jitter at 19 ns, estimate (noise) | Reset settling to 1 mV after a 300 ns hold (reset) | Reset overshoot after a 300 ns hold (reset) | Buffer phase margin, filter in and bypassed (stab) | Held result 25 ns after stop, against no filter (reset) |
-|---|---|---|---|---|---|
-| tt_3v3_27 | 4.47 ps | 27.0 ns | 0.60 mV | 70.2 and 69.0 deg | 0.019 mV low |
-| ss_3v0_m40 |  | 28.2 ns | 0.52 mV | 72.5 and 71.1 deg | 0.019 mV low |
-| ss_3v0_125 | 5.25 ps | 33.6 ns | 0.41 mV | 71.7 and 70.9 deg | 0.023 mV low |
-| ff_3v6_m40 |  | 22.8 ns | 0.43 mV | 67.6 and 65.8 deg | |
-| ff_3v6_125 |  | 29.3 ns | 1.43 mV | 65.0 and 63.9 deg | |
+| Corner | Buffer phase margin, filter in and bypassed (stab) | Held result 25 ns after stop, against no filter (reset) |
+|---|---|---|
+| tt_3v3_27 | 70.2 and 69.0 deg | 0.019 mV low |
+| ss_3v0_m40 | 72.5 and 71.1 deg | 0.019 mV low |
+| ss_3v0_125 | 71.7 and 70.9 deg | 0.023 mV low |
+| ff_3v6_m40 | 67.6 and 65.8 deg | |
+| ff_3v6_125 | 65.0 and 63.9 deg | |
 
-Without the filter the same benches gave 5.76 and 6.77 ps of jitter and a reset overshoot of 1.09 mV at ff_3v6_125 (the table above), and 32.7 ns of reset settling at ss_3v0_125 (reset bench of ab9e3a1, 2026-12-21). At tt_3v3_27 the hold noise falls from 334 to 256 uV, of which 100 uV lies below 1 MHz, where the filter does nothing, and the jitter estimate splits into 4.30 ps from the hold noise, 1.15 ps from the conversion currents and 0.22 ps from each receiver. The stretch row of 4 ps stays missed (Design failures, Attempts on the jitter stretch row). The rppd of the filter makes its noise in .noise: a lone rppd into 1 pF gave 64.3 uV at tt_3v3_27, the kT/C of 1 pF at 27 C (2026-12-21).
-
-The other rows hold with the filter in the same runs: gain 59.36 mV/ns and INL 0.031% FS at tt_3v3_27, 53.94 mV/ns and 0.029% FS at ss_3v0_125, 65.95 mV/ns and 0.032% FS at ff_3v6_m40 (inl); 0.18 and 0.14 mV after an abort at tt_3v3_27 and ff_3v6_m40 (abort); 3 strobes, 1 abort, 59.40 mV/ns, 19.5 mW, dither scale 1.001 and residual 0.13 mV at tt_3v3_27 (tb); DAC settling 14.7 and 21.0 ns, calibration output 39.0 and 42.4 mV (DAC bench with intp and intn held equal, to which the integrators' offset in reset adds in the macro) and range 75.0 and 81.1 mV at tt_3v3_27 and ss_3v0_125 (dac); core reset 18.4 ns at ss_3v0_125 (core); wake-up gain error 0.003% at tt_3v3_27 (wake); no trip at 3.0 V at ff_3v6_m40 (fullscale); 0.41 uA in power-down at ff_3v6_125 (pd); the model's gain within 0.019% of the chain's and a DNL gain of 9.38 from dithering at tt_3v3_27 (model).
+Without the filter the noise bench gave 5.76 and 6.77 ps of jitter at tt_3v3_27 and ss_3v0_125, and the reset bench 1.09 mV of overshoot at ff_3v6_125 (the clean-clone `.ci/run` of 02889bd, 2026-12-21). The rppd of the filter makes its noise in .noise: a lone rppd into 1 pF gave 64.3 uV at tt_3v3_27, the kT/C of 1 pF at 27 C (2026-12-21).
 
 ## Main curves
 
@@ -211,34 +211,34 @@ The code density is computed from the model's transfer and the code edges of a 1
 
 | Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
-| Gain error against the chain (2%) | 0.029 | 0.116 | 0.138 | 0.078 | 0.019 |
-| Model gain (mV/ns) | 59.37 | 54.06 | 53.87 | 65.91 | 65.94 |
-| Chain gain (mV/ns) | 59.38 | 54.00 | 53.95 | 65.97 | 65.93 |
-| Model pedestal (mV) | -591.1 | -640.3 | -643.6 | -534.2 | -541.3 |
-| Chain pedestal (mV) | -594.0 | -641.8 | -649.5 | -536.7 | -544.6 |
-| Chain INL bow at 10 ns (mV) | -0.14 | -0.15 | -0.24 | -0.20 | -0.25 |
+| Gain error against the chain (2%) | 0.109 | 0.243 | 0.047 | 0.083 | 0.142 |
+| Model gain (mV/ns) | 59.37 | 54.06 | 53.86 | 65.92 | 65.93 |
+| Chain gain (mV/ns) | 59.30 | 53.93 | 53.89 | 65.86 | 65.84 |
+| Model pedestal (mV) | -591.8 | -641.0 | -644.3 | -534.8 | -542.0 |
+| Chain pedestal (mV) | -593.9 | -641.7 | -649.4 | -536.5 | -544.5 |
+| Chain INL bow at 10 ns (mV) | -0.14 | -0.11 | -0.28 | -0.13 | -0.27 |
 | Trip after the start, model (ns) | 32.1 | 31.9 | 32.6 | 31.2 | 31.8 |
-| Trip after the start, whole circuit in tb (ns) | 33.1 | 32.9 | 33.9 | 32.2 | 33.0 |
+| Trip after the start, whole circuit in tb (ns) | 32.5 | 32.4 | 33.4 | 31.5 | 32.3 |
 | Dead time, stop edge to ready (ns) | 105 | 105 | 105 | 105 | 105 |
-| Wake-up gain error at 1 us, model (%) | 0.0000 | -0.0000 | -0.2050 | 0.0002 | 0.0001 |
-| Wake-up gain error at 1 us, whole circuit in wake (%) | 0.0013 | 0.0380 | 0.1676 | 0.0083 | 0.0081 |
-| Wake-up time constant of the mirror (ns) | 72 | 58 | 427 | 94 | 80 |
+| Wake-up gain error at 1 us, model (%) | 0.0000 | -0.0000 | -0.2048 | 0.0002 | 0.0001 |
+| Wake-up gain error at 1 us, whole circuit in wake (%) | 0.0212 | 0.1951 | 0.1785 | 0.0033 | 0.0165 |
+| Wake-up time constant of the mirror (ns) | 71 | 59 | 428 | 94 | 79 |
 | Shortest converting interval (ns) | 0.44 | 0.44 | 0.62 | 0.31 | 0.44 |
-| Jitter, model (ps) | 5.75 | 5.62 | 6.78 | 4.94 | 5.89 |
+| Jitter, model (ps) | 4.45 | 4.23 | 5.25 | 3.88 | 4.82 |
 | DAC range, model's DAC run (mV) | 74.99 | 81.38 | 81.12 | 69.14 | 68.12 |
 | Calibration centre, DAC bench without the integrators' offset in reset (mV) | 1.6 | 1.4 | 2.0 | 1.9 | 4.2 |
 | Dithered result less its code's value (mV) | 0.0002 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
-| DNL, ideal 10-bit ADC (% LSB, reported) | 0.027 | 0.031 | 0.049 | 0.029 | 0.037 |
-| DNL, ADC of 0.25 LSB rms (% LSB) | 25.15 | 24.99 | 25.01 | 25.07 | 25.07 |
+| DNL, ideal 10-bit ADC (% LSB, reported) | 0.027 | 0.023 | 0.057 | 0.019 | 0.040 |
+| DNL, ADC of 0.25 LSB rms (% LSB) | 25.15 | 24.99 | 25.03 | 25.06 | 25.05 |
 | DNL with dither and table (% LSB) | 2.68 | 2.26 | 2.23 | 2.87 | 2.87 |
-| DNL without over DNL with dither (at least 5) | 9.38 | 11.04 | 11.22 | 8.72 | 8.75 |
-| Whole codes, without and with dither | 986 and 957 | 883 and 847 | 878 and 840 | 946 and 914 | 946 and 915 |
+| DNL without over DNL with dither (at least 5) | 9.37 | 11.05 | 11.22 | 8.72 | 8.74 |
+| Whole codes, without and with dither | 986 and 958 | 883 and 846 | 877 and 840 | 946 and 915 | 947 and 915 |
 
 ![Code-density DNL with and without dither](plots/dnl_tt.png)
 
-The table comes from the `.ci/run` of 02889bd. The model's gain agrees with the whole chain's within 0.15% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's, and its wake-up error at 1 us, which follows the mirror's currents alone, is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.17%. The model's trip comes about 1 ns before the whole circuit's in tb at every corner. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run and at 28.9 mV/ns in the tb's unstopped conversion, while the differential gains of the model and the chain agree within 0.15%.
+The table comes from the clean-clone `.ci/run` of fc85b03. The model's gain agrees with the whole chain's within 0.25% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's. Its wake-up error at 1 us follows the mirror's currents alone: it is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.18%, and none at ss_3v0_m40, where the wake bench gives 0.20%, so there the model does not show the wake-up error of the rest of the circuit. The model's trip comes 0.3 to 0.8 ns before the whole circuit's in tb. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run, and it ramped at 28.9 mV/ns in the tb's unstopped conversion in the clean-clone run of bd0cb19, while the differential gains of the model and the chain agree within 0.11%.
 
-A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch). The model's gain comes from the buffer's DC transfer and does not see it, while the whole chain samples a result that has not settled, and model_gain fails at every corner.
+A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch) and judged on the reset bench, where the reset then settles in 89.7 to 89.9 ns at the five corners (the clean-clone `.ci/run` of fc85b03). The model's gain comes from the buffer's DC transfer and would not see it.
 
 ## Logic
 
@@ -288,23 +288,23 @@ The 12 code lines and shift_off_lv are shifted to 3.3 V in tac_dac by ratioed st
 | dac_b0 to dac_b4 | input | 1.2 V | Binary lines, code bits 0 to 4 |
 | shift_off_lv | input | 1.2 V | Removes the fixed shift for calibration |
 
-A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) in the clean-clone `.ci/run` of 02889bd on 2026-12-21, with the mirror, DAC and buffer as schematics. The steps are judged against the DAC's own LSB (its range over 255), and the four mismatch samples run at tt_3v3_27.
+A higher code gives a higher outp - outn, and code 128 (dac_t0 to dac_t3 high) is mid-scale. The figures below come from the DAC bench (`make dac`) in the clean-clone `.ci/run` of fc85b03 on 2026-12-22, with the mirror, DAC and buffer as schematics. The steps are judged against the DAC's own LSB (its range over 255), and the four mismatch samples run at tt_3v3_27.
 
 | Figure | tt_3v3_27 | ss_3v0_m40 | ss_3v0_125 | ff_3v6_m40 | ff_3v6_125 |
 |---|---|---|---|---|---|
 | Range, code 0 to 255 (mV) | 74.99 | 81.38 | 81.12 | 69.14 | 68.12 |
 | LSB (uV) | 294.1 | 319.1 | 318.1 | 271.1 | 267.1 |
-| Worst step against the LSB (LSB) | 0.014 | 0.066 | 0.124 | 0.089 | 0.119 |
+| Worst step against the LSB (LSB) | 0.014 | 0.069 | 0.124 | 0.089 | 0.119 |
 | Code above the worst step | 224 | 224 | 224 | 224 | 224 |
-| Sum of units against codes 128 and 170 (LSB) | 0.0002 | 0.0027 | 0.0045 | 0.0012 | 0.0075 |
-| Settling to 0.5 LSB (ns) | 13.9 | 17.2 | 20.7 | 10.5 | 20.0 |
+| Sum of units against codes 128 and 170 (LSB) | 0.0002 | 0.0000 | 0.0045 | 0.0002 | 0.0075 |
+| Settling to 0.5 LSB (ns) | 14.7 | 17.0 | 21.0 | 13.3 | 20.6 |
 | Power (mW) | 0.735 | 0.665 | 0.644 | 0.844 | 0.800 |
 | Calibration output, code 0, intp and intn held equal (mV) | -36.0 | -39.5 | -38.7 | -32.8 | -30.1 |
 | Calibration output, code 255, intp and intn held equal (mV) | 39.0 | 41.9 | 42.4 | 36.3 | 38.1 |
 
 The calibration outputs come from the DAC bench, which holds intp and intn both at vdda/2. In the macro the integrators sit in reset in calibration with the conversion currents through their reset switches, and the offset that they hold there, intp - intn of 12.4 to 37.7 mV over the five corners (19.9 mV at tt_3v3_27, 37.7 mV at ss_3v0_125, from the IDLE point of the reset deck with both saved, runs of 2026-12-22), adds to every code's output. The range and the steps are those of HOLD, so the table that calibration builds stays valid, and codes 0 and 255 stay inside the 100 mV of the calibration row (80.1 mV at most, code 255 at ss_3v0_125, as the sum of the two).
 
-With mismatch (four samples at tt_3v3_27) the worst step is 0.057 to 0.089 LSB and the range 75.14 to 76.98 mV.
+With mismatch (four samples at tt_3v3_27) the worst step is 0.103 to 0.171 LSB and the range 75.48 to 75.92 mV.
 
 The bench solves 17 operating points (code 0, one more unit at each step up to code 255, codes 128 and 170, and the two calibration points) and builds every code from the units' shares, which it prints in a table in its log. It does not solve each of the 256 codes on its own. A DC sweep over the codes converged only through gmin stepping at every code, at 1 to 6 CPU-s a code, and where that failed ngspice returned the output of another code (Design failures, tac_dac). The post script fails if the sum of the units misses the direct points of codes 128 and 170 by more than 0.05 LSB. The settling figure is the worse of the full jump from code 0 to 255 and the MSB step from 127 to 128, each to 0.5 LSB of its final value. The state machine changes the code on the first clock of RESET, so the 50 ns of RESET bound it (row dac_settle).
 
@@ -326,13 +326,13 @@ The dither adds up to 37.5 mV either way, and the results stay inside the ADC's 
 
 | Corner | Dithered results inside +/-600 mV | Model gain (mV/ns) | Model pedestal (mV) |
 |---|---|---|---|
-| tt_3v3_27 | 0.5 to 19.4 ns | 59.37 | -591.1 |
-| ss_3v0_m40 | 1.6 to 20.0 ns | 54.06 | -640.3 |
-| ss_3v0_125 | 1.6 to 20.0 ns | 53.87 | -643.6 |
-| ff_3v6_m40 | 0.4 to 16.6 ns | 65.91 | -534.2 |
-| ff_3v6_125 | 0.5 to 16.7 ns | 65.94 | -541.3 |
+| tt_3v3_27 | 0.5 to 19.4 ns | 59.37 | -591.8 |
+| ss_3v0_m40 | 1.6 to 20.0 ns | 54.06 | -641.0 |
+| ss_3v0_125 | 1.6 to 20.0 ns | 53.86 | -644.3 |
+| ff_3v6_m40 | 0.4 to 16.6 ns | 65.92 | -534.8 |
+| ff_3v6_125 | 0.5 to 16.8 ns | 65.93 | -542.0 |
 
-The table comes from the model bench in the `.ci/run` of 02889bd.
+The table comes from the model bench in the clean-clone `.ci/run` of fc85b03.
 
 At the slow corners the held result at short intervals already lies below -600 mV without dither, and at the fast corners, where the gain is near 66 mV/ns, the result passes +600 mV before 20 ns, because the fixed shift is a current through rppd while the gain is a current into cap_cmim, and the two do not track. Centring the output span on vcm at every corner would need a shift that tracks the capacitors, for example a charge shift in the integrators, and is not built.
 
@@ -392,7 +392,7 @@ The two references of each run agree within 0.028 mV. At tt_3v3_27 the start 0.2
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing. It has not been repeated since the interdigitated core, the boost gate without vddd, the longer RESET after an abort, the benches abort, pd_novddd and rx from operating points the mirror's cascode neutralisers and the input networks' 30 fF, so the table covers none of these.
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges that the locked corners leave out, and judges them by the same rows (sweeps/crossed.toml, not in CI). The run of 2026-12-20 on commit c30390a (the circuits of cc22793, with the extracted core) took 714 s with seven simulations at a time, and every row is met at every crossing. It has not been repeated since the interdigitated core, the boost gate without vddd, the longer RESET after an abort, the benches abort, pd_novddd and rx from operating points, the mirror's cascode neutralisers and the input networks' 30 fF, so the table covers none of these.
 
 | Crossing | Process | vdda | Temperature | Passives and HBT | vddd |
 |---|---|---|---|---|---|
