@@ -158,7 +158,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The documents say so.
      - Datasheet, README.
    * - 30
-     - After a 300 ns hold the reset took 57.5 ns (ff_3v6_125): the input networks' capacitance copy fell 30 fF short, leaving a tail after each step.
+     - After a 300 ns hold the reset took 57.5 ns (ff_3v6_125): the input networks' capacitance copy fell 30 fF short, leaving a tail.
      - Reset rows missed
      - 30 fF completes each copy.
      - reset, 2026-12-22: 34.7 ns, 1.22 mV. Met.

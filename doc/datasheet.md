@@ -238,7 +238,7 @@ The code density is computed from the model's transfer and the code edges of a 1
 
 The table comes from the clean-clone `.ci/run` of fc85b03. The model's gain agrees with the whole chain's within 0.25% at every corner, against the 2% of the specification. Its pedestal is within 6 mV of the chain's. Its wake-up error at 1 us follows the mirror's currents alone: it is 0.20% at ss_3v0_125, where the whole circuit's wake bench gives 0.18%, and none at ss_3v0_m40, where the wake bench gives 0.20%, so there the model does not show the wake-up error of the rest of the circuit. The model's trip comes 0.3 to 0.8 ns before the whole circuit's in tb. At tt_3v3_27 intp ramps at 29.7 mV/ns in the stage run, and it ramped at 28.9 mV/ns in the tb's unstopped conversion in the clean-clone run of bd0cb19, while the differential gains of the model and the chain agree within 0.11%.
 
-A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch) and judged on the reset bench, where the reset then settles in 89.7 to 89.9 ns at the five corners (the clean-clone `.ci/run` of fc85b03). The model's gain comes from the buffer's DC transfer and would not see it.
+A slip in the rising buffer half's Miller capacitor, drawn ten times its area, is planted by the sign-off faults check (tests/faults/buffer_miller_cap.patch) and judged on the reset bench, where the reset then settles in 89.7 to 89.9 ns at the five corners (the clean-clone `.ci/run` of fc85b03). In the clean-clone `.ci/run` of 02889bd, where the fault ran the model bench again, the model's gain, which comes from the buffer's DC transfer, did not see it, while the whole chain sampled a result that had not settled, and model_gain failed at every corner (11.6 to 17.4%).
 
 ## Logic
 
