@@ -80,7 +80,7 @@ Each of the five planted faults is caught in the clean-clone `.ci/run` of fc85b0
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. The clean-clone `.ci/run` of 49fa151, which changes documents alone, took 1,057 s (17.6 minutes) and 6,848 user CPU-seconds on the same machine on 2026-12-22, also ending in SIGNOFF PASS. The clean-clone `.ci/run` of 5db9af1, with the input networks' 30 fF in tac_buffer and the reset rows after a long hold, took 1,068 s (17.8 minutes) and 6,618 user CPU-seconds on the same machine on 2026-12-22, and both configurations ended in SIGNOFF PASS: the two new rows read figures that the reset bench already printed, so they add no run. The clean-clone `.ci/run` of fc85b03, which changes documents alone against 5db9af1, took 849 s (14.2 minutes) and 5,608 user CPU-seconds on that machine, and 1,045 s (17.4 minutes) and 6,942 user CPU-seconds on another 8-core machine of the same kind later on 2026-12-22, the run that the results tables give, both ending in SIGNOFF PASS in both configurations. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
+The clean-clone `.ci/run` of commit 4b5cf42 on 2026-12-22, with the reset bench's two conversions and the mirror's cascode neutralisers, took 1,107 s (18.4 minutes) of wall time and 7,473 user CPU-seconds (/usr/bin/time around `.ci/run`, with an empty HOME) on an 8-core machine with nothing else running, and both configurations ended in SIGNOFF PASS. The reset bench still simulates 640 ns and takes 67 CPU-s at tt_3v3_27 alone. That is half the 15,012 CPU-seconds of the run of 02889bd below, which came before the calibration shifter's larger load (8991e45) cut the operating points of every deck with the DAC (the stability bench from 253 to 88 CPU-s and the reset bench from 161 to 92 at tt_3v3_27). No run of an earlier commit was made beside this one, so how much of the difference lies in the machine is not known. The clean-clone `.ci/run` of 49fa151, which changes documents alone, took 1,057 s (17.6 minutes) and 6,848 user CPU-seconds on the same machine on 2026-12-22, also ending in SIGNOFF PASS. The clean-clone `.ci/run` of 5db9af1, with the input networks' 30 fF in tac_buffer and the reset rows after a long hold, took 1,068 s (17.8 minutes) and 6,618 user CPU-seconds on the same machine on 2026-12-22, and both configurations ended in SIGNOFF PASS: the two new rows read figures that the reset bench already printed, so they add no run. The clean-clone `.ci/run` of fc85b03, which changes documents alone against 5db9af1, took 849 s (14.2 minutes) and 5,608 user CPU-seconds on that machine, and 1,045 s (17.4 minutes) and 6,942 user CPU-seconds on another 8-core machine of the same kind later on 2026-12-22, the run that the results tables give, both ending in SIGNOFF PASS in both configurations. On that later machine the clean-clone `.ci/run` of c3eec1f, which changes documents alone against fc85b03, took 1,161 s (19.4 minutes) and 7,751 user CPU-seconds, also ending in SIGNOFF PASS, with every figure of fc85b03's run. Because the same circuits gave 6,942 and 7,751 CPU-s there, the clean-clone `.ci/run` of 10d6226 (the same circuits and benches) and that of 49fa151, before the reset rows after a long hold and the input networks' 30 fF, ran side by side on that machine on 2026-12-22 and took 6,969 and 6,945 user CPU-seconds, 30.1 and 29.7 minutes of wall time with both running. 10d6226 ended in SIGNOFF PASS in both configurations. 49fa151 failed only the lock check, because the lock now holds the two rows after a long hold that its limits file lacks. The CPU time of the change is thus within 0.4% of that before it. On a machine with 2 cores the run needs about 7,500 / 2 s, some 62 minutes, inside the 120 minutes at which CI stops.
 
 The clean-clone `.ci/run` of commit 02889bd on 2026-12-21, with the dithering DAC in, took 2,316 s (38.6 minutes) of wall time and 15,012 user CPU-seconds (/usr/bin/time around `.ci/run`) on an 8-core machine with nothing else running. That is 19% above the 12,664 CPU-seconds of 44d7303 alone on this machine, and above the 12,001 that e5962d8, the commit before the abort and power-down repairs, took side by side with 44d7303 on 2026-12-21. This landing's run of e5962d8 side by side with it failed in the package set-up, where both runs took the package manager's lock at once, and was not repeated. The DAC adds about a fifth to the devices of every whole-circuit transient, every operating point of a deck with the DAC now needs gmin stepping (the stability bench took 253 CPU-s at tt_3v3_27 against 87 before the DAC, and the reset bench 161 against 95, runs of 2026-12-21), and the DAC bench adds 14 runs (five corners, four mismatch samples and five for its planted fault) of about 60 CPU-s. The CPU time therefore grew in that run. The clean-clone `.ci/run` of commit 44d7303, before the DAC, took 1,967 s (32.8 minutes) of wall time and 12,664 user CPU-seconds on the same machine with nothing else running.
 
